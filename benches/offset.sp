@@ -1,0 +1,22 @@
+offset: idle output against the baseline, one mismatch sample
+.include $ROOT/spice/envelope_detector.spice
+.include $ROOT/benches/stimulus.spice
+
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 1
+xiref iref vdd iref_source scale={iref_scale}
+
+rsource rfin 0 50
+crouting rfin 0 50f
+
+xdut rfin out iref vdd 0 envelope_detector
+cadc out 0 2p
+
+.save v(out) v(xdut.vbase)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10n 10u
+wrdata tran.txt v(out) v(xdut.vbase)
+.endc
+.end

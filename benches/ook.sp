@@ -1,0 +1,34 @@
+ook: -42 dBm on-off keyed pattern 0-1-0-1 with 4 us bits
+.include $ROOT/spice/envelope_detector.spice
+.include $ROOT/benches/stimulus.spice
+* Gear with a tight reltol: trapezoidal integration drifts the megohm bias and load nodes at 3.3 GHz.
+.option method=gear reltol=1e-4
+.option sparse
+
+* SUPPLY AND REFERENCE
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 1
+xiref iref vdd iref_source scale={iref_scale}
+
+* 50 OHM SOURCE WITH ROUTING
+venv env 0 pwl(0 0 4u 0 4.02u 1 8u 1 8.02u 0 12u 0 12.02u 1)
+xgen emf env 0 rf_generator fin={fin} pin=-42
+vac emf emf_ac dc 0 ac 1
+rsource emf_ac rfin 50
+crouting rfin 0 50f
+
+* DEVICE UNDER TEST AND ADC LOAD
+xdut rfin out iref vdd 0 envelope_detector
+cadc out 0 2p
+
+.save v(out)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 15p 16u 0 15p
+wrdata tran.txt v(out)
+noise v(out) vac dec 20 1k 1meg
+setplot noise1
+wrdata noise.txt onoise_spectrum
+.endc
+.end

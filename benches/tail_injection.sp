@@ -1,0 +1,57 @@
+tail_injection: the detector with and without its injection capacitors at -42 dBm
+.include $ROOT/spice/envelope_detector.spice
+.include $ROOT/benches/stimulus.spice
+* Gear with a tight reltol: trapezoidal integration drifts the megohm bias and load nodes at 3.3 GHz.
+.option method=gear reltol=1e-4
+.option sparse
+
+* The same detector with tail_inject left out, so the tail gates see only their bias feed.
+.subckt detector_without_injection rfin out iref vdd vss
+xbalun rfin inp inn vg vss lattice_balun
+xcore inp inn tga tgb a b vg ibt ibg ibl vdd vss rectifier_core
+xbias iref ibt ibg ibl ibo vbase vdd vss bias
+xnetwork a b out vbase inm inp_amp vss difference_network
+xamp inp_amp inm out ibo vdd vss opamp
+cw_a a vss 10f
+cw_b b vss 10f
+cw_out out vss 20f
+.ends detector_without_injection
+
+* SUPPLY AND REFERENCES
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 1
+xiref_with iref_with vdd iref_source scale={iref_scale}
+xiref_without iref_without vdd iref_source scale={iref_scale}
+
+* TWO 50 OHM SOURCES
+venv env 0 pwl(0 0 100n 0 120n 1)
+xgen_with emf_with env 0 rf_generator fin={fin} pin=-42
+vac_with emf_with emf_ac_with dc 0 ac 1
+rsource_with emf_ac_with rfin_with 50
+crouting_with rfin_with 0 50f
+xgen_without emf_without env 0 rf_generator fin={fin} pin=-42
+vac_without emf_without emf_ac_without dc 0 ac 1
+rsource_without emf_ac_without rfin_without 50
+crouting_without rfin_without 0 50f
+
+* DETECTORS
+xwith rfin_with out_with iref_with vdd 0 envelope_detector
+cadc_with out_with 0 2p
+xwithout rfin_without out_without iref_without vdd 0 detector_without_injection
+cadc_without out_without 0 2p
+
+.save v(out_with) v(out_without) v(xwith.inp) v(xwith.inn) v(xwithout.inp) v(xwithout.inn)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 15p 6u 0 15p
+wrdata tran_with.txt v(out_with) v(xwith.inp) v(xwith.inn)
+wrdata tran_without.txt v(out_without) v(xwithout.inp) v(xwithout.inn)
+noise v(out_with) vac_with dec 20 1k 1meg
+setplot noise1
+wrdata noise_with.txt onoise_spectrum
+noise v(out_without) vac_without dec 20 1k 1meg
+setplot noise2
+wrdata noise_without.txt onoise_spectrum
+.endc
+.end

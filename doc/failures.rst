@@ -1,0 +1,71 @@
+Design failures
+===============
+
+Each failure met during design, with its cause and the fix. Figures are from
+schematic simulations at the corner named.
+
+Rectifier and balun
+-------------------
+
+Pair gate bias above the mirror's compliance at ss_cold
+   The ibg pin sat at 1.293 V at 1.62 V supply, above the vdd - 0.35 V that
+   the bias block's pfet mirror needs. Two standard-threshold diodes were
+   stacked. The bottom diode is now an nfet_01v8_lvt, which gives 1.18 V.
+
+Tail gate capacitance cancelled the injection
+   Tails of 10/1 have about 44 fF of gate capacitance. With Cinj this added
+   52 fF at each input and cost about 1.7 dB of gate drive, as much as the
+   injection gained. The tails are now 10/0.5 (about 22 fF) with a Cinj of
+   150 fF.
+
+Slow drift of the megohm nodes in RF transients
+   With the default trapezoidal integration the bias lines, vg and node A
+   drifted by tens of nA equivalent over a few microseconds at 3.3 GHz, and
+   results changed when a second circuit shared the deck. Every RF deck now
+   runs Gear integration with reltol 1e-4, and the bias filter resistors
+   were cut from 240 kOhm to about 50 kOhm.
+
+Averaged drain current depended on the time step
+   An average of the RF drain current over a window moved with the step
+   size. The rectifier block deck now reads the settled step of
+   v(b) - v(a) and divides it by the impedance at A from an AC run.
+
+CL pole too low
+   A 3 x 3 um CL put the RL-CL pole at 4.3 MHz, below five times the loop
+   crossover. A 2 x 2 um CL gives 5.07 MHz, which leaves no margin for the
+   extracted body capacitance of RL.
+
+ngspice deck traps
+   A node named ``gt`` parses as an operator, ``$&vec[i]`` fails inside
+   echo, and ``reset`` drops the save list. Nodes were renamed, values are
+   copied with ``let`` first, and the save list is given again after a reset.
+
+Op-amp and difference network
+-----------------------------
+
+Clip recovery of 3.4 us at typical
+   With Cc at 1.5 pF and a 2 uA sink, recovery from the rail was slew
+   limited, because the 1 uA tail charged Cc and the sink had to supply both
+   the 2 pF load and the Cc current. The sink is now three units and the
+   driver six copies of the mirror load, with Cc at 1.0 pF (2.0 us).
+
+Recovery of 2.89 us at the passives-against-transistors crossing
+   At ff, 85 C, 1.62 V with high R and C the R2 C2 decay took most of the
+   3 us. C2 went from 0.25 to 0.21 pF and Cc from 1.0 to 0.82 pF, which
+   gives 2.17 us there and a 1.02 MHz crossover at typical.
+
+Integrated noise printed empty
+   ngspice 45 skips plot numbers, so ``setplot noise2`` did not reach the
+   integrated noise. The bench reads ``onoise_total`` from the current plot
+   right after the analysis.
+
+Benches
+-------
+
+Supply value inside the control block
+   ``{vdd}`` is not expanded inside ``.control``, so the power bench's
+   expression failed. The bench now measures the supply node's voltage.
+
+Column names in post commands
+   Post commands run through the shell, which read ``v(out_with)`` as a
+   subshell. The names are quoted in the configuration.

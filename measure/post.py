@@ -1,0 +1,214 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import MeasureError
+from .envelope import burst_edges, ook_steps, output_offset, step_levels
+from .loop import phase_margin, tian_loop_gain
+from .noise import BAND, integrated_noise
+from .sensitivity import detuning_db, sensitivity_dbm, snr_db
+from .waveform import tone_amplitude
+from .wrdata import read_complex, read_real
+
+OUT = "v(out)"
+VBASE = "v(vbase)"
+INP = "v(inp)"
+INN = "v(inn)"
+NOISE = "onoise_spectrum"
+LOOP_VECTORS = ("v1", "i1", "v2", "i2")
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    if not Path(folder).is_dir():
+        raise MeasureError(f"SIGNOFF_DIR {folder} is not a folder")
+    return Path(folder)
+
+
+def supply():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD '{text}' is not a number") from None
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise MeasureError(f"SIGNOFF_VDD '{text}' is not a positive supply")
+    return vdd
+
+
+def read_out(name, extra=(), out=OUT):
+    table = read_real(run_dir() / name, (out, *extra))
+    return table["time"], table
+
+
+def noise_rms(name):
+    table = read_real(run_dir() / name, (NOISE,), scale="frequency")
+    return integrated_noise(table["frequency"], table[NOISE])
+
+
+def measured_sensitivity(tran, noise, args, out=OUT):
+    t, table = read_out(tran, out=out)
+    step = step_levels(t, table[out], args.on, args.off, args.base_width).step
+    rms = noise_rms(noise)
+    return step, rms, sensitivity_dbm(args.pin, step, rms)
+
+
+# BENCHES
+def burst(args):
+    t, table = read_out(args.tran)
+    edges = burst_edges(t, table[OUT], args.on, args.off, args.base_width)
+    levels = step_levels(t, table[OUT], args.on, args.off, args.base_width)
+    report("rise_us", edges.rise * 1e6)
+    report("fall_us", edges.fall * 1e6)
+    report("step_mv", levels.step * 1e3)
+
+
+def step(args):
+    t, table = read_out(args.tran)
+    report("step_mv", step_levels(t, table[OUT], args.on, args.off, args.base_width).step * 1e3)
+
+
+def noise(args):
+    report("noise_uv", noise_rms(args.noise) * 1e6)
+
+
+def ook(args):
+    t, table = read_out(args.tran)
+    smallest = float(ook_steps(t, table[OUT], args.t0, args.bit).min())
+    rms = noise_rms(args.noise)
+    report("step_mv", smallest * 1e3)
+    report("noise_uv", rms * 1e6)
+    report("snr_db", snr_db(smallest, rms))
+
+
+def sensitivity(args):
+    step_size, rms, power = measured_sensitivity(args.tran, args.noise, args)
+    report("step_mv", step_size * 1e3)
+    report("noise_uv", rms * 1e6)
+    print(f"estimate: step at {args.pin:g} dBm scaled as square law to 10 dB SNR over {BAND[0]:g} Hz to {BAND[1]:g} Hz")
+    report("sensitivity_dbm", power)
+
+
+def tail_injection(args):
+    results = {}
+    for case in ("with", "without"):
+        tran, noise_file = getattr(args, f"tran_{case}"), getattr(args, f"noise_{case}")
+        out, inp, inn = (getattr(args, f"{node}_{case}") for node in ("out", "inp", "inn"))
+        step_size, rms, power = measured_sensitivity(tran, noise_file, args, out)
+        t, table = read_out(tran, (inp, inn), out)
+        drive = tone_amplitude(t, table[inp] - table[inn], args.fin, args.drive_from, args.drive_to, f"drive {case}")
+        results[case] = (step_size, rms, power, drive)
+
+    gain = results["without"][2] - results["with"][2]
+    detuning = detuning_db(results["with"][3], results["without"][3])
+
+    print("estimate: sensitivities scaled as square law to 10 dB SNR, with and without injection")
+    for case in ("with", "without"):
+        step_size, rms, power, drive = results[case]
+        report(f"step_mv_{case}", step_size * 1e3)
+        report(f"noise_uv_{case}", rms * 1e6)
+        report(f"sensitivity_dbm_{case}", power)
+        report(f"drive_mv_{case}", drive * 1e3)
+    report("gain_db", gain)
+    report("detuning_db", detuning)
+
+
+def offset(args):
+    vdd = supply()
+    t, table = read_out(args.tran, (args.vbase,))
+    report("offset_mv", output_offset(t, table[OUT], table[args.vbase], vdd) * 1e3)
+
+
+def loop(args):
+    table = read_complex(run_dir() / args.loop, LOOP_VECTORS)
+    gain = tian_loop_gain(*(table[name] for name in LOOP_VECTORS))
+    margin, crossover = phase_margin(table["frequency"], gain)
+    report("phase_margin_deg", margin)
+    report("crossover_hz", crossover)
+
+
+# COMMAND LINE
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m measure.post", description="Figures from the files of one bench run in SIGNOFF_DIR.")
+    benches = top.add_subparsers(dest="bench", required=True)
+
+    def bench(name, function, help_text):
+        command = benches.add_parser(name, help=help_text)
+        command.set_defaults(function=function)
+        return command
+
+    def burst_timing(command, off_required):
+        command.add_argument("--on", type=float, required=True, help="burst on edge, s")
+        command.add_argument("--off", type=float, required=off_required, default=None, help="burst off edge, s (default: end of data)")
+        command.add_argument("--base-width", type=float, default=None, help="baseline window before the on edge, s (default: a tenth of the on-time)")
+
+    command = bench("burst", burst, "rise, fall and step of the envelope")
+    burst_timing(command, True)
+    command.add_argument("--tran", default="tran.txt")
+
+    command = bench("step", step, "envelope step")
+    burst_timing(command, False)
+    command.add_argument("--tran", default="tran.txt")
+
+    command = bench("noise", noise, "output noise from 1 kHz to 1 MHz")
+    command.add_argument("--noise", default="noise.txt")
+
+    command = bench("ook", ook, "smallest step of a 0-1-0-1 pattern against the noise")
+    command.add_argument("--t0", type=float, required=True, help="start of the first bit, s")
+    command.add_argument("--bit", type=float, required=True, help="bit time, s")
+    command.add_argument("--tran", default="tran.txt")
+    command.add_argument("--noise", default="noise.txt")
+
+    command = bench("sensitivity", sensitivity, "input power for 10 dB output SNR")
+    burst_timing(command, False)
+    command.add_argument("--pin", type=float, required=True, help="input power of the burst, dBm")
+    command.add_argument("--tran", default="tran.txt")
+    command.add_argument("--noise", default="noise.txt")
+
+    command = bench("tail_injection", tail_injection, "sensitivity gain from tail injection")
+    burst_timing(command, False)
+    command.add_argument("--pin", type=float, required=True, help="input power of the burst, dBm")
+    command.add_argument("--fin", type=float, required=True, help="carrier frequency, Hz")
+    command.add_argument("--drive-from", type=float, required=True, help="start of the gate drive window, s")
+    command.add_argument("--drive-to", type=float, required=True, help="end of the gate drive window, s")
+    command.add_argument("--tran-with", default="tran_with.txt")
+    command.add_argument("--tran-without", default="tran_without.txt")
+    command.add_argument("--noise-with", default="noise_with.txt")
+    command.add_argument("--noise-without", default="noise_without.txt")
+    for case in ("with", "without"):
+        command.add_argument(f"--out-{case}", default=OUT, help="column of the detector output")
+        command.add_argument(f"--inp-{case}", default=INP, help="column of the positive gate")
+        command.add_argument(f"--inn-{case}", default=INN, help="column of the negative gate")
+
+    command = bench("offset", offset, "output offset against vbase")
+    command.add_argument("--tran", default="tran.txt")
+    command.add_argument("--vbase", default=VBASE, help="column of the baseline reference")
+
+    command = bench("loop", loop, "phase margin by Tian's method")
+    command.add_argument("--loop", default="loop.txt")
+
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        args.function(args)
+    except MeasureError as error:
+        print(f"post {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
