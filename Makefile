@@ -6,7 +6,7 @@ PYTHON := python3
 CELLS := lattice_balun tail_inject rectifier_core bias opamp difference_network
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist models test demo rectifier-rf balun-drive opamp-loop clean
+.PHONY: all netlist models schematics test demo rectifier-rf balun-drive opamp-loop clean
 
 all: netlist models
 
@@ -27,6 +27,13 @@ build/xschem/%.spice: cells/%.sch | build/xschem $(HOME)/.xschem
 
 build/xschem:
 	mkdir -p $@
+
+# GENERATED SCHEMATICS
+# The RF cells and the amplifier are written by scripts; bias is drawn by hand.
+schematics:
+	$(PYTHON) cells/generate/rectifier.py cells
+	$(PYTHON) cells/generate/balun.py cells
+	$(PYTHON) cells/generate/amplifier.py cells/generate/amplifier.json cells
 
 # xschem exits 1 with no netlist where HOME has no .xschem
 $(HOME)/.xschem:

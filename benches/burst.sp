@@ -10,7 +10,7 @@ rsupply vdd_source vdd 1
 xiref iref vdd iref_source scale={iref_scale}
 
 * 50 OHM SOURCE WITH ROUTING
-venv env 0 pwl(0 0 100n 0 120n 1 5u 1 5.02u 0)
+venv env 0 pwl(0 0 100n 0 120n 1 4u 1 4.02u 0)
 xgen emf env 0 rf_generator fin={fin} pin=-30
 vac emf emf_ac dc 0 ac 1
 rsource emf_ac rfin 50
@@ -20,11 +20,11 @@ crouting rfin 0 50f
 xdut rfin out iref vdd 0 envelope_detector
 cadc out 0 2p
 
-.save v(out)
 .control
+save v(out)
 set wr_singlescale
 set wr_vecnames
-tran 15p 10u 0 15p
+tran 15p 8u 0 15p
 wrdata tran.txt v(out)
 .endc
 .end

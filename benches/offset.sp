@@ -12,8 +12,8 @@ crouting rfin 0 50f
 xdut rfin out iref vdd 0 envelope_detector
 cadc out 0 2p
 
-.save v(out) v(xdut.vbase)
 .control
+save v(out) v(xdut.vbase)
 set wr_singlescale
 set wr_vecnames
 tran 10n 10u

@@ -21,14 +21,15 @@ crouting rfin 0 50f
 xdut rfin out iref vdd 0 envelope_detector
 cadc out 0 2p
 
-.save v(out)
 .control
+save v(out)
 set wr_singlescale
 set wr_vecnames
 tran 15p 16u 0 15p
 wrdata tran.txt v(out)
-noise v(out) vac dec 20 1k 1meg
-setplot noise1
+delete all
+noise v(out) vac dec 20 100 10meg
+setplot previous
 wrdata noise.txt onoise_spectrum
 .endc
 .end

@@ -14,14 +14,20 @@ crouting rfin 0 50f
 xdut rfin out iref vdd 0 envelope_detector
 cadc out 0 2p
 
-.save v(out) v(vdd_source) i(vsupply)
 .control
+save v(out) v(vdd_source) i(vsupply) v(xdut.a) v(xdut.b) v(xdut.inm)
 tran 10n 40u
 meas tran supply_current avg i(vsupply) from=30u to=40u
 meas tran supply_voltage avg v(vdd_source) from=30u to=40u
 meas tran out_idle avg v(out) from=30u to=40u
+meas tran a_idle avg v(xdut.a) from=30u to=40u
+meas tran b_idle avg v(xdut.b) from=30u to=40u
+meas tran amplifier_input_idle avg v(xdut.inm) from=30u to=40u
 let power_uw = -supply_current*supply_voltage*1e6
 echo "power_uw = $&power_uw"
 echo "out_idle_v = $&out_idle"
+echo "a_idle_v = $&a_idle"
+echo "b_idle_v = $&b_idle"
+echo "amplifier_input_idle_v = $&amplifier_input_idle"
 .endc
 .end

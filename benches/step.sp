@@ -2,7 +2,7 @@ step: -35 dBm burst at the output into 2 pF
 .include $ROOT/spice/envelope_detector.spice
 .include $ROOT/benches/stimulus.spice
 * Gear with a tight reltol: trapezoidal integration drifts the megohm bias and load nodes at 3.3 GHz.
-.option method=gear
+.option method=gear reltol=1e-4
 
 * SUPPLY AND REFERENCE
 vsupply vdd_source 0 {vdd}
@@ -20,11 +20,11 @@ crouting rfin 0 50f
 xdut rfin out iref vdd 0 envelope_detector
 cadc out 0 2p
 
-.save v(out)
 .control
+save v(out)
 set wr_singlescale
 set wr_vecnames
-tran 15p 4u 0 15p
+tran 15p 5u 0 15p
 wrdata tran.txt v(out)
 .endc
 .end

@@ -40,18 +40,19 @@ cadc_with out_with 0 2p
 xwithout rfin_without out_without iref_without vdd 0 detector_without_injection
 cadc_without out_without 0 2p
 
-.save v(out_with) v(out_without) v(xwith.inp) v(xwith.inn) v(xwithout.inp) v(xwithout.inn)
 .control
+save v(out_with) v(out_without) v(xwith.inp) v(xwith.inn) v(xwithout.inp) v(xwithout.inn)
 set wr_singlescale
 set wr_vecnames
-tran 15p 6u 0 15p
+tran 15p 5u 0 15p
 wrdata tran_with.txt v(out_with) v(xwith.inp) v(xwith.inn)
 wrdata tran_without.txt v(out_without) v(xwithout.inp) v(xwithout.inn)
-noise v(out_with) vac_with dec 20 1k 1meg
-setplot noise1
+delete all
+noise v(out_with) vac_with dec 20 100 10meg
+setplot previous
 wrdata noise_with.txt onoise_spectrum
-noise v(out_without) vac_without dec 20 1k 1meg
-setplot noise2
+noise v(out_without) vac_without dec 20 100 10meg
+setplot previous
 wrdata noise_without.txt onoise_spectrum
 .endc
 .end

@@ -103,7 +103,7 @@ C {lab_pin.sym} 1420 -420 0 0 {name=l43 lab=vbase}
 C {lab_pin.sym} 1380 -450 0 0 {name=l44 lab=pgate}
 C {lab_pin.sym} 1420 -480 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1420 -450 0 0 {name=l46 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 1400 -200 0 0 {name=RB W=0.35 L=310 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 -200 0 0 {name=RB W=0.35 L=345 model=res_high_po spiceprefix=X mult=1}
 T {sets the baseline with the network's return current} 1430 -210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 -230 0 0 {name=l47 lab=vbase}
 C {lab_pin.sym} 1400 -170 0 0 {name=l48 lab=vss}
