@@ -109,3 +109,54 @@ R2) came later from another reading of the plan.
        corner, and it must also be checked against the sensitivity runs at
        2.7 and 3.9 GHz.
      - on the pending list with the model
+
+Offset budget
+-------------
+
+Offset over step is the mismatch current at A over the rectified current,
+whatever the transimpedance, so each term is given as a current at A and as
+its share at ``out`` through the 2.13 MOhm from A to ``out`` at typical (the
+-35 dBm step of 300 mV over the 140.7 nA of ``make rectifier-rf``). Only the
+total comes from a mismatch run. The terms are hand analysis from the device
+areas, with Avt of 3.4 mV um for nfet_01v8 and about 4.5 mV um for
+pfet_01v8, and were not run one at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Current at A (nA, 1 sigma)
+     - At out (mV)
+     - Source
+   * - Four pairs, main against replica
+     - 15.0
+     - 32
+     - hand analysis
+   * - Four tails, share p = 1/4 to A
+     - 16.7
+     - 36
+     - hand analysis
+   * - Two load sources (8/8, 0.4 uA)
+     - 3.7
+     - 8
+     - hand analysis
+   * - RL against RL'
+     - 0.6
+     - 1
+     - hand analysis
+   * - Op-amp, input offset 1.9 mV times (1 + G)
+     -
+     - 10
+     - hand analysis
+   * - Network ratio times the common mode
+     -
+     - 2
+     - hand analysis
+   * - Root sum of squares
+     - 
+     - 50
+     - hand analysis
+   * - Whole detector, 50 samples
+     - 24.5
+     - 52.3
+     - mismatch run, offset bench at tt

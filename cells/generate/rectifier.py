@@ -10,7 +10,7 @@ P = dict(
     load_w=8, load_l=8, load_nf=2, load_units=2, ref_units=5,
     rl_l=1210, riso_l=110, rfilt_l=55,
     cl_w=2, cl_l=2, cf_w=16, cf_l=16,
-    inj_w=8.5, inj_l=8.5, inj_swap=True,
+    inj_w=8.5, inj_l=8.5,
 )
 
 def core(path):
@@ -103,10 +103,12 @@ def core(path):
     s.write(path)
 
 
-def inject(path, swap=False):
+def inject(path):
     s = Sheet('rectifier.py')
-    pairs = (('inp', 'tga'), ('inn', 'tgb')) if not swap else (('inp', 'tgb'), ('inn', 'tga'))
-    for k, (top, bottom) in enumerate(pairs):
+
+    # Each tail gate takes the input opposite to its own pair's small gate. With small
+    # gate-to-source MIMs the tail's RF current steers the pair, and only this phase adds at A.
+    for k, (top, bottom) in enumerate((('inp', 'tgb'), ('inn', 'tga'))):
         s.mim('CI%d' % (k + 1), 260 * k, 0, P['inj_w'], P['inj_l'], top, bottom,
               'about 6x tail Cg, drives the tail in antiphase to its small gate' if k == 0 else None)
     for net in ('inp', 'inn', 'tga', 'tgb'):
@@ -117,4 +119,4 @@ def inject(path, swap=False):
 if __name__ == '__main__':
     folder = Path(sys.argv[1])
     core(folder / 'rectifier_core.sch')
-    inject(folder / 'tail_inject.sch', P['inj_swap'])
+    inject(folder / 'tail_inject.sch')
