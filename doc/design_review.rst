@@ -22,16 +22,19 @@ R2) came later from another reading of the plan.
        near 0.6 GHz and the quasi-static conversion drops by about 4 dB.
      - blocks sensitivity and output_step
      - Each gate is tied to its pair's common source by MIM capacitors in
-       the ratio 1:N, and the source junction is kept small.
+       the ratio 1:N, and the source junction is kept small. With the
+       injection below, 3.3 GHz now converts 2.3 dB better than 100 MHz.
      - ``make rectifier-rf`` (100 MHz against 3.3 GHz), sensitivity and
        step benches
    * - 2
      - Tail injection that relies on the tail's RF current steering the
        pair gives 0.0 to 0.3 dB, against 1.5 dB.
      - blocks tail_injection_gain
-     - The injection acts through the tail's own square law in weak
-       inversion, with Cinj several times the tail's gate capacitance and
-       node A fed by the small drains, where both terms add.
+     - The case held for the first cut (1.08 dB). The gate-to-source MIMs
+       were then shrunk to 1 x 1 um, so the tails' RF current steers the
+       pairs again, and each tail is driven opposite to its own pair's
+       small gate, where this term adds to the tail's square law. Node A is
+       fed by the small drains. 2.53 dB at typical.
      - tail_injection bench, which also prints the share due to the
        lattice's detuning
    * - 3
@@ -96,8 +99,9 @@ R2) came later from another reading of the plan.
        p = 1/(N+1): 1.49 dB at N = 6 and less for larger N, before any
        coupling loss.
      - blocks tail_injection_gain
-     - N near 3, which raises the ideal ratio to about 2.2 dB, and Cinj at
-       least six times the tail's gate capacitance.
+     - N = 3 and Cinj about seven times the tail's gate capacitance. The
+       first cut still gave 1.08 dB, because the capacitors take most of
+       the tails' RF current as the case says. The fix is that of finding 2.
      - tail_injection bench
    * - R2
      - A model with no frequency response gives the same step at 3.9 GHz as
