@@ -6,7 +6,7 @@ PYTHON := python3
 CELLS := lattice_balun tail_inject rectifier_core bias opamp difference_network
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist models schematics test demo rectifier-rf balun-drive opamp-loop clean
+.PHONY: all netlist models schematics test demo rectifier-rf balun-drive opamp-loop res-high-po clean
 
 all: netlist models
 
@@ -61,6 +61,8 @@ balun-drive: netlist models
 	$(call BLOCK_RUN,balun_drive)
 opamp-loop: netlist models
 	$(call BLOCK_RUN,opamp_loop)
+res-high-po: models
+	$(call BLOCK_RUN,res_high_po)
 
 clean:
 	rm -rf build

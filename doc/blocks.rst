@@ -86,3 +86,12 @@ The op-amp and difference network (gain 4) with stand-ins for nodes A and B
 1.07 us for a 150 mV step at A, recovery from the rail in 1.99 us, and
 396 uV rms of output noise from 1 kHz to 1 MHz. The op-amp's two stages draw
 3.7 uA. The whole detector's loop is in the results table of the README.
+
+Kit check of res_high_po
+------------------------
+
+``make res-high-po`` runs one 0.35 x 501.6 um unit, the unit of the
+difference network. It gives 489.5, 500.0 and 516.8 kOhm at -20, 27 and
+85 C, so the model carries its temperature coefficient in ngspice, and
+91.04 nV/sqrt(Hz) of noise at 27 C, equal to 4kTR of that resistance, so it
+makes thermal noise.

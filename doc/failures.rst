@@ -35,6 +35,28 @@ CL pole too low
    crossover. A 2 x 2 um CL gives 5.07 MHz, which leaves no margin for the
    extracted body capacitance of RL.
 
+Tail injection of 1.08 dB in the first cut
+   With 2.2 x 2.2 um gate-to-source MIMs the sources held at RF, so only
+   the tails' own square law was left, and the coupling loss through Cinj
+   took it below the 1.5 dB row (1.08 dB in the whole detector). The MIMs
+   were shrunk to 1 x 1 um, which lets the tails' RF current steer the
+   pairs, and the injection capacitors were moved so that each tail is
+   driven opposite to its own pair's small gate. With the old orientation
+   this term subtracts (-3.85 dB at equal drive in a block run with 10/2
+   tails). 2.53 dB now.
+
+Step against offset
+   The output step and the offset share the transimpedance from A to out,
+   so their ratio is set by the rectified current over the mismatch
+   current. The first cut gave 58 nA at ff_hot against 27 nA of mismatch,
+   so no gain met both the 200 mV step at every corner and the 60 mV
+   sigma. Smaller gate-to-source MIMs (more drive), longer loads and the
+   injection fix raised the current to 99 nA at the same mismatch. The
+   network gain went from 2.5 to 4 and RL from 1.0 to 1.1 MOhm, which puts
+   the step at 214.7 mV at ff_hot and the sigma at 52.3 mV. Attempts that
+   did not help: pairs on nfet_01v8_lvt (mismatch), pairs of 5/0.5, N = 4
+   (injection), and larger tails (their gate capacitance costs drive).
+
 ngspice deck traps
    A node named ``gt`` parses as an operator, ``$&vec[i]`` fails inside
    echo, and ``reset`` drops the save list. Nodes were renamed, values are
@@ -69,3 +91,28 @@ Supply value inside the control block
 Column names in post commands
    Post commands run through the shell, which read ``v(out_with)`` as a
    subshell. The names are quoted in the configuration.
+
+Noise analysis with a save list
+   A ``.save`` line leaves ``.noise`` with no data in ngspice 45. The decks
+   give the save list in the control block and clear it with
+   ``delete all`` before the noise analysis, and read the spectrum with
+   ``setplot previous`` because plot numbers are not dependable.
+
+Time step of the RF transients
+   With Gear and the default reltol the -35 dBm step read 144 mV against
+   108 mV with reltol 1e-4 (first cut, typical). Reltol 2e-5 moved the
+   -42 dBm step by only 0.6%, but a 5 ps maximum step raised it by 17%,
+   because Gear damps the balun's resonance. CI keeps 15 ps and reltol
+   1e-4 for its run time, so its RF figures are conservative.
+
+Baseline window of the burst benches
+   The post took a tenth of the on-time as its baseline window, longer
+   than the 100 ns before the burst. The window is now given as 90 ns.
+
+A planted fault that the design did not fail
+   A carrier capacitor CL drawn 20 x 20 um instead of 2 x 2 um was tried as
+   the planted fault on the loop row. It raised the phase margin instead,
+   because C2 across R2 sets the loop and node A's pole only makes A a
+   better AC ground. The planted fault is now the injection capacitors
+   drawn to the wrong tails, which the tail injection row catches
+   (0.97 dB).

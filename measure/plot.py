@@ -6,7 +6,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from . import MeasureError
+from . import exit_status
 from .wrdata import read_real
 
 
@@ -39,12 +39,7 @@ def main(argv=None):
     command.add_argument("--title", default="")
     command.add_argument("--bit", type=float, default=None, help="bit time of a keyed pattern, s")
     args = command.parse_args(argv)
-    try:
-        envelope_plot(args.tran, args.png, args.title, args.bit)
-    except MeasureError as error:
-        print(f"plot: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return exit_status("plot", lambda: envelope_plot(args.tran, args.png, args.title, args.bit))
 
 
 if __name__ == "__main__":

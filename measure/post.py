@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import MeasureError
+from . import MeasureError, exit_status
 from .envelope import burst_edges, ook_steps, output_offset, step_levels
 from .loop import phase_margin, tian_loop_gain
 from .noise import BAND, integrated_noise
@@ -202,12 +202,7 @@ def parser():
 
 def main(argv=None):
     args = parser().parse_args(argv)
-    try:
-        args.function(args)
-    except MeasureError as error:
-        print(f"post {args.bench}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return exit_status(f"post {args.bench}", lambda: args.function(args))
 
 
 if __name__ == "__main__":

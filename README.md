@@ -7,8 +7,9 @@ receiver can sleep. It runs from 1.62 to 1.98 V over -20 to 85 C.
 
 There is no LNA. A lumped LC balun gives passive voltage gain into a full-wave
 unbalanced source-coupled (USC) rectifier in weak inversion. Part of the input
-is injected into the gates of the rectifier's tail sources, which adds the
-tails' own square-law term to the rectified current. A matched replica with no
+is injected into the gates of the rectifier's tail sources, each tail driven
+opposite to its own pair's small gate, so that the tails' RF current and
+their own square law both add to the rectified current. A matched replica with no
 RF input sets the baseline, and a two-stage Miller op-amp wired as a
 difference amplifier filters the difference and drives 2 pF.
 
@@ -33,7 +34,38 @@ difference amplifier filters the difference and drives 2 pF.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from
+the CI run `signoff run signoff/detector.toml` on the committed design, at
+the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C, IREF
++10%) and ff_hot (1.98 V, 85 C, low R and C, IREF -10%). The worst corner is
+given. Sensitivity is an estimate: the transient step at -42 dBm scaled as a
+square law to 10 dB SNR against the `.noise` output noise from 1 kHz to
+1 MHz.
+
+| Row | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| sensitivity | at most -42 dBm | -46.6 dBm | ff_hot, 2.7 GHz | schematic |
+| tail_injection_gain | at least 1.5 dB | 2.53 dB, of which 0.19 dB from the lattice's detuning | tt, 3.3 GHz | schematic |
+| output_step (-35 dBm, 2 pF) | at least 200 mV | 214.7 mV (300.0 at tt) | ff_hot | schematic |
+| offset_sigma (50 samples) | at most 60 mV | 52.3 mV | tt | schematic, mismatch run |
+| rise_time (-30 dBm) | at most 3 us | 1.31 us | ss_cold | schematic |
+| fall_time (-30 dBm) | at most 3 us | 1.41 us | ss_cold | schematic |
+| phase_margin | at least 55 deg | 76.7 deg at 0.68 MHz | ff_hot | schematic |
+| supply_power | at most 30 uW | 27.2 uW | tt | schematic |
+| function_typical (OOK SNR) | at least 10 dB | 30.1 dB | tt, 3.3 GHz | schematic |
+| function (OOK SNR) | at least 10 dB | 19.2 dB | ff_hot, 2.7 GHz | schematic |
+| model_agreement | at most 10% | not built | | pending |
+| sensitivity_stretch | at most -48 dBm | -52.0 dBm | tt, 3.3 GHz | schematic |
+| monotonic_stretch | at most 1 mV | not built | | pending |
+
+The RF transients use Gear integration with a 15 ps maximum step, which
+damps the balun's resonance. A 5 ps step gave a 17% larger output step at
+-42 dBm, so the RF figures above are conservative.
+
+![-42 dBm OOK at 3.3 GHz](doc/ook_tt.png)
+
+The plot is the output of the ook bench at tt and 3.3 GHz from the same CI
+run (schematic): the pattern 0-1-0-1 with 4 us bits at -42 dBm.
 
 ## Sign-off
 
@@ -55,7 +87,10 @@ make test     # tests of the measurement code and the schematic generators
 ```
 
 `bash .ci/run` builds everything, runs the tests and then `signoff run` on
-every configuration in `signoff/`.
+every configuration in `signoff/`, prints the pending list and each bench's
+wall time. On 8 cores the run behind the results table took 1591 s
+(26.5 minutes), of which the specification's benches took 1098 s and the
+planted fault 488 s. The longest single run is an ook run of 588 s.
 
 ## Repository
 
