@@ -13,10 +13,10 @@ xdut rfin out iref vdd 0 envelope_detector
 cadc out 0 2p
 
 .control
-save v(out) v(xdut.vbase)
+save v(out) v(xdut.xbody.vbase)
 set wr_singlescale
 set wr_vecnames
 tran 10n 10u
-wrdata tran.txt v(out) v(xdut.vbase)
+wrdata tran.txt v(out) v(xdut.xbody.vbase)
 .endc
 .end

@@ -15,14 +15,14 @@ xdut rfin out iref vdd 0 envelope_detector
 cadc out 0 2p
 
 .control
-save v(out) v(vdd_source) i(vsupply) v(xdut.a) v(xdut.b) v(xdut.inm)
+save v(out) v(vdd_source) i(vsupply) v(xdut.xbody.a) v(xdut.xbody.b) v(xdut.xbody.inm)
 tran 10n 40u
 meas tran supply_current avg i(vsupply) from=30u to=40u
 meas tran supply_voltage avg v(vdd_source) from=30u to=40u
 meas tran out_idle avg v(out) from=30u to=40u
-meas tran a_idle avg v(xdut.a) from=30u to=40u
-meas tran b_idle avg v(xdut.b) from=30u to=40u
-meas tran amplifier_input_idle avg v(xdut.inm) from=30u to=40u
+meas tran a_idle avg v(xdut.xbody.a) from=30u to=40u
+meas tran b_idle avg v(xdut.xbody.b) from=30u to=40u
+meas tran amplifier_input_idle avg v(xdut.xbody.inm) from=30u to=40u
 let power_uw = -supply_current*supply_voltage*1e6
 echo "power_uw = $&power_uw"
 echo "out_idle_v = $&out_idle"

@@ -5,18 +5,6 @@ tail_injection: the detector with and without its injection capacitors at -42 dB
 .option method=gear reltol=1e-4
 .option sparse
 
-* The same detector with tail_inject left out, so the tail gates see only their bias feed.
-.subckt detector_without_injection rfin out iref vdd vss
-xbalun rfin inp inn vg vss lattice_balun
-xcore inp inn tga tgb a b vg ibt ibg ibl vdd vss rectifier_core
-xbias iref ibt ibg ibl ibo vbase vdd vss bias
-xnetwork a b out vbase inm inp_amp vss difference_network
-xamp inp_amp inm out ibo vdd vss opamp
-cw_a a vss 10f
-cw_b b vss 10f
-cw_out out vss 20f
-.ends detector_without_injection
-
 * SUPPLY AND REFERENCES
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 1
@@ -37,16 +25,17 @@ crouting_without rfin_without 0 50f
 * DETECTORS
 xwith rfin_with out_with iref_with vdd 0 envelope_detector
 cadc_with out_with 0 2p
-xwithout rfin_without out_without iref_without vdd 0 detector_without_injection
+* tail_inject left out, so the tail gates see only their bias feed
+xwithout rfin_without out_without out_without inp_without inn_without tga_without tgb_without iref_without vdd 0 detector_body
 cadc_without out_without 0 2p
 
 .control
-save v(out_with) v(out_without) v(xwith.inp) v(xwith.inn) v(xwithout.inp) v(xwithout.inn)
+save v(out_with) v(out_without) v(xwith.inp) v(xwith.inn) v(inp_without) v(inn_without)
 set wr_singlescale
 set wr_vecnames
 tran 15p 5u 0 15p
 wrdata tran_with.txt v(out_with) v(xwith.inp) v(xwith.inn)
-wrdata tran_without.txt v(out_without) v(xwithout.inp) v(xwithout.inn)
+wrdata tran_without.txt v(out_without) v(inp_without) v(inn_without)
 delete all
 noise v(out_with) vac_with dec 20 100 10meg
 setplot previous

@@ -1,9 +1,15 @@
 * ENVELOPE DETECTOR TOP LEVEL
 .subckt envelope_detector rfin out iref vdd vss
+xbody rfin out out inp inn tga tgb iref vdd vss detector_body
+xinject inp inn tga tgb tail_inject
+.ends envelope_detector
+
+* Everything but the injection capacitors, with the op-amp output (drive) apart from out,
+* so that benches can remove tail_inject or break the loop without a copy of this wiring.
+.subckt detector_body rfin out drive inp inn tga tgb iref vdd vss
 
 * RF PATH
 xbalun rfin inp inn vg vss lattice_balun
-xinject inp inn tga tgb tail_inject
 xcore inp inn tga tgb a b vg ibt ibg ibl vdd vss rectifier_core
 
 * BIAS
@@ -11,10 +17,10 @@ xbias iref ibt ibg ibl ibo vbase vdd vss bias
 
 * DIFFERENCE AMPLIFIER
 xnetwork a b out vbase inm inp_amp vss difference_network
-xamp inp_amp inm out ibo vdd vss opamp
+xamp inp_amp inm drive ibo vdd vss opamp
 
 * ESTIMATED WIRE LOADS
 cw_a a vss 10f
 cw_b b vss 10f
 cw_out out vss 20f
-.ends envelope_detector
+.ends detector_body
