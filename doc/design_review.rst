@@ -161,6 +161,11 @@ pfet_01v8, and were not run one at a time.
      - 50
      - hand analysis
    * - Whole detector, 50 samples
-     - 24.5
-     - 52.3
+     - 27.8
+     - 59.2
      - mismatch run, offset bench at tt
+
+A sigma from 50 samples is uncertain by about 10%. An earlier run of the
+same circuit, whose netlist listed the instances in another order, gave
+52.3 mV. The tails and the pairs dominate, so they are where the margin
+must come from.

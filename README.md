@@ -46,8 +46,8 @@ square law to 10 dB SNR against the `.noise` output noise from 1 kHz to
 |---|---|---|---|---|
 | sensitivity | at most -42 dBm | -46.6 dBm | ff_hot, 2.7 GHz | schematic |
 | tail_injection_gain | at least 1.5 dB | 2.53 dB, of which 0.19 dB from the lattice's detuning | tt, 3.3 GHz | schematic |
-| output_step (-35 dBm, 2 pF) | at least 200 mV | 214.7 mV (300.0 at tt) | ff_hot | schematic |
-| offset_sigma (50 samples) | at most 60 mV | 52.3 mV | tt | schematic, mismatch run |
+| output_step (-35 dBm, 2 pF) | at least 200 mV | 214.6 mV (300.0 at tt) | ff_hot | schematic |
+| offset_sigma (50 samples) | at most 60 mV | 59.2 mV | tt | schematic, mismatch run |
 | rise_time (-30 dBm) | at most 3 us | 1.31 us | ss_cold | schematic |
 | fall_time (-30 dBm) | at most 3 us | 1.41 us | ss_cold | schematic |
 | phase_margin | at least 55 deg | 76.7 deg at 0.68 MHz | ff_hot | schematic |
@@ -61,6 +61,11 @@ square law to 10 dB SNR against the `.noise` output noise from 1 kHz to
 The RF transients use Gear integration with a 15 ps maximum step, which
 damps the balun's resonance. A 5 ps step gave a 17% larger output step at
 -42 dBm, so the RF figures above are conservative.
+
+The offset margin is thin. A sigma from 50 samples is uncertain by about
+10%, and the same circuit gave 52.3 mV in an earlier run whose netlist
+listed the instances in another order, which moves the fixed-seed draws onto
+other devices.
 
 ![-42 dBm OOK at 3.3 GHz](doc/ook_tt.png)
 
@@ -88,9 +93,9 @@ make test     # tests of the measurement code and the schematic generators
 
 `bash .ci/run` builds everything, runs the tests and then `signoff run` on
 every configuration in `signoff/`, prints the pending list and each bench's
-wall time. On 8 cores the run behind the results table took 1591 s
-(26.5 minutes), of which the specification's benches took 1098 s and the
-planted fault 488 s. The longest single run is an ook run of 588 s.
+wall time. On 8 cores the run behind the results table took 1624 s
+(27 minutes), of which the specification's benches took 1136 s and the
+planted fault 480 s. The longest single run is an ook run of 581 s.
 
 ## Repository
 
