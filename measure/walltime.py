@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from . import MeasureError
+from . import MeasureError, exit_status
 
 
 def run_seconds(run):
@@ -18,6 +18,8 @@ def run_seconds(run):
 
 def bench_times(spec):
     """Runs, total and longest wall time of each bench folder under a sign-off spec folder."""
+    if not Path(spec).is_dir():
+        raise MeasureError(f"{spec} is not a folder")
     benches = {}
     for bench in sorted(path for path in Path(spec).iterdir() if path.is_dir()):
         runs = [run_seconds(run) for run in sorted(bench.iterdir()) if run.is_dir()]
@@ -34,15 +36,14 @@ def main(argv=None):
     if not folders:
         print("walltime: give the spec folders of sign-off runs", file=sys.stderr)
         return 1
-    try:
+
+    def report():
         for spec in folders:
             print(f"bench wall time in {spec}")
             for name, (count, total, longest) in bench_times(spec).items():
                 print(f"  {name:16s} {count:3d} runs  {total:8.0f} s in all  {longest:6.0f} s longest")
-    except (MeasureError, OSError) as error:
-        print(f"walltime: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return exit_status("walltime", report)
 
 
 if __name__ == "__main__":

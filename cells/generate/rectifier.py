@@ -15,7 +15,6 @@ P = dict(
 
 def core(path):
     s = Sheet('rectifier.py')
-    x0, y0 = 0, 0
     col = 0
 
     def place():
