@@ -11,10 +11,11 @@ rsource rfin 0 50
 crouting rfin 0 50f
 
 * the probe sits between the op-amp output (drive) and all that it drives (out)
-xdut rfin out drive inp inn tga tgb iref vdd 0 detector_body
+xdut rfin out drive vref inp inn tga tgb iref vdd 0 detector_body
 xinject inp inn tga tgb tail_inject
 xloop out drive tian_probe
 cadc out 0 2p
+cnext vref 0 20f
 
 .control
 set wr_singlescale

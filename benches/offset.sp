@@ -9,14 +9,15 @@ xiref iref vdd iref_source scale={iref_scale}
 rsource rfin 0 50
 crouting rfin 0 50f
 
-xdut rfin out iref vdd 0 envelope_detector
+xdut rfin out vref iref vdd 0 envelope_detector
 cadc out 0 2p
+cnext vref 0 20f
 
 .control
-save v(out) v(xdut.xbody.vbase)
+save v(out) v(vref)
 set wr_singlescale
 set wr_vecnames
 tran 10n 10u
-wrdata tran.txt v(out) v(xdut.xbody.vbase)
+wrdata tran.txt v(out) v(vref)
 .endc
 .end

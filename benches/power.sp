@@ -11,8 +11,9 @@ xiref iref vdd iref_source scale={iref_scale}
 rsource rfin 0 50
 crouting rfin 0 50f
 
-xdut rfin out iref vdd 0 envelope_detector
+xdut rfin out vref iref vdd 0 envelope_detector
 cadc out 0 2p
+cnext vref 0 20f
 
 .control
 save v(out) v(vdd_source) i(vsupply) v(xdut.xbody.a) v(xdut.xbody.b) v(xdut.xbody.inm)

@@ -16,9 +16,10 @@ vac emf emf_ac dc 0 ac 1
 rsource emf_ac rfin 50
 crouting rfin 0 50f
 
-* DEVICE UNDER TEST AND ADC LOAD
-xdut rfin out iref vdd 0 envelope_detector
+* DEVICE UNDER TEST, ADC AND NEXT-STAGE LOADS
+xdut rfin out vref iref vdd 0 envelope_detector
 cadc out 0 2p
+cnext vref 0 20f
 
 .control
 save v(out)

@@ -23,11 +23,13 @@ rsource_without emf_ac_without rfin_without 50
 crouting_without rfin_without 0 50f
 
 * DETECTORS
-xwith rfin_with out_with iref_with vdd 0 envelope_detector
+xwith rfin_with out_with vref_with iref_with vdd 0 envelope_detector
 cadc_with out_with 0 2p
+cnext_with vref_with 0 20f
 * tail_inject left out, so the tail gates see only their bias feed
-xwithout rfin_without out_without out_without inp_without inn_without tga_without tgb_without iref_without vdd 0 detector_body
+xwithout rfin_without out_without out_without vref_without inp_without inn_without tga_without tgb_without iref_without vdd 0 detector_body
 cadc_without out_without 0 2p
+cnext_without vref_without 0 20f
 
 .control
 save v(out_with) v(out_without) v(xwith.inp) v(xwith.inn) v(inp_without) v(inn_without)

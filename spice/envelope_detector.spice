@@ -1,22 +1,22 @@
 * ENVELOPE DETECTOR TOP LEVEL
-.subckt envelope_detector rfin out iref vdd vss
-xbody rfin out out inp inn tga tgb iref vdd vss detector_body
+.subckt envelope_detector rfin out vref iref vdd vss
+xbody rfin out out vref inp inn tga tgb iref vdd vss detector_body
 xinject inp inn tga tgb tail_inject
 .ends envelope_detector
 
 * Everything but the injection capacitors, with the op-amp output (drive) apart from out,
 * so that benches can remove tail_inject or break the loop without a copy of this wiring.
-.subckt detector_body rfin out drive inp inn tga tgb iref vdd vss
+.subckt detector_body rfin out drive vref inp inn tga tgb iref vdd vss
 
 * RF PATH
 xbalun rfin inp inn vg vss lattice_balun
 xcore inp inn tga tgb a b vg ibt ibg ibl vdd vss rectifier_core
 
 * BIAS
-xbias iref ibt ibg ibl ibo vbase vdd vss bias
+xbias iref ibt ibg ibl ibo vref vdd vss bias
 
 * DIFFERENCE AMPLIFIER
-xnetwork a b out vbase inm inp_amp vss difference_network
+xnetwork a b out vref inm inp_amp vss difference_network
 xamp inp_amp inm drive ibo vdd vss opamp
 
 * ESTIMATED WIRE LOADS
