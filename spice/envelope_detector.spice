@@ -1,4 +1,8 @@
 * ENVELOPE DETECTOR TOP LEVEL
+
+* Self-capacitance of the balun's off-core inductors; the rows use the specification's model, which has none.
+.param inductor_cpar1=0 inductor_cpar2=0
+
 .subckt envelope_detector rfin out vref iref vdd vss
 xbody rfin out out vref inp inn tga tgb iref vdd vss detector_body
 xinject inp inn tga tgb tail_inject

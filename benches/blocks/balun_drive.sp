@@ -6,6 +6,7 @@
 .include build/xschem/rectifier_core.spice
 
 .param vsup=1.8
+.param inductor_cpar1=0 inductor_cpar2=0
 .param pin_dbm=-42
 .param emf={sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
 

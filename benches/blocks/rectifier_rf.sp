@@ -5,6 +5,7 @@
 .include build/xschem/tail_inject.spice
 .include build/xschem/rectifier_core.spice
 
+.param inductor_cpar1=0 inductor_cpar2=0
 .param vsup=1.8
 .param emf_rf=0
 .param emf_qs=0
