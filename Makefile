@@ -66,3 +66,28 @@ res-high-po: models
 
 clean:
 	rm -rf build
+
+# OP-AMP
+# Input-pair headroom at the cold corners and the supply-step share of the op-amp and network.
+OPAMP_CORNERS := ss_cold:ss:1.62:-20:1.1 sf_cold:sf:1.62:-20:1.1 fs_cold:fs:1.62:-20:1.1 ff_hot:ff:1.98:85:0.9 tt:tt:1.8:27:1
+opamp_corner = $(word $(2),$(subst :, ,$(filter $(1):%,$(OPAMP_CORNERS))))
+
+build/opamp/%.sp:
+	mkdir -p $(@D)
+	printf '* $* corner\n.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice %s\n.param vsup=%s iref_scale=%s\n.temp %s\n' \
+		$(call opamp_corner,$*,2) $(call opamp_corner,$*,3) $(call opamp_corner,$*,5) $(call opamp_corner,$*,4) > $@
+
+.PHONY: opamp-headroom opamp-supply-step
+opamp-headroom: build/xschem/opamp.spice build/xschem/difference_network.spice build/opamp/ss_cold.sp build/opamp/sf_cold.sp build/opamp/fs_cold.sp
+	@for corner in ss_cold sf_cold fs_cold; do \
+		$(NGSPICE) benches/opamp/headroom.sp build/opamp/$$corner.sp > build/opamp/headroom_$$corner.log 2>&1 || exit 1; \
+		grep -E '^[a-z0-9_.-]+ = ' build/opamp/headroom_$$corner.log | sed "s/^/$$corner /"; \
+		grep -q '^pair_margin_mv_worst = ' build/opamp/headroom_$$corner.log || { echo "$$corner: no figure"; exit 1; }; \
+	done
+
+opamp-supply-step: build/xschem/opamp.spice build/xschem/difference_network.spice build/opamp/ss_cold.sp build/opamp/ff_hot.sp
+	@for corner in ss_cold ff_hot; do \
+		$(NGSPICE) benches/opamp/supply_step.sp build/opamp/$$corner.sp > build/opamp/supply_step_$$corner.log 2>&1 || exit 1; \
+		grep -E '^[a-z0-9_.-]+ = ' build/opamp/supply_step_$$corner.log | sed "s/^/$$corner /"; \
+		grep -q '^supply_step_mv = ' build/opamp/supply_step_$$corner.log || { echo "$$corner: no figure"; exit 1; }; \
+	done
