@@ -91,3 +91,19 @@ opamp-supply-step: build/xschem/opamp.spice build/xschem/difference_network.spic
 		grep -E '^[a-z0-9_.-]+ = ' build/opamp/supply_step_$$corner.log | sed "s/^/$$corner /"; \
 		grep -q '^supply_step_mv = ' build/opamp/supply_step_$$corner.log || { echo "$$corner: no figure"; exit 1; }; \
 	done
+
+# OP-AMP LAYOUT
+# Magic's device generators place the devices; layout/opamp.tcl wires them.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout opamp-png
+all: layout
+layout: build/layout/opamp.gds
+
+build/layout/opamp.gds: layout/opamp.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) $< > build/layout/opamp.log 2>&1
+	@test -s $@ && ! grep -q '^Error' build/layout/opamp.log || { echo "$@: Magic failed, see build/layout/opamp.log"; rm -f $@; exit 1; }
+
+opamp-png: build/layout/opamp.gds
+	klayout -zz -r layout/opamp_png.py -rd gds=$< -rd png=doc/opamp_layout.png
