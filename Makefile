@@ -107,3 +107,13 @@ build/layout/opamp.gds: layout/opamp.tcl
 
 opamp-png: build/layout/opamp.gds
 	klayout -zz -r layout/opamp_png.py -rd gds=$< -rd png=doc/opamp_layout.png
+
+# RECORDS OUTSIDE CI
+# Each target runs its benches through signoff sim (measure/records.py) and writes its table in
+# doc/records/. RECORDS_JOBS runs go at once, one ngspice each; RECORDS_FLAGS=--short checks a
+# record with a few short runs and leaves its table in build/records.
+RECORDS := convergence crossings supply-steps offset-seeds offset-budget inductor-srf
+RECORDS_FLAGS ?=
+.PHONY: $(RECORDS)
+$(RECORDS): netlist
+	$(PYTHON) -m measure.records $@ $(RECORDS_FLAGS)
