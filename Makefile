@@ -110,10 +110,13 @@ opamp-png: build/layout/opamp.gds
 
 # RECORDS OUTSIDE CI
 # Each target runs its benches through signoff sim (measure/records.py) and writes its table in
-# doc/records/. RECORDS_JOBS runs go at once, one ngspice each; RECORDS_FLAGS=--short checks a
-# record with a few short runs and leaves its table in build/records.
+# doc/records/; records runs them all from one queue. RECORDS_JOBS runs go at once, one ngspice
+# each; RECORDS_FLAGS=--short checks a record with a few short runs and leaves its table in build/records.
 RECORDS := convergence crossings supply-steps offset-seeds offset-budget inductor-srf
 RECORDS_FLAGS ?=
-.PHONY: $(RECORDS)
+.PHONY: $(RECORDS) records
 $(RECORDS): netlist
 	$(PYTHON) -m measure.records $@ $(RECORDS_FLAGS)
+
+records: netlist
+	$(PYTHON) -m measure.records all $(RECORDS_FLAGS)

@@ -10,7 +10,7 @@ from pathlib import Path
 from . import MeasureError, exit_status
 from .record_figures import correction, error_pct, judge, loss_db, pooled_sigma, resonance_for_loss, sample_sigma, snr_db
 from .rst import number, table, title
-from .runs import Run, execute_all, jobs_allowed, load_results
+from .runs import Run, execute_all, execute_many, jobs_allowed, load_results, save_results
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "records"
@@ -61,6 +61,16 @@ def cell(value, digits=3, missing="failed"):
     return missing if value is None else number(value, digits)
 
 
+def gap(results, *names):
+    """What stands in a table where a figure is missing: the run was left out, failed or printed nothing."""
+    states = [results.get(name) for name in names]
+    if any(state is None for state in states):
+        return "not run"
+    if any(state["status"] != "ok" for state in states):
+        return "failed"
+    return "no figure"
+
+
 def limits():
     rows = tomllib.loads(LIMITS.read_text())["spec"]
     return {row["name"]: row for row in rows}
@@ -103,7 +113,8 @@ def convergence_table(results, meta):
         if ci is not None and reference is not None:
             error, factor = error_pct(ci, reference), correction(ci, reference)
             (low if error <= 0 else high).append(f"{pin} dBm, {fin[:-1]} GHz, {corner}")
-        rows.append([str(pin), fin[:-1], corner, cell(ci, 4), cell(reference, 4),
+        rows.append([str(pin), fin[:-1], corner, cell(ci, 4, gap(results, case_name(pin, corner, fin, "ci"))),
+                     cell(reference, 4, gap(results, case_name(pin, corner, fin, "reference"))),
                      "n/a" if error is None else f"{error:+.2f}", "n/a" if factor is None else f"{factor:.4f}"])
     text = [title("Transient convergence of the RF benches"), "", provenance(meta), "",
             "The CI benches integrate the RF transients with Gear at a 15 ps maximum step and reltol 1e-4, "
@@ -123,7 +134,8 @@ def convergence_table(results, meta):
             value = figure(results, case_name(-35, "tt", "3.3g", setting), "step_mv")
             error = error_pct(value, reference) if value is not None and reference is not None else None
             wall = seconds.get(setting)
-            candidate_rows.append([SETTING_NAMES[setting], cell(value, 4), "n/a" if error is None else f"{error:+.2f}",
+            candidate_rows.append([SETTING_NAMES[setting], cell(value, 4, gap(results, case_name(-35, "tt", "3.3g", setting))),
+                                   "n/a" if error is None else f"{error:+.2f}",
                                    "n/a" if not wall else f"{wall / 60:.1f}"])
         text += ["The cheaper candidate at tt, 3.3 GHz and -35 dBm, with the wall time of each run on one core:", "",
                  table(["Setting", "Step (mV)", "Error (%)", "Wall time (min)"], candidate_rows), ""]
@@ -157,6 +169,7 @@ def failure_section(results):
 CROSSINGS = ["ss_cold_low_rc", "ff_hot_high_rc", "sf_cold", "fs_cold", "ff_hot_low_supply"]
 FREQUENCIES = ["2.7g", "3.3g", "3.9g"]
 PAIR_TARGET_MV = 100
+CI_CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
 def crossings_plan(short):
@@ -171,6 +184,8 @@ def crossings_plan(short):
     for corner in corners:
         for bench in ("loop", "power", "headroom"):
             runs.append(Run(f"{corner}_{bench}", bench, corner))
+    for corner in CI_CORNERS:
+        runs.append(Run(f"{corner}_headroom", "headroom", corner))
     return runs
 
 
@@ -178,27 +193,28 @@ def crossing_rows(results, corner, spec):
     """Each row at one crossing: label, unit, limit text, value, met (None where not judged)."""
     rows = []
 
-    def add(label, row, value, unit):
+    def add(label, row, value, unit, run):
         limit = spec[row]
-        rows.append((label, unit, limit_text(limit), value, None if value is None else judge(value, limit.get("min"), limit.get("max"))))
+        met = None if value is None else judge(value, limit.get("min"), limit.get("max"))
+        rows.append((label, unit, limit_text(limit), value, met, gap(results, run)))
 
     for fin in FREQUENCIES:
-        add(f"sensitivity, {fin[:-1]} GHz", "sensitivity", figure(results, f"{corner}_sensitivity_{fin}", "sensitivity_dbm"), "dBm")
-    add("output_step, -35 dBm", "output_step", figure(results, f"{corner}_step", "step_mv"), "mV")
-    add("rise_time, -30 dBm", "rise_time", figure(results, f"{corner}_burst", "rise_us"), "us")
-    add("fall_time, -30 dBm", "fall_time", figure(results, f"{corner}_burst", "fall_us"), "us")
-    add("phase_margin", "phase_margin", figure(results, f"{corner}_loop", "phase_margin_deg"), "deg")
+        run = f"{corner}_sensitivity_{fin}"
+        add(f"sensitivity, {fin[:-1]} GHz", "sensitivity", figure(results, run, "sensitivity_dbm"), "dBm", run)
+    add("output_step, -35 dBm", "output_step", figure(results, f"{corner}_step", "step_mv"), "mV", f"{corner}_step")
+    add("rise_time, -30 dBm", "rise_time", figure(results, f"{corner}_burst", "rise_us"), "us", f"{corner}_burst")
+    add("fall_time, -30 dBm", "fall_time", figure(results, f"{corner}_burst", "fall_us"), "us", f"{corner}_burst")
+    add("phase_margin", "phase_margin", figure(results, f"{corner}_loop", "phase_margin_deg"), "deg", f"{corner}_loop")
     for fin in ("2.7g", "3.9g"):
-        step = figure(results, f"{corner}_sensitivity_{fin}", "step_mv")
-        noise = figure(results, f"{corner}_sensitivity_{fin}", "noise_uv")
+        run = f"{corner}_sensitivity_{fin}"
+        step, noise = figure(results, run, "step_mv"), figure(results, run, "noise_uv")
         value = snr_db(step * 1e-3, noise * 1e-6) if step is not None and noise is not None and step > 0 else None
-        add(f"function, {fin[:-1]} GHz", "function", value, "dB")
-    power = figure(results, f"{corner}_power", "power_uw")
-    rows.append(("supply_power", "uW", "at 1.8 V, 27 C only", power, None))
+        add(f"function, {fin[:-1]} GHz", "function", value, "dB", run)
+    rows.append(("supply_power", "uW", "at 1.8 V, 27 C only", figure(results, f"{corner}_power", "power_uw"), None, gap(results, f"{corner}_power")))
     for device in ("m1", "m2"):
         margin = figure(results, f"{corner}_headroom", f"pair_margin_mv_{device}")
         rows.append((f"op-amp pair vds - vdsat, x{device} (plan's target)", "mV", f"at least {PAIR_TARGET_MV}", margin,
-                     None if margin is None else margin >= PAIR_TARGET_MV))
+                     None if margin is None else margin >= PAIR_TARGET_MV, gap(results, f"{corner}_headroom")))
     return rows
 
 
@@ -219,13 +235,13 @@ def crossings_table(results, meta):
                     f"{records[name].get('res', 'typical')} R, {records[name].get('cap', 'typical')} C",
                     str(records[name]["params"]["iref_scale"])] for name in corners]
     per_corner = {corner: crossing_rows(results, corner, spec) for corner in corners}
-    labels = [(label, unit, limit) for label, unit, limit, _, _ in per_corner[corners[0]]]
+    labels = [(label, unit, limit) for label, unit, limit, *_ in per_corner[corners[0]]]
     rows, misses = [], []
     for index, (label, unit, limit) in enumerate(labels):
         row = [label, unit, limit]
         for corner in corners:
-            _, _, _, value, met = per_corner[corner][index]
-            text = cell(value, 4)
+            _, _, _, value, met, missing = per_corner[corner][index]
+            text = cell(value, 4, missing)
             if met is False:
                 text += " (miss)"
                 misses.append(f"{label} at {corner}: {number(value, 4)} {unit}, limit {limit} {unit}.")
@@ -243,6 +259,15 @@ def crossings_table(results, meta):
             "judged. The op-amp pair's vds - vdsat comes from an operating point (benches/records/headroom.sp) "
             "and is judged against the plan's target, not a row.", "",
             table(["Row", "Unit", "Limit", *corners], rows), ""]
+    headroom = []
+    for corner in CI_CORNERS:
+        margins = [figure(results, f"{corner}_headroom", f"pair_margin_mv_{device}") for device in ("m1", "m2")]
+        headroom.append([corner, *(cell(margin, 4, gap(results, f"{corner}_headroom")) for margin in margins)])
+        for device, margin in zip(("xm1", "xm2"), margins):
+            if margin is not None and margin < PAIR_TARGET_MV:
+                misses.append(f"op-amp pair vds - vdsat, {device} (plan's target) at {corner}: {number(margin, 4)} mV, limit at least {PAIR_TARGET_MV} mV.")
+    text += ["The op-amp pair's margin at CI's corners, from the same operating point:", "",
+             table(["Corner", "xm1 vds - vdsat (mV)", "xm2 vds - vdsat (mV)"], headroom), ""]
     text += ["Misses:", "", bullet_list(misses)] if misses else ["Every judged figure meets its limit.", ""]
     text += failure_section(results)
     return "\n".join(text)
@@ -270,18 +295,18 @@ def supply_steps_table(results, meta):
         for event, label in EVENTS:
             peak = figure(results, f"{corner}_steps", f"{event}_peak_mv")
             settled = figure(results, f"{corner}_steps", f"{event}_settled_mv")
-            verdict = "failed" if peak is None or settled is None else (
+            verdict = gap(results, f"{corner}_steps") if peak is None or settled is None else (
                 "met" if abs(peak) <= STEP_LIMIT_MV and abs(settled) <= STEP_LIMIT_MV else "miss")
             if verdict == "miss":
                 misses.append(f"{label} at {corner}: peak {number(peak)} mV, settled {number(settled)} mV, against {STEP_LIMIT_MV} mV.")
-            rows.append([corner, label, cell(peak), cell(settled), verdict])
+            rows.append([corner, label, cell(peak, 3, gap(results, f"{corner}_steps")), cell(settled, 3, gap(results, f"{corner}_steps")), verdict])
     power_rows = []
     for signal, label in SIGNALS:
         settle = figure(results, "ss_cold_power_up", f"{signal}_settle_us")
-        verdict = "failed" if settle is None else ("met" if settle <= POWER_UP_LIMIT_US else "miss")
+        verdict = gap(results, "ss_cold_power_up") if settle is None else ("met" if settle <= POWER_UP_LIMIT_US else "miss")
         if verdict == "miss":
             misses.append(f"power-up of {label} at ss_cold: {number(settle)} us against {POWER_UP_LIMIT_US} us.")
-        power_rows.append([label, cell(settle), verdict])
+        power_rows.append([label, cell(settle, 3, gap(results, "ss_cold_power_up")), verdict])
     text = [title("Supply and IREF steps, and power-up"), "", provenance(meta), "",
             "benches/records/supply_steps.sp runs the detector with no RF from its operating point. The supply "
             "comes through 1 ohm and steps 20 mV up at 10 us and back at 20 us, with 100 ns edges. A second "
@@ -559,6 +584,50 @@ def run(target, short):
         raise MeasureError(f"{len(failed)} runs failed ({', '.join(failed)}); the table lists them")
 
 
+CHEAP = {"headroom", "loop", "power", "supply_steps", "power_up", "balun_srf", "offset_budget", "offset"}
+
+
+def cost(run):
+    """Order of a combined run: seconds-long runs first, then the 2 ps references, then the other RF runs."""
+    if run.bench in CHEAP:
+        return 0
+    return 1 if run.at.get("tmax") == SETTINGS["reference"] else 2
+
+
+def run_all(short):
+    """Every record in one pool, so that no core idles while one record waits for its longest run."""
+    jobs = jobs_allowed()
+    items, results, names = [], {}, {}
+    for target, (plan, _, _) in RECORDS.items():
+        where = folder(target)
+        where.mkdir(parents=True, exist_ok=True)
+        (where / "meta.json").write_text(json.dumps(identity(target, short), indent=1) + "\n")
+        runs = plan(short)
+        names[target], results[target] = [run.name for run in runs], {}
+        items += [(target, run) for run in runs]
+    items.sort(key=lambda item: cost(item[1]))
+    owner = {id(run): target for target, run in items}
+
+    def done(run, result):
+        target = owner[id(run)]
+        results[target][run.name] = result
+        order = names[target] + [name for name in results[target] if name not in names[target]]
+        save_results(folder(target) / "results.json", [results[target][name] for name in order if name in results[target]])
+
+    execute_many([(run, folder(target) / "runs" / run.name) for target, run in items], jobs, done)
+    for target, (_, _, second) in RECORDS.items():
+        if second and not short:
+            later = second(results[target])
+            owner.update({id(run): target for run in later})
+            execute_many([(run, folder(target) / "runs" / run.name) for run in later], jobs, done)
+    failed = []
+    for target in RECORDS:
+        write_table(target)
+        failed += [f"{target}/{name}" for name, result in results[target].items() if result["status"] != "ok"]
+    if failed:
+        raise MeasureError(f"{len(failed)} runs failed ({', '.join(failed)}); the tables list them")
+
+
 def write_table(target):
     _, make_table, _ = RECORDS[target]
     where = folder(target)
@@ -579,11 +648,14 @@ def write_table(target):
 
 def main(argv=None):
     command = argparse.ArgumentParser(prog="python3 -m measure.records", description="Recorded runs outside CI and their tables.")
-    command.add_argument("target", choices=sorted(RECORDS))
+    command.add_argument("target", choices=sorted(RECORDS) + ["all"])
     command.add_argument("--short", action="store_true", help="a short run that checks the record; its table stays in build/records")
     command.add_argument("--table-only", action="store_true", help="write the table again from the last results")
     args = command.parse_args(argv)
-    action = (lambda: write_table(args.target)) if args.table_only else (lambda: run(args.target, args.short))
+    if args.target == "all":
+        action = (lambda: [write_table(target) for target in RECORDS]) if args.table_only else (lambda: run_all(args.short))
+    else:
+        action = (lambda: write_table(args.target)) if args.table_only else (lambda: run(args.target, args.short))
     return exit_status(f"records {args.target}", action)
 
 

@@ -129,27 +129,40 @@ def ran(returncode, output):
     return returncode == 0 or (returncode == 1 and bool(MISSED.search(output)))
 
 
-def execute_all(runs, root, jobs, results_file):
-    """Run every run with at most jobs at once, saving the results file after each one ends."""
-    root = Path(root)
-    root.mkdir(parents=True, exist_ok=True)
-    results, lock = {}, threading.Lock()
-    names = [run.name for run in runs]
-    if len(set(names)) != len(names):
-        raise MeasureError("two runs share a name")
+def execute_many(items, jobs, done):
+    """Run (run, folder) items with at most jobs at once; done(run, result) is called as each one ends."""
+    lock = threading.Lock()
 
-    def one(run):
-        result = execute(run, root / run.name)
+    def one(item):
+        run, out = item
+        Path(out).parent.mkdir(parents=True, exist_ok=True)
+        result = execute(run, out)
         with lock:
-            results[run.name] = result
-            ordered = [results[name] for name in names if name in results]
-            Path(results_file).write_text(json.dumps(ordered, indent=1) + "\n")
+            done(run, result)
             print(f"{run.name}: {result['status']} in {result.get('seconds', 0):.0f} s {result['message']}", flush=True)
         return result
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        list(pool.map(one, runs))
+        return list(pool.map(one, items))
+
+
+def execute_all(runs, root, jobs, results_file):
+    """Run every run of one record, saving the results file after each one ends."""
+    names = [run.name for run in runs]
+    if len(set(names)) != len(names):
+        raise MeasureError("two runs share a name")
+    results = {}
+
+    def done(run, result):
+        results[run.name] = result
+        save_results(results_file, [results[name] for name in names if name in results])
+
+    execute_many([(run, Path(root) / run.name) for run in runs], jobs, done)
     return [results[name] for name in names]
+
+
+def save_results(path, results):
+    Path(path).write_text(json.dumps(results, indent=1) + "\n")
 
 
 def load_results(path):
