@@ -6,7 +6,7 @@ PYTHON := python3
 CELLS := lattice_balun tail_inject rectifier_core bias opamp difference_network
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist models schematics test demo rectifier-rf balun-drive opamp-loop res-high-po clean
+.PHONY: all netlist models test demo rectifier-rf balun-drive opamp-loop res-high-po clean
 
 all: netlist models
 
@@ -27,13 +27,6 @@ build/xschem/%.spice: cells/%.sch | build/xschem $(HOME)/.xschem
 
 build/xschem:
 	mkdir -p $@
-
-# GENERATED SCHEMATICS
-# The RF cells and the amplifier are written by scripts; bias is drawn by hand.
-schematics:
-	$(PYTHON) cells/generate/rectifier.py cells
-	$(PYTHON) cells/generate/balun.py cells
-	$(PYTHON) cells/generate/amplifier.py cells/generate/amplifier.json cells
 
 # xschem exits 1 with no netlist where HOME has no .xschem
 $(HOME)/.xschem:
@@ -120,3 +113,17 @@ $(RECORDS): netlist
 
 records: netlist
 	$(PYTHON) -m measure.records all $(RECORDS_FLAGS)
+
+# RECTIFIER CORE LAYOUT
+# layout/rectifier_core.tcl places the kit's generated devices and wires them; `make layout` builds both drawn blocks.
+.PHONY: rectifier-core-png
+layout: build/layout/rectifier_core.gds
+
+build/layout/rectifier_core.gds: layout/rectifier_core.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) $< > build/layout/rectifier_core.log 2>&1
+	@test -s $@ && ! grep -q '^Error' build/layout/rectifier_core.log || { echo "$@: Magic failed, see build/layout/rectifier_core.log"; rm -f $@; exit 1; }
+
+rectifier-core-png: build/layout/rectifier_core.gds
+	klayout -zz -r layout/rectifier_core_png.py -rd gds=$< -rd png=doc/rectifier_core_layout.png
