@@ -62,7 +62,8 @@ clean:
 
 # OP-AMP
 # Input-pair headroom at the cold corners and the supply-step share of the op-amp and network.
-OPAMP_CORNERS := ss_cold:ss:1.62:-20:1.1 sf_cold:sf:1.62:-20:1.1 fs_cold:fs:1.62:-20:1.1 ff_hot:ff:1.98:85:0.9 tt:tt:1.8:27:1
+OPAMP_CORNERS := ss_cold:ss:1.62:-20:1.1 sf_cold:sf:1.62:-20:1.1 fs_cold:fs:1.62:-20:1.1 ff_hot:ff:1.98:85:0.9 tt:tt:1.8:27:1 \
+	tt_mismatch:tt_mm:1.8:27:1
 opamp_corner = $(word $(2),$(subst :, ,$(filter $(1):%,$(OPAMP_CORNERS))))
 
 build/opamp/%.sp:
@@ -70,7 +71,7 @@ build/opamp/%.sp:
 	printf '* $* corner\n.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice %s\n.param vsup=%s iref_scale=%s\n.temp %s\n' \
 		$(call opamp_corner,$*,2) $(call opamp_corner,$*,3) $(call opamp_corner,$*,5) $(call opamp_corner,$*,4) > $@
 
-.PHONY: opamp-headroom opamp-supply-step
+.PHONY: opamp-headroom opamp-supply-step opamp-offset
 opamp-headroom: build/xschem/opamp.spice build/xschem/difference_network.spice build/opamp/ss_cold.sp build/opamp/sf_cold.sp build/opamp/fs_cold.sp
 	@for corner in ss_cold sf_cold fs_cold; do \
 		$(NGSPICE) benches/opamp/headroom.sp build/opamp/$$corner.sp > build/opamp/headroom_$$corner.log 2>&1 || exit 1; \
@@ -84,6 +85,16 @@ opamp-supply-step: build/xschem/opamp.spice build/xschem/difference_network.spic
 		grep -E '^[a-z0-9_.-]+ = ' build/opamp/supply_step_$$corner.log | sed "s/^/$$corner /"; \
 		grep -q '^supply_step_mv = ' build/opamp/supply_step_$$corner.log || { echo "$$corner: no figure"; exit 1; }; \
 	done
+
+# One ngspice run a sample, each seeded by an .option line, two at a time.
+OPAMP_SAMPLES := 50
+opamp-offset: build/xschem/opamp.spice build/opamp/tt_mismatch.sp
+	@rm -rf build/opamp/offset && mkdir -p build/opamp/offset
+	@seq 1 $(OPAMP_SAMPLES) | xargs -P 2 -I{} sh -c 'printf ".option seed={}\n" > build/opamp/offset/seed_{}.sp && \
+		$(NGSPICE) benches/opamp/offset.sp build/opamp/tt_mismatch.sp build/opamp/offset/seed_{}.sp > build/opamp/offset/run_{}.log 2>&1'
+	@cat build/opamp/offset/run_*.log | awk -v want=$(OPAMP_SAMPLES) '/^offset_mv = / { n++; s += $$3; q += $$3 * $$3 } \
+		END { if (n != want) { print "opamp-offset: " n " of " want " samples"; exit 1 } m = s / n; \
+		printf "offset_mean_mv = %.3f\noffset_sigma_mv = %.3f\nsamples = %d\n", m, sqrt((q - n * m * m) / (n - 1)), n }'
 
 # OP-AMP LAYOUT
 # Magic's device generators place the devices; layout/opamp.tcl wires them.
