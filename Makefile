@@ -76,14 +76,27 @@ opamp-headroom: build/xschem/opamp.spice build/xschem/difference_network.spice b
 	@for corner in ss_cold sf_cold fs_cold; do \
 		$(NGSPICE) benches/opamp/headroom.sp build/opamp/$$corner.sp > build/opamp/headroom_$$corner.log 2>&1 || exit 1; \
 		grep -E '^[a-z0-9_.-]+ = ' build/opamp/headroom_$$corner.log | sed "s/^/$$corner /"; \
-		grep -q '^pair_margin_mv_worst = ' build/opamp/headroom_$$corner.log || { echo "$$corner: no figure"; exit 1; }; \
+		grep -qE '^pair_margin_mv_worst = [-0-9]' build/opamp/headroom_$$corner.log || { echo "$$corner: no figure"; exit 1; }; \
 	done
 
-opamp-supply-step: build/xschem/opamp.spice build/xschem/difference_network.spice build/opamp/ss_cold.sp build/opamp/ff_hot.sp
-	@for corner in ss_cold ff_hot; do \
-		$(NGSPICE) benches/opamp/supply_step.sp build/opamp/$$corner.sp > build/opamp/supply_step_$$corner.log 2>&1 || exit 1; \
-		grep -E '^[a-z0-9_.-]+ = ' build/opamp/supply_step_$$corner.log | sed "s/^/$$corner /"; \
-		grep -q '^supply_step_mv = ' build/opamp/supply_step_$$corner.log || { echo "$$corner: no figure"; exit 1; }; \
+# The extracted netlist replaces the schematic in a copy of the deck.
+build/extracted/opamp.spice: build/layout/opamp.gds build/xschem/opamp.spice
+	signoff extract signoff/opamp.toml opamp
+
+build/opamp/supply_step_extracted.sp: benches/opamp/supply_step.sp
+	mkdir -p $(@D)
+	sed 's|build/xschem/opamp.spice|build/extracted/opamp.spice|' $< > $@
+
+opamp-supply-step: build/xschem/opamp.spice build/extracted/opamp.spice build/xschem/difference_network.spice \
+		build/opamp/ss_cold.sp build/opamp/ff_hot.sp build/opamp/supply_step_extracted.sp
+	@for netlist in schematic extracted; do \
+		deck=benches/opamp/supply_step.sp; [ $$netlist = extracted ] && deck=build/opamp/supply_step_extracted.sp; \
+		for corner in ss_cold ff_hot; do \
+			log=build/opamp/supply_step_$${netlist}_$$corner.log; \
+			$(NGSPICE) $$deck build/opamp/$$corner.sp > $$log 2>&1 || exit 1; \
+			grep -E '^[a-z0-9_.-]+ = ' $$log | sed "s/^/$$netlist $$corner /"; \
+			grep -qE '^supply_step_mv = [-0-9]' $$log || { echo "$$netlist $$corner: no figure"; exit 1; }; \
+		done; \
 	done
 
 # One ngspice run a sample, each seeded by an .option line, two at a time.
