@@ -121,7 +121,7 @@ proc mim {name w l x y} {
 # BUS
 # An m3 lane a net. A connection is an m2 bar that ends on the lane with a via2 (tie), or an
 # m4 bar that ends on it with a via3 (reach).
-set bus_nets {vss vdd a b ibl sp0 sp1 sp2 sp3 sa sb ibt ta tb tar tbr t0 tga tgb tgar tgbr
+set bus_nets {vss a vdd b ibl sp0 sp1 sp2 sp3 sa sb ibt ta tb tar tbr t0 tga tgb tgar tgbr
     tline vg vgra vgrb ibg gmid}
 set lanes [dict create]
 set i 0
@@ -232,7 +232,9 @@ proc segments {total seg} { return [expr {max(1, round($total / $seg))}] }
 # PAIR ARRAY AND TAILS
 # One row a pair: main rows outside, replica rows inside and the tail row in the middle
 # (A C tails D B), so that main and replica share a centroid. In a pair row the small
-# device's two fingers sit in the middle and each large device's mirror about them.
+# device's two fingers sit in the middle and each large device's mirror about them. Odd
+# fingers are flipped (source right), so that every device has one finger each way and
+# sources face sources.
 set finger [expr {$pair_w / 2.0}]
 set pitch [expr {$pair_l + 1.2}]
 set x_last [expr {9 * $pitch}]
@@ -268,18 +270,23 @@ set source_y [dict create]
 foreach {pair y drain gate_small gate_large source} $rows {
     dict set source_y $source $y
     set i 0
+    set first_source 1e9
     foreach unit $order {
         set x [expr {$i * $pitch}]
         if {$unit eq "X"} {
             dummy M${pair}X$i nfet_01v8 $finger $pair_l $x $y
         } else {
             mos M$pair$unit$i nfet_01v8 $finger $pair_l $x $y
-            via1 [expr {$x - $ps}] $y
+            set side [expr {$i % 2 ? 1 : -1}]
+            set xs [expr {$x + $side * $ps}]
+            set xd [expr {$x - $side * $ps}]
+            set first_source [tcl::mathfunc::min $first_source $xs]
+            via1 $xs $y
             if {$unit eq "1"} {
-                via1 [expr {$x + $ps}] [expr {$y + 0.9}]
+                via1 $xd [expr {$y + 0.9}]
                 via1 $x [expr {$y + $pp}]
             } else {
-                via1 [expr {$x + $ps}] [expr {$y - 0.9}]
+                via1 $xd [expr {$y - 0.9}]
                 via1 $x [expr {$y - $pp}]
             }
         }
@@ -289,8 +296,8 @@ foreach {pair y drain gate_small gate_large source} $rows {
     set xt [expr {-[tap_offset $pair_l]}]
     via1 $xt $y
     tie vss $y $xt
-    tie $drain [expr {$y + 0.9}] [expr {5 * $pitch + $ps + 0.16}]
-    tie vdd [expr {$y - 0.9}] $x_last
+    tie $drain [expr {$y + 0.9}] [expr {5 * $pitch - $ps + 0.16}]
+    tie vdd [expr {$y - 0.9}] [expr {8 * $pitch + $ps + 0.16}]
 
     # gates to the lanes right of the array
     hbar [expr {$y + $pp}] [expr {4 * $pitch}] [dict get $gate_lanes $gate_small]
@@ -315,7 +322,7 @@ foreach {pair y drain gate_small gate_large source} $rows {
         incr k
     }
     set mim_end [expr {$mim_x0 + 3 * $mim_pitch}]
-    hbar $y [expr {$pitch - $ps - 0.16}] [expr {$mim_end + 0.6}]
+    hbar $y [expr {min($first_source, $pitch - $ts) - 0.2}] [expr {$mim_end + 0.6}]
     m4bar [expr {$y - 1.5}] [expr {[dict get $gate_lanes $gate_small] - 0.23}] \
         [expr {$mim_x0 + $mim_pitch - $c_gs / 2.0 + 0.2}]
     m4bar [expr {$y + 1.5}] [expr {[dict get $gate_lanes $gate_large] - 0.23}] \
@@ -341,16 +348,18 @@ foreach unit $tail_order {
     }
     mos M5$unit$i nfet_01v8 $tail_finger $tail_l $x $y_t
     lassign [dict get $tail_net $unit] drain source gate index
+    set side [expr {$i % 2 ? 1 : -1}]
+    set xs [expr {$x + $side * $ts}]
+    set xd [expr {$x - $side * $ts}]
     set ys [expr {$y_t + 0.5 - 0.5 * $index}]
-    via1 [expr {$x - $ts}] $ys
-    dict lappend row_vias [list $source $ys] [expr {$x - $ts}]
+    via1 $xs $ys
+    dict lappend row_vias [list $source $ys] $xs
     if {$unit eq "T0"} {
-        via1 [expr {$x + $ts}] [expr {$y_t + 2.0}]
-        dict lappend row_vias [list ibt [expr {$y_t + 2.0}]] [expr {$x + $ts}]
-        rect m1 [expr {$x - 0.1}] [expr {$y_t + 1.84}] \
-            [expr {$x + $ts + 0.115}] [expr {$y_t + $tp + 0.115}]
+        via1 $xd [expr {$y_t + 2.0}]
+        dict lappend row_vias [list ibt [expr {$y_t + 2.0}]] $xd
+        rect m1 [expr {$x - $side * 0.1}] [expr {$y_t + 1.84}] \
+            [expr {$xd - $side * 0.115}] [expr {$y_t + $tp + 0.115}]
     } else {
-        set xd [expr {$x + $ts}]
         set yd [expr {$y_t + 1.2}]
         via1 $xd $yd
         via2 $xd $yd
@@ -391,7 +400,8 @@ set core_top [expr {$y_b + $pair_half}]
 
 # LOAD SOURCES
 # Two rows in a common centroid: X P0 P1 LA LB P2 P3 X over X P3 P2 LB LA P1 P0 X.
-# Bars 0.45 um apart: ibl, a, b, then the sources sp0 to sp3, sa, sb; vdd on the lower gate pads.
+# Bars 0.45 um apart, a and b kept apart and away from the gate bar: sp0, a, sp1, sp2, ibl, sp3, sa, b, sb;
+# vdd on the lower gate pads.
 set load_finger [expr {$load_w / 2.0}]
 set load_pitch [expr {$load_l + 1.3}]
 set ls [strip pfet_01v8 $load_l]
@@ -399,7 +409,7 @@ set lp [gate_pad pfet_01v8 $load_finger]
 set y_l1 [expr {$core_top + 1.2 + $lp + 0.13}]
 set y_l2 [expr {$y_l1 + 2 * ($lp + 0.13) + 1.2}]
 set load_net [dict create P0 {ibl sp0} P1 {ibl sp1} P2 {ibl sp2} P3 {ibl sp3} LA {a sa} LB {b sb}]
-set bar_y [dict create ibl 1.8 a 1.35 b 0.9 sp0 0.45 sp1 0.0 sp2 -0.45 sp3 -0.9 sa -1.35 sb -1.8]
+set bar_y [dict create sp0 1.8 a 1.35 sp1 0.9 sp2 0.45 ibl 0.0 sp3 -0.45 sa -0.9 b -1.35 sb -1.8]
 set load_last [expr {7 * $load_pitch}]
 set vdd_bars {}
 foreach {y row} [list $y_l1 {X P0 P1 LA LB P2 P3 X} $y_l2 {X P3 P2 LB LA P1 P0 X}] {
@@ -543,18 +553,17 @@ set block_bottom [expr {$y_mg - $mg0_finger / 2.0 - 1.0}]
 
 # MIM COLUMN
 # Left of the bus, bottom plates on a vss spine in m3; each top plate climbs in m4 above its
-# capacitor and runs right to its lane. CLA and CLB return to vdd through their m4 side strip.
+# capacitor and runs right to its lane.
 set col_x [expr {[at gmid] - 0.23 - 1.3 - $c_gr - 1.86}]
 set caps [list CGB $c_gr vgrb CGA $c_gr vgra CG0 $c_line vg CT0 $c_line tline \
-    CBD $c_bypass tbr CBC $c_bypass tar CBB $c_bypass tb CBA $c_bypass ta \
-    CLB $c_load b CLA $c_load a]
+    CBD $c_bypass tbr CBC $c_bypass tar CBB $c_bypass tb CBA $c_bypass ta]
 set y $block_bottom
 set previous 0.0
+set stubs {}
 foreach {name size net} $caps {
     set y [expr {$y + $previous / 2.0 + $size / 2.0 + 1.8}]
     set previous $size
-    set shift [expr {$name in {CLA CLB} ? 1.6 : 0.0}]
-    set x [expr {$col_x + $shift + $size / 2.0 + 0.93}]
+    set x [expr {$col_x + $size / 2.0 + 0.93}]
     mim $name $size $size $x $y
     set top_x [expr {$x - $size / 2.0 - 0.5}]
     set y_stub [expr {$y + $size / 2.0 + 0.9}]
@@ -562,16 +571,37 @@ foreach {name size net} $caps {
     m4bar $y_stub $top_x [expr {[at $net] + 0.23}]
     via3 [at $net] $y_stub
     reach $net $y_stub
-    if {$shift > 0} {
-        m4bar $y [expr {$x + $size / 2.0 + 0.43}] [expr {[at vdd] + 0.23}]
-        via3 [at vdd] $y
-        reach vdd $y
-    }
+    lappend stubs $y_stub
 }
 set col_top [expr {$y + $previous / 2.0 + 0.2}]
-rect m3 [expr {$col_x - 1.0}] [expr {$block_bottom - 1.0}] [expr {$col_x + 0.2}] [expr {$col_top - 6.0}]
+rect m3 [expr {$col_x - 1.0}] [expr {$block_bottom - 1.0}] [expr {$col_x + 0.2}] $col_top
 via2 [expr {$col_x - 0.5}] [expr {$block_bottom - 0.6}]
 tie vss [expr {$block_bottom - 0.6}] [expr {$col_x - 0.5}]
+
+# CLA and CLB beside the bus at the load rows' height, clear of the column's m4 stubs.
+# The bottom plate returns to vdd through the generator's m4 side strip.
+proc blocked {y stubs size} {
+    foreach s $stubs {
+        if {$s + 0.6 > $y - $size / 2.0 - 1.0 && $s - 0.6 < $y + $size / 2.0 + 1.2} { return 1 }
+    }
+    return 0
+}
+set x_cl [expr {[at gmid] - 0.23 - 1.3 - $c_load / 2.0 - 0.93}]
+set y_cl [expr {$y_l1 - 4.0}]
+foreach {name net} {CLB b CLA a} {
+    while {[blocked $y_cl $stubs $c_load]} { set y_cl [expr {$y_cl + 0.25}] }
+    mim $name $c_load $c_load $x_cl $y_cl
+    set top_x [expr {$x_cl - $c_load / 2.0 - 0.5}]
+    set y_stub [expr {$y_cl + $c_load / 2.0 + 0.9}]
+    rect m4 $top_x $y_cl [expr {$top_x + 0.6}] [expr {$y_stub + 0.3}]
+    m4bar $y_stub $top_x [expr {[at $net] + 0.23}]
+    via3 [at $net] $y_stub
+    reach $net $y_stub
+    m4bar $y_cl [expr {$x_cl + $c_load / 2.0 + 0.43}] [expr {[at vdd] + 0.23}]
+    via3 [at vdd] $y_cl
+    reach vdd $y_cl
+    set y_cl [expr {$y_cl + $c_load + 4.0}]
+}
 
 # LANES
 dict for {net ys} $spans {
