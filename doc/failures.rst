@@ -81,6 +81,33 @@ Integrated noise printed empty
    integrated noise. The bench reads ``onoise_total`` from the current plot
    right after the analysis.
 
+Input pair in triode at the cold slow corners
+   With the 4/1 PMOS load, vds - vdsat of the pair at a 1.30 V input was
+   -108 mV at ss_cold, -183 mV at sf and -39 mV at fs (-20 C, 1.62 V), from
+   ``benches/opamp/headroom.sp`` on the first circuit's op-amp, because a
+   pfet_01v8 of that size needs almost 1.0 V of Vsg there. Loads of 40/1
+   still gave -73 mV at sf, and 0.15 um loads gave the margin but a 6 mV
+   systematic input error. The load is now 80/0.2 with the second stage at
+   the same density, which gives 181 mV at sf.
+
+Supply step through the Miller capacitor
+   A 20 mV step on vdd moved out - vref by 12.5 mV at ss_cold and 13.4 mV at
+   ff_hot (``benches/opamp/supply_step.sp`` on the first circuit's op-amp),
+   because Cc ties x1 to out and the second stage then follows vdd above the
+   loop crossover. A capacitor from x1 to vdd and a split-length load left it
+   at 12.2 mV. Cc now returns into x1 through the common gate MC, which gives
+   1.09 and 1.45 mV, and the nulling resistor is gone.
+
+Offset against supply rejection
+   The first circuit's op-amp has an input offset sigma of 2.71 mV (50
+   samples of ``benches/opamp/offset.sp``), 13.5 mV at the output with a gain
+   of 4. In 40-sample runs a 120/0.2 load brought it to 1.6 mV, but the
+   supply step rose to 1.65 and 1.94 mV on the schematic and 2.30 and
+   2.65 mV extracted, because M6 grows with the load and its gate-drain and
+   drain-well capacitance couples vdd into out. An 80/0.2 load with 4/4 sink
+   units and a Cc of 0.99 pF gives 1.92 mV of offset sigma, and 1.52 and
+   1.97 mV of supply step extracted.
+
 Benches
 -------
 

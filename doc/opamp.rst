@@ -1,0 +1,148 @@
+Op-amp
+======
+
+The op-amp is a two-stage Miller amplifier with an NMOS input pair, a PMOS
+mirror load and a PMOS common-source second stage. The difference network
+around it sets the gain of 4. Cc does not connect to the first stage's output
+x1 directly. It returns through a common-gate nfet_01v8_lvt (MC) whose source
+y is held by a 0.5 uA sink, so the Miller current still reaches x1 but x1 is
+not tied to out above the loop crossover. Every bias comes from ib through
+4/4 sink units.
+
+Design
+------
+
+The pair's drain-source voltage is the mirror's level less the pair's common
+source, vdd - Vsg(load) - (CM - Vgs(pair)). On the slow PMOS corner at -20 C a
+pfet_01v8 of 4/1 needs almost 1.0 V of Vsg at 0.5 uA, so with 1.62 V and an
+input of 1.30 V the pair of the first circuit was in triode. The load is now
+short (0.2 um, lower threshold) and wide (weak inversion), which gives back
+about 0.3 V. The second stage M6 runs at the same current density as the
+load, so that x1 sits at the level of d1 and the mirror sees no systematic
+error from the output conductance of its short devices.
+
+A supply step reaches out through the second stage. With Cc from x1 to out,
+the second stage behaves as a follower of vdd between the loop crossover and
+its own pole, and out followed a 20 mV step by 12 to 13 mV. With Cc returned
+through MC, x1 is held to vdd by the gate capacitance of M6, so the current of
+M6 does not change during the step. What is left is the gate-drain and
+drain-well capacitance of M6 from vdd to out, which grows with the width of
+M6. Since M6 follows the load at equal density, this sets an upper bound on
+the load's area, and the load's area sets the offset. The sizes below balance
+the two. The common gate also makes the nulling resistor unnecessary.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size (W/L, um)
+     - Current
+     - Reason
+   * - M1, M2
+     - 10/2, 2 fingers
+     - 0.5 uA each
+     - 0.85 mV of pair mismatch, weak inversion
+   * - M3
+     - 80/0.2, 8 fingers
+     - 0.5 uA
+     - low Vsg for the pair's headroom
+   * - M4
+     - 160/0.2, 16 fingers
+     - 1.0 uA
+     - M2 and the MC branch
+   * - M6
+     - 400/0.2, 40 fingers
+     - 2.5 uA
+     - five times M3 at the same density
+   * - MC
+     - 20/0.5 lvt, 2 fingers
+     - 0.5 uA
+     - common gate for Cc, y about 100 mV over the vdsat of MY
+   * - M8, M5, MY, M7
+     - 4/4 units: 2, 2, 1 and 5
+     - 1, 1, 0.5 and 2.5 uA
+     - bias from ib, tail, MC branch, output sink
+   * - CC
+     - 22 x 22 MIM, 0.99 pF
+     -
+     - crossover near 1 MHz
+
+Results
+-------
+
+The input common mode is checked from 0.95 to 1.30 V, the range expected
+once nodes A and B sit 165 mV lower. The whole-detector runs used the other
+blocks' schematics as they stood in the working tree at the time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Netlist
+     - Run
+   * - Pair vds - vdsat, worst over 0.95 to 1.30 V (at 1.30 V)
+     - 249 mV ss_cold, 181 mV sf, 355 mV fs (-20 C, 1.62 V)
+     - schematic
+     - ``make opamp-headroom``
+   * - Pair vds - vdsat at 0.95 V
+     - 541, 474, 648 mV
+     - schematic
+     - ``make opamp-headroom``
+   * - Supply step share, out - vref, 20 mV in 100 ns
+     - 1.09 mV ss_cold, 1.45 mV ff_hot
+     - schematic
+     - ``make opamp-supply-step``
+   * - Supply step share
+     - 1.52 mV ss_cold, 1.97 mV ff_hot
+     - extracted
+     - ``make opamp-supply-step``
+   * - Input offset sigma, 50 samples at tt
+     - 1.92 mV (mean -1.05 mV)
+     - schematic
+     - ``make opamp-offset``
+   * - Supply current without ib
+     - 3.75 uA tt, 4.09 uA ss_cold
+     - schematic
+     - ``make opamp-loop``, ``make opamp-headroom``
+   * - Phase margin, whole detector
+     - 99.6 deg tt, 105.2 deg ss_cold, 94.9 deg ff_hot
+     - schematic
+     - ``signoff sim signoff/detector.toml loop``
+   * - Phase margin, whole detector
+     - 95.7 deg tt (0.89 MHz), 101.0 deg ss_cold (1.01 MHz), 91.5 deg ff_hot (0.77 MHz)
+     - extracted
+     - ``signoff run signoff/opamp.toml``
+   * - Rise and fall, -30 dBm burst
+     - 1.58 and 1.22 us ss_cold, 1.05 and 0.92 us ff_hot
+     - schematic
+     - ``signoff sim signoff/detector.toml burst``
+
+The offset sigma times 1 + G is 9.6 mV at the output for a gain of 4. The
+supply step figures are the op-amp and network share only, with stand-ins for
+nodes A and B whose carrier capacitors return to vdd as in the core.
+
+Layout
+------
+
+``layout/opamp.tcl`` places the kit's generated devices in three rows and
+wires them itself: m1 for the device strips and gate bars, one m2 bar a net
+inside each row, and one m3 lane a net on the right.
+
+- PMOS row: M6 split on both sides of the mirror, which is interleaved as
+  M4 M3 M4 M4 M3 M4 in units of four fingers, with a dummy at each end and an
+  n-tap along the top.
+- Pair row: M1 M2 M2 M1 with a dummy at each end, MC beside it, p-taps at
+  both sides.
+- Sink row: the 4/4 units with dummies, on a vss rail over a p-tap strip.
+- Cc to the right of the lanes, top plate on out.
+
+``make layout`` writes ``build/layout/opamp.gds`` and ``make opamp-png``
+redraws ``doc/opamp_layout.png`` with ``layout/opamp_png.py``.
+``signoff run signoff/opamp.toml`` ends in SIGNOFF PASS: no DRC errors, LVS
+matched, and the phase margin met at tt, ss_cold and ff_hot on the extracted
+op-amp, in 5 s of wall time. The extracted netlist holds 93 devices (72 PMOS
+fingers, 20 NMOS, one MIM) and 44 wiring capacitors, and the cell covers
+3486 um2.
+
+.. image:: opamp_layout.png
