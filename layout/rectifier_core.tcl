@@ -10,14 +10,14 @@ set pair_w 5.0                 ;# each pair device, drawn as two fingers
 set pair_l 1.0
 set tail_w 10.0
 set tail_l 0.5
-set tail_rs 40.0               ;# degeneration of the four tails and of MT0
+set tail_rs 33.0               ;# degeneration of the four tails and of MT0
 set bias_w 5.0                 ;# MG1 to MG4
 set bias_l 1.0
 set mg0_w 10.0
 set mg0_l 0.5
 set load_w 8.0
 set load_l 8.0
-set load_rs 440.0              ;# RDP0 to RDP3, RDA, RDB
+set load_rs 800.0              ;# RDP0 to RDP3, RDA, RDB
 set rl 1210.0
 set rt0 55.0
 set ri 110.0
@@ -121,7 +121,7 @@ proc mim {name w l x y} {
 # BUS
 # An m3 lane a net. A connection is an m2 bar that ends on the lane with a via2 (tie), or an
 # m4 bar that ends on it with a via3 (reach).
-set bus_nets {vss a vdd b ibl sp0 sp1 sp2 sp3 sa sb ibt ta tb tar tbr t0 tga tgb tgar tgbr
+set bus_nets {vss vdd ibl dp0 dp1 dp2 dp3 dla dlb ibt ta tb tar tbr t0 tga tgb tgar tgbr
     tline vg vgra vgrb ibg gmid}
 set lanes [dict create]
 set i 0
@@ -141,6 +141,15 @@ proc tie {net y x} {
 proc reach {net y} {
     global spans
     dict lappend spans $net $y
+}
+
+# a and b run on their own lanes near the small devices' drains, up to RL and CL
+set load_lanes [dict create]
+set load_spans [dict create]
+proc local {net y} {
+    global load_lanes load_spans
+    via2 [dict get $load_lanes $net] $y
+    dict lappend load_spans $net $y
 }
 
 # Bars of a row: each net's bar runs from the rightmost via on it to its lane
@@ -252,6 +261,10 @@ set y_t [expr {$y_c + $pair_half + 1.2 + $tail_half}]
 set y_d [expr {$y_t + $tail_half + 1.2 + $pair_half}]
 set y_b [expr {$y_d + 2 * $pair_half + 2.4}]
 
+dict set load_lanes a [expr {4 * $pitch + $ps}]
+# b climbs between two tail drains, 2.65 um from a, and steps next to a only above the load rows
+dict set load_lanes b [expr {4 * $pitch + $ps + 2.65}]
+dict set load_lanes b_up [expr {4 * $pitch + $ps + 0.9}]
 set gate_x0 [expr {$x_last + 3.0}]
 set gate_lanes [dict create inp $gate_x0 inn [expr {$gate_x0 + 0.8}] \
     vgra [expr {$gate_x0 + 1.6}] vgrb [expr {$gate_x0 + 2.4}]]
@@ -296,7 +309,9 @@ foreach {pair y drain gate_small gate_large source} $rows {
     set xt [expr {-[tap_offset $pair_l]}]
     via1 $xt $y
     tie vss $y $xt
-    tie $drain [expr {$y + 0.9}] [expr {5 * $pitch - $ps + 0.16}]
+    hbar [expr {$y + 0.9}] [expr {4 * $pitch + $ps - 0.16}] \
+        [expr {max(5 * $pitch - $ps + 0.16, [dict get $load_lanes $drain])}]
+    local $drain [expr {$y + 0.9}]
     tie vdd [expr {$y - 0.9}] [expr {8 * $pitch + $ps + 0.16}]
 
     # gates to the lanes right of the array
@@ -348,7 +363,7 @@ foreach unit $tail_order {
     }
     mos M5$unit$i nfet_01v8 $tail_finger $tail_l $x $y_t
     lassign [dict get $tail_net $unit] drain source gate index
-    set side [expr {$i % 2 ? 1 : -1}]
+    set side [expr {$i % 2 ? -1 : 1}]
     set xs [expr {$x + $side * $ts}]
     set xd [expr {$x - $side * $ts}]
     set ys [expr {$y_t + 0.5 - 0.5 * $index}]
@@ -399,8 +414,9 @@ set core_bottom [expr {$y_a - $pair_half - 1.45 - 0.6}]
 set core_top [expr {$y_b + $pair_half}]
 
 # LOAD SOURCES
-# Two rows in a common centroid: X P0 P1 LA LB P2 P3 X over X P3 P2 LB LA P1 P0 X.
-# Bars 0.45 um apart, a and b kept apart and away from the gate bar: sp0, a, sp1, sp2, ibl, sp3, sa, b, sb;
+# Two rows: X LA LB P0 P1 P2 P3 X over X LB LA P3 P2 P1 P0 X. MLA and MLB cross-couple
+# next to the a and b lanes; each diode keeps its own centroid in the middle.
+# Bars 0.45 um apart, a and b kept apart and away from the gate bar: dp0, a, dp1, dp2, ibl, dp3, dla, b, dlb;
 # vdd on the lower gate pads.
 set load_finger [expr {$load_w / 2.0}]
 set load_pitch [expr {$load_l + 1.3}]
@@ -408,11 +424,11 @@ set ls [strip pfet_01v8 $load_l]
 set lp [gate_pad pfet_01v8 $load_finger]
 set y_l1 [expr {$core_top + 1.2 + $lp + 0.13}]
 set y_l2 [expr {$y_l1 + 2 * ($lp + 0.13) + 1.2}]
-set load_net [dict create P0 {ibl sp0} P1 {ibl sp1} P2 {ibl sp2} P3 {ibl sp3} LA {a sa} LB {b sb}]
-set bar_y [dict create sp0 1.8 a 1.35 sp1 0.9 sp2 0.45 ibl 0.0 sp3 -0.45 sa -0.9 b -1.35 sb -1.8]
+set load_net [dict create P0 {ibl dp0} P1 {ibl dp1} P2 {ibl dp2} P3 {ibl dp3} LA {a dla} LB {b dlb}]
+set bar_y [dict create dp0 1.8 a 1.35 dp1 0.9 dp2 0.45 ibl 0.0 dp3 -0.45 dla -0.9 b -1.35 dlb -1.8]
 set load_last [expr {7 * $load_pitch}]
 set vdd_bars {}
-foreach {y row} [list $y_l1 {X P0 P1 LA LB P2 P3 X} $y_l2 {X P3 P2 LB LA P1 P0 X}] {
+foreach {y row} [list $y_l1 {X LA LB P0 P1 P2 P3 X} $y_l2 {X LB LA P3 P2 P1 P0 X}] {
     set row_vias [dict create]
     set i 0
     foreach unit $row {
@@ -425,11 +441,23 @@ foreach {y row} [list $y_l1 {X P0 P1 LA LB P2 P3 X} $y_l2 {X P3 P2 LB LA P1 P0 X
             lassign [dict get $load_net $unit] drain source
             set yd [expr {$y + [dict get $bar_y $drain]}]
             set ys [expr {$y + [dict get $bar_y $source]}]
-            via1 [expr {$x + $ls}] $yd
-            via1 [expr {$x - $ls}] $ys
+            if {$unit in {LA LB}} {
+                set side [expr {$i == 1 ? -1 : 1}]
+            } else {
+                set side [expr {$i % 2 ? 1 : -1}]
+            }
+            set xs [expr {$x + $side * $ls}]
+            set xd [expr {$x - $side * $ls}]
+            via1 $xd $yd
+            via1 $xs $ys
             via1 $x [expr {$y + $lp}]
-            dict lappend row_vias [list $drain $yd] [expr {$x + $ls}]
-            dict lappend row_vias [list $source $ys] [expr {$x - $ls}]
+            if {$unit in {LA LB}} {
+                hbar $yd $xd [dict get $load_lanes $drain]
+                local $drain $yd
+            } else {
+                dict lappend row_vias [list $drain $yd] $xd
+            }
+            dict lappend row_vias [list $source $ys] $xs
             dict lappend row_vias [list ibl [expr {$y + $lp}]] $x
         }
         incr i
@@ -453,20 +481,25 @@ rect nwell [expr {-[tap_offset $load_l] - 0.8}] [expr {$y_l1 - $load_finger / 2.
     [expr {$y_l2 + $load_finger / 2.0 + 0.9}]
 
 # LOADS AND LOAD DEGENERATION
-# RL and RL' interdigitated (A B B A ...) above the load sources, the six degeneration
-# resistors interleaved above them. Their vdd ends meet on one lane right of the banks, which
+# RL and RL' interdigitated (A B B A ...) above the load sources, their first segments on
+# the a and b lanes, and the six degeneration resistors interleaved above them. Their vdd ends meet on one lane right of the banks, which
 # the load rows' vdd bars cross.
 set y_rl [expr {$y_l2 + $load_finger / 2.0 + 2.5}]
 set n_rl [segments $rl $strip_l]
-set rl_bank [bank LA 0 $y_rl [expr {$rl / $n_rl}] [list RLA $n_rl a RLB $n_rl b]]
+set rl_bank [bank LA [expr {[dict get $load_lanes a] - 0.45}] $y_rl [expr {$rl / $n_rl}] [list RLA $n_rl a RLB $n_rl b]]
 set y_rd [expr {[lindex $rl_bank 3] + 4.0}]
 set n_rd [segments $load_rs $strip_l]
 set rd_bank [bank LD 0 $y_rd [expr {$load_rs / $n_rd}] [list \
-    RDP0 $n_rd sp0 RDP1 $n_rd sp1 RDA $n_rd sa RDP2 $n_rd sp2 RDB $n_rd sb RDP3 $n_rd sp3]]
+    RDP0 $n_rd dp0 RDP1 $n_rd dp1 RDA $n_rd dla RDP2 $n_rd dp2 RDB $n_rd dlb RDP3 $n_rd dp3]]
 set x_vdd [tcl::mathfunc::max [lindex $rl_bank 2] [lindex $rd_bank 2]]
+foreach {net y x} [lindex $rl_bank 0] { local [expr {$net eq "b" ? "b_up" : $net}] $y }
+set y_jog [expr {$y_l2 + $lp + 1.1}]
+hbar $y_jog [dict get $load_lanes b_up] [dict get $load_lanes b]
+local b $y_jog
+local b_up $y_jog
 foreach result [list $rl_bank $rd_bank] {
     lassign $result left rights x_right
-    foreach {net y x} $left { tie $net $y $x }
+    if {$result eq $rd_bank} { foreach {net y x} $left { tie $net $y $x } }
     foreach y $rights {
         hbar $y $x_right $x_vdd
         via2 $x_vdd $y
@@ -578,32 +611,31 @@ rect m3 [expr {$col_x - 1.0}] [expr {$block_bottom - 1.0}] [expr {$col_x + 0.2}]
 via2 [expr {$col_x - 0.5}] [expr {$block_bottom - 0.6}]
 tie vss [expr {$block_bottom - 0.6}] [expr {$col_x - 0.5}]
 
-# CLA and CLB beside the bus at the load rows' height, clear of the column's m4 stubs.
-# The bottom plate returns to vdd through the generator's m4 side strip.
-proc blocked {y stubs size} {
-    foreach s $stubs {
-        if {$s + 0.6 > $y - $size / 2.0 - 1.0 && $s - 0.6 < $y + $size / 2.0 + 1.2} { return 1 }
-    }
-    return 0
-}
-set x_cl [expr {[at gmid] - 0.23 - 1.3 - $c_load / 2.0 - 0.93}]
-set y_cl [expr {$y_l1 - 4.0}]
-foreach {name net} {CLB b CLA a} {
-    while {[blocked $y_cl $stubs $c_load]} { set y_cl [expr {$y_cl + 0.25}] }
+# CLA and CLB left of the a lane, beside RL's first segments; the bottom plate returns to vdd
+# through the generator's m4 side strip.
+set x_cl [expr {[dict get $load_lanes a] - 0.19 - 1.2 - $c_load / 2.0 - 0.93}]
+set y_cl [expr {$y_rl + 4.0}]
+foreach {name net} {CLA a CLB b_up} {
     mim $name $c_load $c_load $x_cl $y_cl
     set top_x [expr {$x_cl - $c_load / 2.0 - 0.5}]
     set y_stub [expr {$y_cl + $c_load / 2.0 + 0.9}]
     rect m4 $top_x $y_cl [expr {$top_x + 0.6}] [expr {$y_stub + 0.3}]
-    m4bar $y_stub $top_x [expr {[at $net] + 0.23}]
-    via3 [at $net] $y_stub
-    reach $net $y_stub
-    m4bar $y_cl [expr {$x_cl + $c_load / 2.0 + 0.43}] [expr {[at vdd] + 0.23}]
-    via3 [at vdd] $y_cl
-    reach vdd $y_cl
-    set y_cl [expr {$y_cl + $c_load + 4.0}]
+    m4bar $y_stub $top_x [expr {[dict get $load_lanes $net] + 0.23}]
+    via3 [dict get $load_lanes $net] $y_stub
+    dict lappend load_spans $net $y_stub
+    set x_strip [expr {$x_cl + $c_load / 2.0 + 0.67}]
+    set y_low [expr {$y_cl - $c_load / 2.0 - 0.9}]
+    rect m4 [expr {$x_strip - 0.24}] $y_low [expr {$x_strip + 0.24}] $y_cl
+    m4bar $y_low [expr {[at vdd] - 0.23}] [expr {$x_strip + 0.24}]
+    via3 [at vdd] $y_low
+    reach vdd $y_low
+    set y_cl [expr {$y_cl + $c_load + 3.6}]
 }
 
 # LANES
+dict for {net ys} $load_spans {
+    vlane [dict get $load_lanes $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
 dict for {net ys} $spans {
     vlane [at $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
@@ -621,7 +653,10 @@ proc pin {name layer x y} {
 foreach net {inp inn} {
     pin $net m3 [dict get $gate_lanes $net] [lindex [dict get $gate_spans $net] 0]
 }
-foreach net {tga tgb a b vg ibt ibg ibl vdd vss} {
+foreach net {a b} {
+    pin $net m3 [dict get $load_lanes $net] [lindex [dict get $load_spans $net] 0]
+}
+foreach net {tga tgb vg ibt ibg ibl vdd vss} {
     pin $net m3 [at $net] [lindex [dict get $vias $net] 0]
 }
 
