@@ -20,6 +20,12 @@ proc via1h {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
 }
+# via1 on mcon on a bare li strip
+proc via1li {x y} {
+    rect li [expr {$x - 0.085}] [expr {$y - 0.16}] [expr {$x + 0.085}] [expr {$y + 0.16}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    via1v $x $y
+}
 proc via2 {x y} {
     rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
@@ -81,16 +87,21 @@ lappend order D
 set i 0
 foreach unit $order {
     set x [expr {$i * $pitch}]
-    device P$i pfet_01v8 10 0.2 4 $x $yp
-    foreach dx {-0.975 0 0.975} { via1v [expr {$x + $dx}] [expr {$yp + 3}] }
+    if {$unit eq "D"} {
+        device P$i pfet_01v8 10 0.2 4 $x $yp
+        foreach dx {-0.975 0 0.975} { via1v [expr {$x + $dx}] [expr {$yp + 3}] }
+        rect m1 [expr {$x - 1.09}] [expr {$yp + 4.8}] [expr {$x + 1.09}] [expr {$yp + 5.44}]
+        rect m1 [expr {$x - 1.09}] [expr {$yp - 5.44}] [expr {$x + 1.09}] [expr {$yp - 4.8}]
+        incr i
+        continue
+    }
+    # source and drain on li only, so that no m1 strip of vdd runs beside one of out
+    device P$i pfet_01v8 10 0.2 4 $x $yp {viasrc 0 viadrn 0}
+    foreach dx {-0.98 0 0.98} { via1li [expr {$x + $dx}] [expr {$yp + 3}] }
     switch $unit {
-        D {
-            rect m1 [expr {$x - 1.09}] [expr {$yp + 4.8}] [expr {$x + 1.09}] [expr {$yp + 5.44}]
-            rect m1 [expr {$x - 1.09}] [expr {$yp - 5.44}] [expr {$x + 1.09}] [expr {$yp - 4.8}]
-        }
-        M3 { foreach dx {-0.49 0.49} { via1v [expr {$x + $dx}] [expr {$yp + 1}] } }
-        M4 { foreach dx {-0.49 0.49} { via1v [expr {$x + $dx}] [expr {$yp - 1}] } }
-        M6 { foreach dx {-0.49 0.49} { via1v [expr {$x + $dx}] [expr {$yp - 3}] } }
+        M3 { foreach dx {-0.495 0.495} { via1li [expr {$x + $dx}] [expr {$yp + 1}] } }
+        M4 { foreach dx {-0.495 0.495} { via1li [expr {$x + $dx}] [expr {$yp - 1}] } }
+        M6 { foreach dx {-0.495 0.495} { via1li [expr {$x + $dx}] [expr {$yp - 3}] } }
     }
     incr i
 }
