@@ -71,8 +71,10 @@ Results
 -------
 
 The input common mode is checked from 0.95 to 1.30 V, the range expected
-once nodes A and B sit 165 mV lower. The whole-detector runs used the other
-blocks' schematics as they stood in the working tree at the time.
+once nodes A and B sit 165 mV lower. The network gain may go from 4 to 6, so
+the loop, supply and burst figures are given for both. The gain-6 network
+(R2 of 6 MOhm, C2 of 0.09 pF) and the other blocks' schematics are those of
+the working tree at the time of each run.
 
 .. list-table::
    :header-rows: 1
@@ -89,13 +91,17 @@ blocks' schematics as they stood in the working tree at the time.
      - 541, 474, 648 mV
      - schematic
      - ``make opamp-headroom``
-   * - Supply step share, out - vref, 20 mV in 100 ns
+   * - Supply step share, out - vref, gain 4
      - 1.09 mV ss_cold, 1.45 mV ff_hot
      - schematic
      - ``make opamp-supply-step``
-   * - Supply step share
-     - 1.52 mV ss_cold, 1.97 mV ff_hot
+   * - Supply step share, gain 4
+     - 1.38 mV ss_cold, 1.79 mV ff_hot
      - extracted
+     - ``make opamp-supply-step``
+   * - Supply step share, gain 6
+     - 1.23 and 1.53 mV; 1.47 and 1.84 mV extracted
+     - both
      - ``make opamp-supply-step``
    * - Input offset sigma, 50 samples at tt
      - 1.92 mV (mean -1.05 mV)
@@ -105,22 +111,29 @@ blocks' schematics as they stood in the working tree at the time.
      - 3.75 uA tt, 4.09 uA ss_cold
      - schematic
      - ``make opamp-loop``, ``make opamp-headroom``
-   * - Phase margin, whole detector
+   * - Phase margin, whole detector, gain 4
      - 99.6 deg tt, 105.2 deg ss_cold, 94.9 deg ff_hot
      - schematic
      - ``signoff sim signoff/detector.toml loop``
-   * - Phase margin, whole detector
-     - 95.7 deg tt (0.89 MHz), 101.0 deg ss_cold (1.01 MHz), 91.5 deg ff_hot (0.77 MHz)
+   * - Phase margin, whole detector, gain 6
+     - 96.8 deg tt (0.52 MHz), 108.1 deg ss_cold, 89.4 deg ff_hot
+     - schematic
+     - ``signoff sim signoff/detector.toml loop``
+   * - Phase margin, whole detector, gain 6
+     - 94.0 deg tt (0.49 MHz), 104.5 deg ss_cold, 87.5 deg ff_hot
      - extracted
      - ``signoff run signoff/opamp.toml``
-   * - Rise and fall, -30 dBm burst
+   * - Rise and fall, -30 dBm burst, gain 4
      - 1.58 and 1.22 us ss_cold, 1.05 and 0.92 us ff_hot
      - schematic
      - ``signoff sim signoff/detector.toml burst``
 
-The offset sigma times 1 + G is 9.6 mV at the output for a gain of 4. The
-supply step figures are the op-amp and network share only, with stand-ins for
-nodes A and B whose carrier capacitors return to vdd as in the core.
+The offset sigma times 1 + G is 9.6 mV at the output for a gain of 4 and
+13.4 mV for a gain of 6. The supply step figures are the op-amp and network
+share only, with stand-ins for nodes A and B whose carrier capacitors return
+to vdd as in the core. The whole detector, run by ``make supply-steps`` with
+the gain-4 network, moved out - vref by 1.10 mV at ss_cold and 1.44 mV at
+ff_hot for the same step.
 
 Layout
 ------
@@ -131,7 +144,9 @@ inside each row, and one m3 lane a net on the right.
 
 - PMOS row: M6 split on both sides of the mirror, which is interleaved as
   M4 M3 M4 M4 M3 M4 in units of four fingers, with a dummy at each end and an
-  n-tap along the top.
+  n-tap along the top. Sources and drains are contacted on li only, with m1
+  just at the vias, because m1 strips of vdd beside those of out doubled the
+  out-vdd wiring capacitance (66 against 28 fF) and the supply step.
 - Pair row: M1 M2 M2 M1 with a dummy at each end, MC beside it, p-taps at
   both sides.
 - Sink row: the 4/4 units with dummies, on a vss rail over a p-tap strip.
@@ -141,7 +156,7 @@ inside each row, and one m3 lane a net on the right.
 redraws ``doc/opamp_layout.png`` with ``layout/opamp_png.py``.
 ``signoff run signoff/opamp.toml`` ends in SIGNOFF PASS: no DRC errors, LVS
 matched, and the phase margin met at tt, ss_cold and ff_hot on the extracted
-op-amp, in 5 s of wall time. The extracted netlist holds 93 devices (72 PMOS
+op-amp, in 7 s of wall time. The extracted netlist holds 93 devices (72 PMOS
 fingers, 20 NMOS, one MIM) and 44 wiring capacitors, and the cell covers
 3486 um2.
 
