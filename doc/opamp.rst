@@ -132,7 +132,7 @@ The offset sigma times 1 + G is 9.6 mV at the output for a gain of 4 and
 13.4 mV for a gain of 6. The supply step figures are the op-amp and network
 share only, with stand-ins for nodes A and B whose carrier capacitors return
 to vdd as in the core. The whole detector, run by ``make supply-steps`` with
-the gain-4 network, moved out - vref by 1.10 mV at ss_cold and 1.44 mV at
+the gain-6 network, moved out - vref by 1.10 mV at ss_cold and 1.44 mV at
 ff_hot for the same step.
 
 Layout
