@@ -62,6 +62,41 @@ ngspice deck traps
    echo, and ``reset`` drops the save list. Nodes were renamed, values are
    copied with ``let`` first, and the save list is given again after a reset.
 
+Tail degeneration against tail injection
+   The rectifier-only run at 3.3 GHz (tt, through the balun, settled
+   B - A with and without tail_inject) split the injection. With the tails
+   undegenerated the -42 dBm step was 14.26 mV with injection and 7.49 mV
+   without (2.80 dB). With 87 kOhm in each tail source (gm Rs about 2)
+   and a 0.5 pF bypass it fell to 11.09 mV (1.69 dB), and with 130 kOhm
+   to 10.80 mV (1.58 dB), which would leave the whole detector near or
+   under the 1.5 dB row. About two thirds of the injection is the tails'
+   own square law, which the degeneration divides, so the tails take
+   30 kOhm (gm Rs about 0.7). A bypass of 0.1 pF instead of 0.5 pF cost
+   1.3% of the step.
+
+Larger pairs detune the balun
+   Pair units of 5/2 (twice the area, for 1/sqrt(2) of the mismatch)
+   added so much gate capacitance that the -35 dBm step fell from 73 to
+   9 mV in the block run. Retuning the lattice for them left 12 mV of
+   worst in-band drive against 15.2 mV, a net loss in step over offset.
+   The main pairs stay 5/1. The replica, which takes no RF, got the
+   larger units instead (10/2, four times the area at the same current
+   density), which took the offset from 37.3 to 32.2 mV at a gain of 4.
+
+Wire loads from the draft pair array
+   The first draft of the pair array gave 12.3 fF on each common source
+   and 18 to 19 fF on the gates, against the 2 and 5 fF estimated. At a
+   gain of 4 the -35 dBm step fell from 256 to 158 mV at tt (168 to 128 mV
+   at ff_hot). Retuning the lattice for the gate load (L1 21.5 nH, L2
+   10.3 nH) recovered the drive (25.9 mV at 3.3 GHz, 15.2 mV at the band
+   edges) and the step to 196 mV at tt and 143 mV at ff_hot.
+
+Step over offset after the repairs
+   The step and the offset share the gain, so only their ratio counts.
+   With the draft wire loads it is 143 mV at ff_hot over 32.2 mV (4.4),
+   where the targets of 230 mV and 48 mV need 4.8. The gain of 6 puts the
+   figures near 215 and 48 mV on the schematic.
+
 Op-amp and difference network
 -----------------------------
 

@@ -42,7 +42,7 @@ echo "input_cm_v = $&v(inm)"
 echo "out_dc_v = $&v(out)"
 echo "ib_pin_v = $&v(ib)"
 let i_tail = 1e6 * @m.xamp.xm5.msky130_fd_pr__nfet_01v8[id]
-let i_second = 1e6 * (@m.xamp.xm7a.msky130_fd_pr__nfet_01v8[id] + @m.xamp.xm7b.msky130_fd_pr__nfet_01v8[id] + @m.xamp.xm7c.msky130_fd_pr__nfet_01v8[id])
+let i_second = 1e6 * @m.xamp.xm7.msky130_fd_pr__nfet_01v8[id]
 echo "first_stage_ua = $&i_tail"
 echo "second_stage_sink_ua = $&i_second"
 
