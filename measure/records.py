@@ -14,6 +14,7 @@ from .runs import Run, execute_all, execute_many, jobs_allowed, load_results, sa
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "records"
+JOBS_FILE = BUILD / "jobs"  # a number written here changes the runs at once of a record that is running
 DOC = ROOT / "doc" / "records"
 LIMITS = ROOT / "signoff" / "detector.limits.toml"
 CIRCUIT = ["cells", "spice", "benches", "signoff"]
@@ -569,7 +570,7 @@ def run(target, short):
     where = folder(target)
     where.mkdir(parents=True, exist_ok=True)
     (where / "meta.json").write_text(json.dumps(meta, indent=1) + "\n")
-    jobs = jobs_allowed()
+    jobs = lambda: jobs_allowed(JOBS_FILE)
     results = execute_all(plan(short), where / "runs", jobs, where / "results.json")
     if second and not short:
         first = {result["name"]: result for result in results}
@@ -595,8 +596,8 @@ def cost(run):
 
 
 def run_all(short):
-    """Every record in one pool, so that no core idles while one record waits for its longest run."""
-    jobs = jobs_allowed()
+    """Every record in one queue, so that no core idles while one record waits for its longest run."""
+    jobs = lambda: jobs_allowed(JOBS_FILE)
     items, results, names = [], {}, {}
     for target, (plan, _, _) in RECORDS.items():
         where = folder(target)

@@ -6,7 +6,6 @@ import re
 import subprocess
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -130,20 +129,34 @@ def ran(returncode, output):
 
 
 def execute_many(items, jobs, done):
-    """Run (run, folder) items with at most jobs at once; done(run, result) is called as each one ends."""
-    lock = threading.Lock()
+    """Run (run, folder) items in order, done(run, result) being called as each one ends.
 
-    def one(item):
-        run, out = item
+    jobs is a number or a function giving the number of runs allowed at once, asked again
+    before each start, so that a long record can be given more cores while it runs.
+    """
+    allowed = jobs if callable(jobs) else (lambda: jobs)
+    lock, results, active = threading.Lock(), {}, []
+
+    def one(index, run, out):
         Path(out).parent.mkdir(parents=True, exist_ok=True)
         result = execute(run, out)
         with lock:
+            results[index] = result
             done(run, result)
             print(f"{run.name}: {result['status']} in {result.get('seconds', 0):.0f} s {result['message']}", flush=True)
-        return result
 
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        return list(pool.map(one, items))
+    for index, (run, out) in enumerate(items):
+        while True:
+            active = [thread for thread in active if thread.is_alive()]
+            if len(active) < max(1, allowed()):
+                break
+            time.sleep(1)
+        thread = threading.Thread(target=one, args=(index, run, out))
+        thread.start()
+        active.append(thread)
+    for thread in active:
+        thread.join()
+    return [results[index] for index in range(len(items))]
 
 
 def execute_all(runs, root, jobs, results_file):
@@ -178,12 +191,16 @@ def load_results(path):
     return {result["name"]: result for result in results}
 
 
-def jobs_allowed():
-    text = os.environ.get("RECORDS_JOBS", "3")
+def jobs_allowed(override=None):
+    """Runs at once: RECORDS_JOBS (default 3), or the number in the file override while it exists."""
+    if override is not None and Path(override).is_file():
+        text, where = Path(override).read_text().strip(), str(override)
+    else:
+        text, where = os.environ.get("RECORDS_JOBS", "3"), "RECORDS_JOBS"
     try:
         jobs = int(text)
     except ValueError:
-        raise MeasureError(f"RECORDS_JOBS '{text}' is not a whole number") from None
+        raise MeasureError(f"{where}: '{text}' is not a whole number") from None
     if jobs < 1:
-        raise MeasureError("RECORDS_JOBS must be at least 1")
+        raise MeasureError(f"{where} must be at least 1")
     return jobs

@@ -1,6 +1,8 @@
 offset_budget: output shift for a step of each device's threshold or resistance, no RF
 .include $ROOT/spice/envelope_detector.spice
 .include $ROOT/benches/stimulus.spice
+* Tight tolerances: the default vntol of 1 uV would leave each operating point that uncertain.
+.option reltol=1e-7 vntol=1e-10 abstol=1e-15
 
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 1
