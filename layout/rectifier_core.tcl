@@ -6,8 +6,10 @@
 cellname rename (UNNAMED) rectifier_core
 
 # SIZES
-set pair_w 5.0                 ;# each pair device, drawn as two fingers
-set pair_l 1.0
+set main_w 5.0                 ;# each main pair device, drawn as two fingers
+set main_l 1.0
+set replica_w 10.0             ;# each replica pair device
+set replica_l 2.0
 set tail_w 10.0
 set tail_l 0.5
 set tail_rs 33.0               ;# degeneration of the four tails and of MT0
@@ -23,7 +25,8 @@ set rt0 55.0
 set ri 110.0
 set rg0 55.0
 set rgr 220.0                  ;# RGA, RGB
-set strip_l 55.0               ;# resistor segment, except the tails'
+set strip_l 55.0               ;# bias resistor segment, except the tails'
+set load_strip_l 110.0         ;# RL and load degeneration segment
 set c_gs 1.0
 set c_bypass 16.0
 set c_line 16.0                ;# CT0, CG0
@@ -78,13 +81,16 @@ proc mos {name kind w l x y} {
 proc strip {kind l} { return [expr {$l / 2.0 + 0.145}] }
 proc gate_pad {kind w} { return [expr {$w / 2.0 + ($kind eq "pfet_01v8" ? 0.32 : 0.275)}] }
 
-# Dummy finger: gate, source and drain joined in m1 at the lower gate pad
+# Dummy gate at each end of a row: poly only, contacted at the lower gate pads' level and tied
+# to the row's tap, so that the end fingers see the same poly neighbourhood as the inner ones
+# and the extracted core carries neither dummy transistors nor floating nets
 proc dummy {name kind w l x y} {
-    mos $name $kind $w $l $x $y
-    set s [strip $kind $l]
-    set pad [gate_pad $kind $w]
-    rect m1 [expr {$x - $s - 0.115}] [expr {$y - $pad - 0.115}] \
-        [expr {$x + $s + 0.115}] [expr {$y - $w / 2.0 + 0.3}]
+    set yc [expr {$y - [gate_pad $kind $w]}]
+    rect poly [expr {$x - $l / 2.0}] [expr {$yc - 0.165}] [expr {$x + $l / 2.0}] [expr {$y + $w / 2.0 + 0.2}]
+    rect pc [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+    rect li [expr {$x - 0.25}] [expr {$yc - 0.085}] [expr {$x + 0.25}] [expr {$yc + 0.085}]
+    rect mcon [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+    rect m1 [expr {$x - 0.23}] [expr {$yc - 0.115}] [expr {$x + 0.23}] [expr {$yc + 0.115}]
 }
 
 proc tap {kind x y1 y2} {
@@ -96,7 +102,7 @@ proc tap {kind x y1 y2} {
     rect m1 [expr {$x - 0.145}] [expr {$y1 + 0.24}] [expr {$x + 0.145}] [expr {$y2 - 0.24}]
 }
 
-# Taps 0.9 um beyond the end dummies' gates, each joined to its dummy in m1
+# Taps 0.9 um beyond the dummy gates, joined to them in m1 at the lower gate pads' level
 proc tap_offset {l} { return [expr {$l / 2.0 + 0.9}] }
 proc row_taps {kind w l x_first x_last y} {
     set pad [gate_pad [expr {$kind eq "n" ? "pfet_01v8" : "nfet_01v8"}] $w]
@@ -240,32 +246,53 @@ proc segments {total seg} { return [expr {max(1, round($total / $seg))}] }
 
 # PAIR ARRAY AND TAILS
 # One row a pair: main rows outside, replica rows inside and the tail row in the middle
-# (A C tails D B), so that main and replica share a centroid. In a pair row the small
-# device's two fingers sit in the middle and each large device's mirror about them. Odd
-# fingers are flipped (source right), so that every device has one finger each way and
-# sources face sources.
-set finger [expr {$pair_w / 2.0}]
-set pitch [expr {$pair_l + 1.2}]
-set x_last [expr {9 * $pitch}]
-set ps [strip nfet_01v8 $pair_l]
-set pp [gate_pad nfet_01v8 $finger]
-set pair_half [expr {max($pp + 0.13, 1.65)}]
+# (A C tails D B), every row centred on x_mid, so that main and replica share a centroid. In
+# a pair row the small device's two fingers sit in the middle and each large device's mirror
+# about them. Odd fingers are flipped (source right), so that every device has one finger
+# each way and sources face sources.
+set sizes [dict create main [list $main_w $main_l] replica [list $replica_w $replica_l]]
+proc row_geometry {w l} {
+    set finger [expr {$w / 2.0}]
+    set pad [gate_pad nfet_01v8 $finger]
+    return [list $finger [expr {$l + 1.2}] [strip nfet_01v8 $l] $pad [expr {max($pad + 0.13, 1.8)}]]
+}
+lassign [row_geometry $main_w $main_l] - - - - main_half
+lassign [row_geometry $replica_w $replica_l] - replica_pitch - - replica_half
+set x_mid [expr {4.5 * max($main_l, $replica_l) + 5.4}]
 set tail_finger [expr {$tail_w / 2.0}]
+set tail_pitch [expr {$tail_l + 1.7}]
 set ts [strip nfet_01v8 $tail_l]
 set tp [gate_pad nfet_01v8 $tail_finger]
 set tail_half [expr {$tp + 0.45 + 0.13}]
 
 set y_a 0.0
-set y_c [expr {$y_a + 2 * $pair_half + 2.4}]
-set y_t [expr {$y_c + $pair_half + 1.2 + $tail_half}]
-set y_d [expr {$y_t + $tail_half + 1.2 + $pair_half}]
-set y_b [expr {$y_d + 2 * $pair_half + 2.4}]
+set y_c [expr {$y_a + $main_half + 2.4 + $replica_half}]
+set y_t [expr {$y_c + $replica_half + 1.2 + $tail_half}]
+set y_d [expr {$y_t + $tail_half + 1.2 + $replica_half}]
+set y_b [expr {$y_d + $replica_half + 2.4 + $main_half}]
 
-dict set load_lanes a [expr {4 * $pitch + $ps}]
-# b climbs between two tail drains, 2.65 um from a, and steps next to a only above the load rows
-dict set load_lanes b [expr {4 * $pitch + $ps + 2.65}]
-dict set load_lanes b_up [expr {4 * $pitch + $ps + 0.9}]
-set gate_x0 [expr {$x_last + 3.0}]
+# Tail row: X T0 A C B D D B C A T0 X. Each tail's drain climbs on m3 to its pair's source bar.
+set tail_order {X T0 A C B D D B C A T0 X}
+set tail_net [dict create A [list s1 ta tga 0] B [list s2 tb tgb 1] \
+    C [list s1r tar tgar 2] D [list s2r tbr tgbr 3] T0 [list ibt t0 ibt 4]]
+set drops [dict create]
+set i -1
+foreach unit $tail_order {
+    set x [expr {$x_mid + ($i - 4.5) * $tail_pitch}]
+    if {$unit in {A B C D}} {
+        dict lappend drops [lindex [dict get $tail_net $unit] 0] [expr {$x - ($i % 2 ? -1 : 1) * $ts}]
+    }
+    incr i
+}
+
+# a rises over the small devices' drains; b climbs between two tail drops, 2.65 um from a,
+# and steps next to a only above the load rows
+lassign [row_geometry $main_w $main_l] - main_pitch main_strip
+dict set load_lanes a [expr {$x_mid - $main_pitch / 2.0 + $main_strip}]
+dict set load_lanes b [expr {[dict get $load_lanes a] + 2.65}]
+dict set load_lanes b_up [expr {[dict get $load_lanes a] + 0.9}]
+set x_right [expr {$x_mid + 4.5 * max($main_pitch, $replica_pitch)}]
+set gate_x0 [expr {$x_right + 3.0}]
 set gate_lanes [dict create inp $gate_x0 inn [expr {$gate_x0 + 0.8}] \
     vgra [expr {$gate_x0 + 1.6}] vgrb [expr {$gate_x0 + 2.4}]]
 set gate_spans [dict create]
@@ -273,23 +300,29 @@ set mim_x0 [expr {$gate_x0 + 2.4 + 0.23 + 1.3 + 1.43 + 0.1}]
 set mim_pitch 4.2
 
 set rows [list \
-    A $y_a a inp inn s1 \
-    C $y_c b vgra vgrb s1r \
-    D $y_d b vgrb vgra s2r \
-    B $y_b a inn inp s2]
+    A $y_a main a inp inn s1 \
+    C $y_c replica b vgra vgrb s1r \
+    D $y_d replica b vgrb vgra s2r \
+    B $y_b main a inn inp s2]
 set order {X 2a 2b 2c 1 1 2c 2b 2a X}
 set source_y [dict create]
 
-foreach {pair y drain gate_small gate_large source} $rows {
+foreach {pair y kind drain gate_small gate_large source} $rows {
+    lassign [dict get $sizes $kind] w l
+    lassign [row_geometry $w $l] finger pitch ps pp
     dict set source_y $source $y
-    set i 0
+    set x0 [expr {$x_mid - 4.5 * $pitch}]
     set first_source 1e9
+    foreach xd [expr {[dict exists $drops $source] ? [dict get $drops $source] : {}}] {
+        set first_source [tcl::mathfunc::min $first_source $xd]
+    }
+    set i 0
     foreach unit $order {
-        set x [expr {$i * $pitch}]
+        set x [expr {$x0 + $i * $pitch}]
         if {$unit eq "X"} {
-            dummy M${pair}X$i nfet_01v8 $finger $pair_l $x $y
+            dummy M${pair}X$i nfet_01v8 $finger $l $x $y
         } else {
-            mos M$pair$unit$i nfet_01v8 $finger $pair_l $x $y
+            mos M$pair$unit$i nfet_01v8 $finger $l $x $y
             set side [expr {$i % 2 ? 1 : -1}]
             set xs [expr {$x + $side * $ps}]
             set xd [expr {$x - $side * $ps}]
@@ -305,18 +338,19 @@ foreach {pair y drain gate_small gate_large source} $rows {
         }
         incr i
     }
-    row_taps p $finger $pair_l 0 $x_last $y
-    set xt [expr {-[tap_offset $pair_l]}]
+    set x_end [expr {$x0 + 9 * $pitch}]
+    row_taps p $finger $l $x0 $x_end $y
+    set xt [expr {$x0 - [tap_offset $l]}]
     via1 $xt $y
     tie vss $y $xt
-    hbar [expr {$y + 0.9}] [expr {4 * $pitch + $ps - 0.16}] \
-        [expr {max(5 * $pitch - $ps + 0.16, [dict get $load_lanes $drain])}]
+    hbar [expr {$y + 0.9}] [expr {$x0 + 4 * $pitch + $ps - 0.16}] \
+        [expr {max($x0 + 5 * $pitch - $ps + 0.16, [dict get $load_lanes $drain])}]
     local $drain [expr {$y + 0.9}]
-    tie vdd [expr {$y - 0.9}] [expr {8 * $pitch + $ps + 0.16}]
+    tie vdd [expr {$y - 0.9}] [expr {$x0 + 8 * $pitch + $ps + 0.16}]
 
     # gates to the lanes right of the array
-    hbar [expr {$y + $pp}] [expr {4 * $pitch}] [dict get $gate_lanes $gate_small]
-    hbar [expr {$y - $pp}] $pitch [dict get $gate_lanes $gate_large]
+    hbar [expr {$y + $pp}] [expr {$x0 + 4 * $pitch}] [dict get $gate_lanes $gate_small]
+    hbar [expr {$y - $pp}] [expr {$x0 + $pitch}] [dict get $gate_lanes $gate_large]
     via2 [dict get $gate_lanes $gate_small] [expr {$y + $pp}]
     via2 [dict get $gate_lanes $gate_large] [expr {$y - $pp}]
     dict lappend gate_spans $gate_small [expr {$y + $pp}] [expr {$y - 1.5}]
@@ -337,7 +371,7 @@ foreach {pair y drain gate_small gate_large source} $rows {
         incr k
     }
     set mim_end [expr {$mim_x0 + 3 * $mim_pitch}]
-    hbar $y [expr {min($first_source, $pitch - $ts) - 0.2}] [expr {$mim_end + 0.6}]
+    hbar $y [expr {$first_source - 0.2}] [expr {$mim_end + 0.6}]
     m4bar [expr {$y - 1.5}] [expr {[dict get $gate_lanes $gate_small] - 0.23}] \
         [expr {$mim_x0 + $mim_pitch - $c_gs / 2.0 + 0.2}]
     m4bar [expr {$y + 1.5}] [expr {[dict get $gate_lanes $gate_large] - 0.23}] \
@@ -346,16 +380,12 @@ foreach {pair y drain gate_small gate_large source} $rows {
     via3 [dict get $gate_lanes $gate_large] [expr {$y + 1.5}]
 }
 
-# Tail row: X T0 A C B D D B C A T0 X. Each tail's drain climbs on m3 to its pair's source bar.
-# Bars: ibt +2.0, drains +1.2 (no bar), sources ta +0.5 tb 0 tar -0.5 tbr -1.0 t0 -1.5,
+# Tail row bars: ibt +2.0, drains +1.2 (no bar), sources ta +0.5 tb 0 tar -0.5 tbr -1.0 t0 -1.5,
 # vss -2.0; gates tga and tgb above, tgar and tgbr below.
-set tail_order {X T0 A C B D D B C A T0 X}
-set tail_net [dict create A [list s1 ta tga 0] B [list s2 tb tgb 1] \
-    C [list s1r tar tgar 2] D [list s2r tbr tgbr 3] T0 [list ibt t0 ibt 4]]
 set row_vias [dict create]
 set i -1
 foreach unit $tail_order {
-    set x [expr {$i * $pitch}]
+    set x [expr {$x_mid + ($i - 4.5) * $tail_pitch}]
     if {$unit eq "X"} {
         dummy M5X$i nfet_01v8 $tail_finger $tail_l $x $y_t
         incr i
@@ -394,8 +424,9 @@ foreach unit $tail_order {
     incr i
 }
 bars $row_vias
-row_taps p $tail_finger $tail_l [expr {-$pitch}] [expr {10 * $pitch}] $y_t
-set xt [expr {-$pitch - [tap_offset $tail_l]}]
+set x0 [expr {$x_mid - 5.5 * $tail_pitch}]
+row_taps p $tail_finger $tail_l $x0 [expr {$x_mid + 5.5 * $tail_pitch}] $y_t
+set xt [expr {$x0 - [tap_offset $tail_l]}]
 via1 $xt [expr {$y_t - 2.0}]
 tie vss [expr {$y_t - 2.0}] $xt
 
@@ -403,15 +434,15 @@ tie vss [expr {$y_t - 2.0}] $xt
 foreach net {inp inn vgra vgrb} {
     set ys [dict get $gate_spans $net]
     if {$net in {vgra vgrb}} {
-        set yret [expr {$y_a - $pair_half - ($net eq "vgra" ? 1.0 : 1.45)}]
+        set yret [expr {$y_a - $main_half - ($net eq "vgra" ? 1.0 : 1.45)}]
         lappend ys $yret
         via2 [dict get $gate_lanes $net] $yret
         tie $net $yret [dict get $gate_lanes $net]
     }
     vlane [dict get $gate_lanes $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
-set core_bottom [expr {$y_a - $pair_half - 1.45 - 0.6}]
-set core_top [expr {$y_b + $pair_half}]
+set core_bottom [expr {$y_a - $main_half - 1.45 - 0.6}]
+set core_top [expr {$y_b + $main_half}]
 
 # LOAD SOURCES
 # Two rows: X LA LB P0 P1 P2 P3 X over X LB LA P3 P2 P1 P0 X. MLA and MLB cross-couple
@@ -435,7 +466,6 @@ foreach {y row} [list $y_l1 {X LA LB P0 P1 P2 P3 X} $y_l2 {X LB LA P3 P2 P1 P0 X
         set x [expr {$i * $load_pitch}]
         if {$unit eq "X"} {
             dummy ML$i$unit[expr {int($y)}] pfet_01v8 $load_finger $load_l $x $y
-            via1 $x [expr {$y - $lp}]
         } else {
             mos ML$unit$i[expr {int($y)}] pfet_01v8 $load_finger $load_l $x $y
             lassign [dict get $load_net $unit] drain source
@@ -464,6 +494,10 @@ foreach {y row} [list $y_l1 {X LA LB P0 P1 P2 P3 X} $y_l2 {X LB LA P3 P2 P1 P0 X
     }
     bars $row_vias
     row_taps n $load_finger $load_l 0 $load_last $y
+    set xt [tap_offset $load_l]
+    via1 [expr {-$xt}] [expr {$y - $lp}]
+    via1 [expr {$load_last + $xt}] [expr {$y - $lp}]
+    hbar [expr {$y - $lp}] [expr {-$xt}] [expr {$load_last + $xt}]
     tie vdd [expr {$y - $lp}] $load_last
     lappend vdd_bars [expr {$y - $lp}]
 }
@@ -481,15 +515,16 @@ rect nwell [expr {-[tap_offset $load_l] - 0.8}] [expr {$y_l1 - $load_finger / 2.
     [expr {$y_l2 + $load_finger / 2.0 + 0.9}]
 
 # LOADS AND LOAD DEGENERATION
-# RL and RL' interdigitated (A B B A ...) above the load sources, their first segments on
-# the a and b lanes, and the six degeneration resistors interleaved above them. Their vdd ends meet on one lane right of the banks, which
-# the load rows' vdd bars cross.
-set y_rl [expr {$y_l2 + $load_finger / 2.0 + 2.5}]
-set n_rl [segments $rl $strip_l]
+# RL and RL' interdigitated (A B B A ...) above the load sources, their first segments on the
+# a and b lanes; the six degeneration resistors interleaved right of them, 3 um lower so that
+# their left terminals pass under RL to the bus. The vdd ends meet on one lane right of the
+# banks, which the load rows' vdd bars reach. Long segments keep the number of inner nodes,
+# and so the simulation time of the extracted core, down.
+set y_rl [expr {$y_l2 + $load_finger / 2.0 + 5.5}]
+set n_rl [segments $rl $load_strip_l]
 set rl_bank [bank LA [expr {[dict get $load_lanes a] - 0.45}] $y_rl [expr {$rl / $n_rl}] [list RLA $n_rl a RLB $n_rl b]]
-set y_rd [expr {[lindex $rl_bank 3] + 4.0}]
-set n_rd [segments $load_rs $strip_l]
-set rd_bank [bank LD 0 $y_rd [expr {$load_rs / $n_rd}] [list \
+set n_rd [segments $load_rs $load_strip_l]
+set rd_bank [bank LD [expr {[lindex $rl_bank 2] + 0.6}] [expr {$y_rl - 3.0}] [expr {$load_rs / $n_rd}] [list \
     RDP0 $n_rd dp0 RDP1 $n_rd dp1 RDA $n_rd dla RDP2 $n_rd dp2 RDB $n_rd dlb RDP3 $n_rd dp3]]
 set x_vdd [tcl::mathfunc::max [lindex $rl_bank 2] [lindex $rd_bank 2]]
 foreach {net y x} [lindex $rl_bank 0] { local [expr {$net eq "b" ? "b_up" : $net}] $y }
@@ -508,7 +543,7 @@ foreach result [list $rl_bank $rd_bank] {
 set ys [concat $vdd_bars [lindex $rl_bank 1] [lindex $rd_bank 1]]
 vlane $x_vdd [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 foreach y $vdd_bars {
-    hbar $y $load_last [expr {max($load_last, $x_vdd)}]
+    hbar $y $load_last [expr {max($load_last + [tap_offset $load_l], $x_vdd)}]
     via2 $x_vdd $y
 }
 set block_top [lindex $rd_bank 3]
