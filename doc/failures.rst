@@ -178,3 +178,37 @@ A planted fault that the design did not fail
    better AC ground. The planted fault is now the injection capacitors
    drawn to the wrong tails, which the tail injection row catches
    (0.97 dB).
+
+Rectifier core layout
+---------------------
+
+Figures from ``signoff extract`` and ``signoff run`` on drafts of
+``layout/rectifier_core.tcl``, extracted layout.
+
+Load-row taps inside the fingers
+   The row taps sat a fixed 1.4 um from the end fingers, which is inside a
+   pfet of 8 um length. The tap diffusion made stray transistors and one load
+   row's well had no vdd (LVS). The taps now sit 0.9 um beyond the gate, so
+   their place follows the gate length.
+
+MIM plates near other m3
+   The 1 x 1 um gate-to-source MIMs stood 3.4 um apart and 1 um from the gate
+   lanes, against 1.2 um from a bottom plate and 1.34 um from a capacitor to
+   other m3 (capm.2b_a in KLayout's deck, capm.11 in Magic's). They are now
+   4.2 um apart with 1.3 um of clearance, and the bias MIMs keep the same
+   clearance from the bus.
+
+Wiring on a and b
+   With a and b on the bus left of the array and their bars between the
+   degeneration source bars of the load rows, each carried 38 fF of wiring,
+   19 fF of it between a and b. They now run on two short lanes beside the
+   small devices' drains, 2.65 um apart, with MLA and MLB, RL's first
+   segments and CLA, CLB next to them (15.6 and 18.8 fF).
+
+Simulation time of the extracted core
+   A draft with 55 um load resistor segments and dummy transistors made the
+   -35 dBm step deck 3.4 times slower than the schematic core. Dummy gates of
+   floating poly were slower still, because each one became a net with only
+   capacitors on it. The rows now end in poly dummy gates tied to their taps,
+   and RL and the load degeneration use 110 um segments (2.6 times the
+   schematic core's time).

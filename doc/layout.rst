@@ -1,0 +1,125 @@
+Layout
+======
+
+Rectifier core
+--------------
+
+The rectifier core is drawn by ``layout/rectifier_core.tcl``. The script places
+the kit's generated devices (single transistor fingers, resistor segments and
+MIMs) and wires them itself. ``make layout`` writes
+``build/layout/rectifier_core.gds``, and ``make rectifier-core-png`` draws
+``doc/rectifier_core_layout.png`` from it. Every size is a variable at the top
+of the script.
+
+The block is built from the bottom up as follows:
+
+- the pair-gate bias row (MG1 to MG4 and MG0) and three resistor banks: the
+  tail degeneration, the tail-gate feed RI1 to RI4 with RT0, and the pair-gate
+  feed RG0, RGA and RGB;
+- the pair array, with the tail row in its middle, the 16 gate-to-source MIMs
+  beside their rows and the lanes of inp, inn, vgra and vgrb between them;
+- the load sources in two pfet rows;
+- RL and RL' interdigitated, with the six load degeneration resistors beside
+  them.
+
+Most bias nets run on an m3 bus left of the devices, one lane a net. The bias
+MIMs (the four tail bypass capacitors, CT0, CG0, CGA and CGB) stand in a column
+left of the bus, with their bottom plates on a vss spine.
+
+Matching
+~~~~~~~~
+
+- Each pair has its own row. The small device's two fingers sit in the middle
+  and each large device's two fingers mirror about them, so every device of the
+  pair shares the row's centroid. Odd fingers are flipped, so that every device
+  has one finger of each orientation and sources face sources.
+- The main rows are outside and the replica rows inside (A, C, tails, D, B),
+  and every row is centred on the same line. A linear gradient across the rows
+  then moves main and replica alike. The replica rows are wider because their
+  devices are 10/2.
+- The tail row interleaves the four tails and MT0 about its centre
+  (T0 A C B D D B C A T0).
+- MLA and MLB are cross-coupled over the two load rows, next to the a and b
+  lanes. Each diode MP0 to MP3 keeps its own centroid in the middle of the rows.
+- RL and RL' are interleaved A B B A, and the other banks spread each
+  resistor's segments in alternating order (A B C C B A ...).
+- Each row ends in a dummy gate on both sides. The dummy gates are poly only,
+  contacted and tied to the row's tap. Every finger has its own diffusion, so a
+  dummy transistor would add nothing at the diffusion edge, and it would cost
+  simulation time (see below).
+
+Wiring
+~~~~~~
+
+Each tail drain climbs on m3 straight to its pair's source bar, and the source
+bar runs on to the pair's four MIMs, whose bottom plates sit on it. The a and b
+nets do not use the bus. They rise on two short lanes beside the small devices'
+drains, 2.65 um apart, and reach MLA and MLB, the first segments of RL and RL',
+and CLA and CLB. In an earlier draft that took a and b along the bus, each
+carried 38 fF of wiring.
+
+Long resistors are drawn as series segments joined in m2 (110 um for RL and
+the load degeneration, 55 um for the bias resistors). LVS merges the series
+segments and compares the total length.
+
+Figures
+~~~~~~~
+
+The figures below come from ``signoff run signoff/rectifier_core.toml`` on
+commit 9c93e01, on the extracted layout (parasitics ``c``). A net's wiring
+capacitance is the sum of its coupling capacitances to all other nets in the
+netlist that signoff extracts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Devices in the extracted netlist
+     - 177: 64 transistor fingers, 26 MIMs, 87 resistor segments
+   * - Wiring capacitance of s1, s2, s1r, s2r
+     - 18.3, 18.7, 19.2, 19.4 fF
+   * - Wiring capacitance of a, b
+     - 15.6, 18.8 fF
+   * - Wiring capacitance of inp, inn
+     - 22.0, 23.5 fF
+   * - Wiring capacitance of the whole cell
+     - 1301 fF
+   * - Area
+     - 33 487 um2
+   * - offset_sigma (50 samples, tt)
+     - 48.1 mV, against 48.4 mV on the schematic
+   * - Wall time of the run, on 8 cores
+     - 23 s
+
+The common-source nets carry about 7 fF of their wiring to vdd and vss. The
+rest couples to their own pair's gates (4 fF on the main pairs, 6 fF on the
+replica pairs), to the neighbouring row's source where a tail drain climbs
+past it (2 fF between s1 and s1r), to the drain and bias bars of the array,
+and to the tail row. Each finger also
+has its own source junction, so a common source carries eight of them, twice
+the area of the schematic's two-finger devices.
+
+Simulation time
+~~~~~~~~~~~~~~~
+
+The extracted core is slower to simulate than its schematic. In a plain
+ngspice run of the -35 dBm step deck at tt (one thread, 0.1 us of transient),
+the whole detector took 3.90 s with the extracted core and 1.48 s with the
+schematic core. Without the wiring capacitors the extracted core took 2.71 s,
+so the capacitors cost about a third, and the split fingers and resistor
+segments most of the rest. An earlier draft with 55 um load resistor segments
+and dummy transistors at the row ends took 3.4 times as long as the schematic
+core of that time (7.54 against 2.21 s), so the layout now uses 110 um segments
+and dummy gates. The ratio of 2.6 is still well above the fifth that the CI
+budget counts for extraction on the RF rows.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/replica_tail_on_main_source.patch`` lists the replica tail MC5
+with drain s1 instead of s1r in the script's tail table, so both of its fingers
+climb to main pair A's source bar. The layout still passes DRC, and LVS refuses
+it: main pair A then has two tails and replica pair C none. The fault is a
+``[[fault]]`` of ``signoff/rectifier_core.toml`` with ``fails = "lvs"``, and its
+build rebuilds the GDS.
