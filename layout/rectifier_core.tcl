@@ -245,8 +245,9 @@ proc bank_ties {result {y_extra {}}} {
 proc segments {total seg} { return [expr {max(1, round($total / $seg))}] }
 
 # PAIR ARRAY AND TAILS
-# One row a pair: main rows outside, replica rows inside and the tail row in the middle
-# (A C tails D B), every row centred on x_mid, so that main and replica share a centroid. In
+# One row a pair: main rows inside, next to the tail row, and replica rows outside (C A tails
+# B D), every row centred on x_mid, so that main and replica share a centroid and the main
+# common sources, which carry RF, get the shortest climbs from their tails. In
 # a pair row the small device's two fingers sit in the middle and each large device's mirror
 # about them. Odd fingers are flipped (source right), so that every device has one finger
 # each way and sources face sources.
@@ -265,11 +266,11 @@ set ts [strip nfet_01v8 $tail_l]
 set tp [gate_pad nfet_01v8 $tail_finger]
 set tail_half [expr {$tp + 0.45 + 0.13}]
 
-set y_a 0.0
-set y_c [expr {$y_a + $main_half + 2.4 + $replica_half}]
-set y_t [expr {$y_c + $replica_half + 1.2 + $tail_half}]
-set y_d [expr {$y_t + $tail_half + 1.2 + $replica_half}]
-set y_b [expr {$y_d + $replica_half + 2.4 + $main_half}]
+set y_c 0.0
+set y_a [expr {$y_c + $replica_half + 2.4 + $main_half}]
+set y_t [expr {$y_a + $main_half + 1.2 + $tail_half}]
+set y_b [expr {$y_t + $tail_half + 1.2 + $main_half}]
+set y_d [expr {$y_b + $main_half + 2.4 + $replica_half}]
 
 # Tail row: X T0 A C B D D B C A T0 X. Each tail's drain climbs on m3 to its pair's source bar.
 set tail_order {X T0 A C B D D B C A T0 X}
@@ -291,8 +292,8 @@ lassign [row_geometry $main_w $main_l] - main_pitch main_strip
 dict set load_lanes a [expr {$x_mid - $main_pitch / 2.0 + $main_strip}]
 dict set load_lanes b [expr {[dict get $load_lanes a] + 2.65}]
 dict set load_lanes b_up [expr {[dict get $load_lanes a] + 0.9}]
-set x_right [expr {$x_mid + 4.5 * max($main_pitch, $replica_pitch)}]
-set gate_x0 [expr {$x_right + 3.0}]
+# The gate lanes clear the main rows and cross the replica rows' last fingers in m3
+set gate_x0 [expr {$x_mid + 4.5 * $main_pitch + 3.0}]
 set gate_lanes [dict create inp $gate_x0 inn [expr {$gate_x0 + 0.8}] \
     vgra [expr {$gate_x0 + 1.6}] vgrb [expr {$gate_x0 + 2.4}]]
 set gate_spans [dict create]
@@ -300,10 +301,10 @@ set mim_x0 [expr {$gate_x0 + 2.4 + 0.23 + 1.3 + 1.43 + 0.1}]
 set mim_pitch 4.2
 
 set rows [list \
-    A $y_a main a inp inn s1 \
     C $y_c replica b vgra vgrb s1r \
-    D $y_d replica b vgrb vgra s2r \
-    B $y_b main a inn inp s2]
+    A $y_a main a inp inn s1 \
+    B $y_b main a inn inp s2 \
+    D $y_d replica b vgrb vgra s2r]
 set order {X 2a 2b 2c 1 1 2c 2b 2a X}
 set source_y [dict create]
 
@@ -430,19 +431,19 @@ set xt [expr {$x0 - [tap_offset $tail_l]}]
 via1 $xt [expr {$y_t - 2.0}]
 tie vss [expr {$y_t - 2.0}] $xt
 
-# Gate lanes right of the array; the replica gates continue below row A to the bus
+# Gate lanes right of the array; the replica gates continue below row C to the bus
 foreach net {inp inn vgra vgrb} {
     set ys [dict get $gate_spans $net]
     if {$net in {vgra vgrb}} {
-        set yret [expr {$y_a - $main_half - ($net eq "vgra" ? 1.0 : 1.45)}]
+        set yret [expr {$y_c - $replica_half - ($net eq "vgra" ? 1.0 : 1.45)}]
         lappend ys $yret
         via2 [dict get $gate_lanes $net] $yret
         tie $net $yret [dict get $gate_lanes $net]
     }
     vlane [dict get $gate_lanes $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
-set core_bottom [expr {$y_a - $main_half - 1.45 - 0.6}]
-set core_top [expr {$y_b + $main_half}]
+set core_bottom [expr {$y_c - $replica_half - 1.45 - 0.6}]
+set core_top [expr {$y_d + $replica_half}]
 
 # LOAD SOURCES
 # Two rows: X LA LB P0 P1 P2 P3 X over X LB LA P3 P2 P1 P0 X. MLA and MLB cross-couple
