@@ -203,7 +203,7 @@ Wiring on a and b
    degeneration source bars of the load rows, each carried 38 fF of wiring,
    19 fF of it between a and b. They now run on two short lanes beside the
    small devices' drains, 2.65 um apart, with MLA and MLB, RL's first
-   segments and CLA, CLB next to them (15.6 and 18.8 fF).
+   segments and CLA, CLB next to them (14.7 and 19.4 fF).
 
 Simulation time of the extracted core
    A draft with 55 um load resistor segments and dummy transistors made the

@@ -33,10 +33,11 @@ Matching
   and each large device's two fingers mirror about them, so every device of the
   pair shares the row's centroid. Odd fingers are flipped, so that every device
   has one finger of each orientation and sources face sources.
-- The main rows are outside and the replica rows inside (A, C, tails, D, B),
-  and every row is centred on the same line. A linear gradient across the rows
-  then moves main and replica alike. The replica rows are wider because their
-  devices are 10/2.
+- The main rows sit next to the tail row and the replica rows outside them
+  (C, A, tails, B, D), and every row is centred on the same line. A linear
+  gradient across the rows then moves main and replica alike, and the main
+  common sources, which carry RF, get the shortest climbs from their tails.
+  The replica rows are wider because their devices are 10/2.
 - The tail row interleaves the four tails and MT0 about its centre
   (T0 A C B D D B C A T0).
 - MLA and MLB are cross-coupled over the two load rows, next to the a and b
@@ -66,7 +67,7 @@ Figures
 ~~~~~~~
 
 The figures below come from ``signoff run signoff/rectifier_core.toml`` on
-commit 9c93e01, on the extracted layout (parasitics ``c``). A net's wiring
+commit 2b8e0d1, on the extracted layout (parasitics ``c``). A net's wiring
 capacitance is the sum of its coupling capacitances to all other nets in the
 netlist that signoff extracts.
 
@@ -78,25 +79,25 @@ netlist that signoff extracts.
    * - Devices in the extracted netlist
      - 177: 64 transistor fingers, 26 MIMs, 87 resistor segments
    * - Wiring capacitance of s1, s2, s1r, s2r
-     - 18.3, 18.7, 19.2, 19.4 fF
+     - 15.8, 15.6, 20.1, 21.0 fF
    * - Wiring capacitance of a, b
-     - 15.6, 18.8 fF
+     - 14.7, 19.4 fF
    * - Wiring capacitance of inp, inn
-     - 22.0, 23.5 fF
+     - 19.0, 19.8 fF
    * - Wiring capacitance of the whole cell
-     - 1301 fF
+     - 1293 fF
    * - Area
      - 33 487 um2
    * - offset_sigma (50 samples, tt)
-     - 48.1 mV, against 48.4 mV on the schematic
-   * - Wall time of the run, on 8 cores
-     - 23 s
+     - 48.2 mV, against 48.4 mV on the schematic
+   * - Wall time of the run, on 8 cores shared with other runs
+     - 32 s (23 s on the layout of commit 9c93e01)
 
-The common-source nets carry about 7 fF of their wiring to vdd and vss. The
+The common-source nets carry 6.5 to 8 fF of their wiring to vdd and vss. The
 rest couples to their own pair's gates (4 fF on the main pairs, 6 fF on the
-replica pairs), to the neighbouring row's source where a tail drain climbs
-past it (2 fF between s1 and s1r), to the drain and bias bars of the array,
-and to the tail row. Each finger also
+replica pairs), to the neighbouring row's source where a replica tail's drain
+climbs past it (1.9 fF between s1 and s1r), to the drain and bias bars of the
+array, and to the tail row. Each finger also
 has its own source junction, so a common source carries eight of them, twice
 the area of the schematic's two-finger devices.
 
@@ -105,10 +106,12 @@ Simulation time
 
 The extracted core is slower to simulate than its schematic. In a plain
 ngspice run of the -35 dBm step deck at tt (one thread, 0.1 us of transient),
-the whole detector took 3.90 s with the extracted core and 1.48 s with the
-schematic core. Without the wiring capacitors the extracted core took 2.71 s,
-so the capacitors cost about a third, and the split fingers and resistor
-segments most of the rest. An earlier draft with 55 um load resistor segments
+the whole detector took 3.90 s with the extracted core of commit 9c93e01 and
+1.48 s with the schematic core. Without the wiring capacitors the extracted
+core took 2.71 s, so the capacitors cost about a third, and the split fingers
+and resistor segments most of the rest. The layout of commit 2b8e0d1 has the
+same devices and nets; on a busier machine it took 4.2 to 4.3 s against 1.5
+to 1.8 s. An earlier draft with 55 um load resistor segments
 and dummy transistors at the row ends took 3.4 times as long as the schematic
 core of that time (7.54 against 2.21 s), so the layout now uses 110 um segments
 and dummy gates. The ratio of 2.6 is still well above the fifth that the CI
