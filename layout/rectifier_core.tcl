@@ -77,7 +77,7 @@ proc mos {name kind w l x y} {
         [sky130::sky130_fd_pr__${kind}_defaults] [list w $w l $l nf 1 guard 0]]
 }
 
-# Finger geometry: source strip left, drain strip right, gate pads above and below
+# Finger geometry: strip centres either side of the gate, gate pads above and below
 proc strip {kind l} { return [expr {$l / 2.0 + 0.145}] }
 proc gate_pad {kind w} { return [expr {$w / 2.0 + ($kind eq "pfet_01v8" ? 0.32 : 0.275)}] }
 
@@ -247,10 +247,10 @@ proc segments {total seg} { return [expr {max(1, round($total / $seg))}] }
 # PAIR ARRAY AND TAILS
 # One row a pair: main rows inside, next to the tail row, and replica rows outside (C A tails
 # B D), every row centred on x_mid, so that main and replica share a centroid and the main
-# common sources, which carry RF, get the shortest climbs from their tails. In
-# a pair row the small device's two fingers sit in the middle and each large device's mirror
-# about them. Odd fingers are flipped (source right), so that every device has one finger
-# each way and sources face sources.
+# common sources, which carry RF, get the shortest climbs from their tails. In a pair row the
+# small device's two fingers sit in the middle and each large device's mirror about them. Odd
+# fingers are flipped (source right), so that every device has one finger each way and sources
+# face sources.
 set sizes [dict create main [list $main_w $main_l] replica [list $replica_w $replica_l]]
 proc row_geometry {w l} {
     set finger [expr {$w / 2.0}]
@@ -448,8 +448,8 @@ set core_top [expr {$y_d + $replica_half}]
 # LOAD SOURCES
 # Two rows: X LA LB P0 P1 P2 P3 X over X LB LA P3 P2 P1 P0 X. MLA and MLB cross-couple
 # next to the a and b lanes; each diode keeps its own centroid in the middle.
-# Bars 0.45 um apart, a and b kept apart and away from the gate bar: dp0, a, dp1, dp2, ibl, dp3, dla, b, dlb;
-# vdd on the lower gate pads.
+# Bars 0.45 um apart from the top: dp0, a, dp1, dp2, ibl, dp3, dla, b, dlb, so that a and b are
+# kept apart and away from the gate bar. vdd runs on the lower gate pads.
 set load_finger [expr {$load_w / 2.0}]
 set load_pitch [expr {$load_l + 1.3}]
 set ls [strip pfet_01v8 $load_l]
@@ -547,7 +547,6 @@ foreach y $vdd_bars {
     hbar $y $load_last [expr {max($load_last + [tap_offset $load_l], $x_vdd)}]
     via2 $x_vdd $y
 }
-set block_top [lindex $rd_bank 3]
 
 # BIAS RESISTORS
 # Three banks in a staircase below the core, so that each one's left terminals pass under the
