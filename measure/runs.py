@@ -30,7 +30,8 @@ class Run:
     seed: int = None
 
     def command(self, out):
-        words = ["signoff", "sim", self.config, self.bench, "--corner", self.corner, "-j", "1", "--out", str(out)]
+        # the records are of the schematic, also once a block has its layout
+        words = ["signoff", "sim", self.config, self.bench, "--corner", self.corner, "--schematic", "-j", "1", "--out", str(out)]
         for name, value in self.at.items():
             words += ["--at", f"{name}={value}"]
         if self.samples is not None:
