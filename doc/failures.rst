@@ -212,3 +212,25 @@ Simulation time of the extracted core
    capacitors on it. The rows now end in poly dummy gates tied to their taps,
    and RL and the load degeneration use 110 um segments (2.6 times the
    schematic core's time).
+
+Records
+-------
+
+Met while building the records of doc/records, on the schematic.
+
+A missed row read as a failed run
+   signoff sim exits with status 1 when a row misses its limit, as the
+   sigma of one seed's three-sample check did. The record took that for a
+   failed run and dropped its figure. A run now counts as failed only when
+   signoff reports an error, or exits non-zero without a missed row.
+
+Operating points solved to 1 uV
+   The offset budget compares operating points before and after each step.
+   At ngspice's default vntol of 1 uV, a device that moves nothing read
+   1.7 uV the same way for both signs, and the sign check refused it. The
+   budget deck now solves to reltol 1e-7 and vntol 0.1 nV, and shifts below
+   1 uV are not checked for sign.
+
+A minus sign inside an ngspice variable name
+   In the budget's control section, ``let stepped = $value-0.001`` was read
+   as the variable ``value-0.001``. The operators now stand between spaces.
