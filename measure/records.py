@@ -142,19 +142,18 @@ def convergence_table(results, meta):
                  table(["Setting", "Step (mV)", "Error (%)", "Wall time (min)"], candidate_rows), ""]
 
     # VERDICT
-    verdict = []
-    if high:
-        verdict.append(f"CI's setting reads high, so not conservatively, at {'; '.join(high)}.")
-    if low:
-        verdict.append(f"CI's setting reads low (conservative) at {'; '.join(low)}.")
+    compared = len(low) + len(high)
+    if compared:
+        sentence = f"CI's setting reads low (conservative) in {len(low)} of the {compared} cases compared."
+        if high:
+            sentence += " It reads high in these, where its figure is not conservative:"
+        text += [sentence, ""] + ([bullet_list(high)] if high else [])
     if candidate is not None and reference is not None:
         error = error_pct(candidate, reference)
         if abs(error) <= 3:
-            verdict.append(f"Gear 10 ps reads within 3% of converged ({error:+.2f}%), so it is the cheaper setting that CI may take.")
+            text += [f"Gear 10 ps reads within 3% of converged ({error:+.2f}%), so it is the cheaper setting that CI may take.", ""]
         else:
-            verdict.append(f"Gear 10 ps reads {error:+.2f}% from converged, outside 3%, so CI keeps Gear 15 ps where it reads low.")
-    if verdict:
-        text += [" ".join(verdict), ""]
+            text += [f"Gear 10 ps reads {error:+.2f}% from converged, outside 3%, so CI keeps Gear 15 ps where it reads low.", ""]
     text += failure_section(results)
     return "\n".join(text)
 
@@ -512,8 +511,9 @@ def inductor_srf_table(results, meta):
     points = []
     for index, frequency in enumerate(SRF_FREQUENCIES):
         point = resonance_for_loss([row[0] for row in losses], [row[3][index] for row in losses], LOSS_LIMIT_DB)
-        points.append([f"{frequency / 1e9:.1f}", "beyond the sweep" if point is None else number(point / 1e9, 3)])
-    known = [float(row[1]) for row in points if row[1] != "beyond the sweep"]
+        lowest = min(row[0] for row in losses)
+        points.append([f"{frequency / 1e9:.1f}", f"not reached down to {number(lowest / 1e9, 3)}" if point is None else number(point / 1e9, 3)])
+    known = [float(row[1]) for row in points if not row[1].startswith("not reached")]
     text += ["benches/records/balun_srf.sp runs an AC analysis of the whole detector at tt from its operating "
              "point, driven by a 1 V EMF through 50 ohm. Each inductor gets the self-capacitance "
              "1 / (w^2 L) that puts its own resonance at the swept frequency, across L1 and its loss "

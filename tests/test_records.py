@@ -26,7 +26,7 @@ def convergence_results(ci_value, reference_value, candidate_value):
 def test_convergence_gives_error_and_correction():
     text = convergence_table(convergence_results(300.0, 322.5, 310.0), META)
     assert "-6.98" in text and "1.0750" in text
-    assert "reads low (conservative)" in text and "reads high" not in text
+    assert "reads low (conservative) in 7 of the 7 cases" in text and "reads high" not in text
     assert "outside 3%" in text
 
 
