@@ -26,7 +26,7 @@ set ri 110.0
 set rg0 55.0
 set rgr 220.0                  ;# RGA, RGB
 set strip_l 55.0               ;# bias resistor segment, except the tails'
-set load_strip_l 110.0         ;# RL and load degeneration segment
+set load_strip_l 220.0         ;# RL and load degeneration segment
 set c_gs 1.0
 set c_bypass 16.0
 set c_line 16.0                ;# CT0, CG0
