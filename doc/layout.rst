@@ -59,15 +59,16 @@ drains, 2.65 um apart, and reach MLA and MLB, the first segments of RL and RL',
 and CLA and CLB. In an earlier draft that took a and b along the bus, each
 carried 38 fF of wiring.
 
-Long resistors are drawn as series segments joined in m2 (110 um for RL and
-the load degeneration, 55 um for the bias resistors). LVS merges the series
-segments and compares the total length.
+Long resistors are drawn as series segments joined in m2 (about 200 um for RL
+and the load degeneration, 55 um for the bias resistors). LVS merges the
+series segments and compares the total length. The long segments make the
+block tall, because they keep the extracted core's inner nodes few (see below).
 
 Figures
 ~~~~~~~
 
 The figures below come from ``signoff run signoff/rectifier_core.toml`` on
-commit 2b8e0d1, on the extracted layout (parasitics ``c``). A net's wiring
+commit 7046777, on the extracted layout (parasitics ``c``). A net's wiring
 capacitance is the sum of its coupling capacitances to all other nets in the
 netlist that signoff extracts.
 
@@ -77,7 +78,7 @@ netlist that signoff extracts.
    * - Figure
      - Value
    * - Devices in the extracted netlist
-     - 177: 64 transistor fingers, 26 MIMs, 87 resistor segments
+     - 149: 64 transistor fingers, 26 MIMs, 59 resistor segments
    * - Wiring capacitance of s1, s2, s1r, s2r
      - 15.8, 15.6, 20.1, 21.0 fF
    * - Wiring capacitance of a, b
@@ -85,13 +86,17 @@ netlist that signoff extracts.
    * - Wiring capacitance of inp, inn
      - 19.0, 19.8 fF
    * - Wiring capacitance of the whole cell
-     - 1293 fF
-   * - Area
-     - 33 487 um2
+     - 1238 fF
+   * - Area of the bounding box
+     - 45 228 um2
    * - offset_sigma (50 samples, tt)
-     - 48.2 mV, against 48.4 mV on the schematic
+     - 43.4 mV, against 48.4 mV on the schematic
    * - Wall time of the run, on 8 cores shared with other runs
      - 32 s (23 s on the layout of commit 9c93e01)
+
+The offset figure moves with the extracted netlist's device list: the same
+circuit gave 48.2 mV with 110 um load resistor segments (commit 2b8e0d1),
+because the fixed-seed mismatch draws then land on other devices.
 
 The common-source nets carry 6.5 to 8 fF of their wiring to vdd and vss. The
 rest couples to their own pair's gates (4 fF on the main pairs, 6 fF on the
@@ -104,18 +109,33 @@ the area of the schematic's two-finger devices.
 Simulation time
 ~~~~~~~~~~~~~~~
 
-The extracted core is slower to simulate than its schematic. In a plain
-ngspice run of the -35 dBm step deck at tt (one thread, 0.1 us of transient),
-the whole detector took 3.90 s with the extracted core of commit 9c93e01 and
-1.48 s with the schematic core. Without the wiring capacitors the extracted
-core took 2.71 s, so the capacitors cost about a third, and the split fingers
-and resistor segments most of the rest. The layout of commit 2b8e0d1 has the
-same devices and nets; on a busier machine it took 4.2 to 4.3 s against 1.5
-to 1.8 s. An earlier draft with 55 um load resistor segments
-and dummy transistors at the row ends took 3.4 times as long as the schematic
-core of that time (7.54 against 2.21 s), so the layout now uses 110 um segments
-and dummy gates. The ratio of 2.6 is still well above the fifth that the CI
-budget counts for extraction on the RF rows.
+The extracted core is slower to simulate than its schematic. The runs below
+are plain ngspice runs of the -35 dBm step deck at tt (one thread, 0.1 us of
+transient, Gear with a 15 ps maximum step), with the schematics of the other
+blocks. The machine was shared with other runs, so the times move by about
+10%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rectifier core in the deck
+     - Transient analysis time
+   * - Schematic
+     - 1.5 to 1.6 s
+   * - Layout of commit 7046777 (about 200 um load resistor segments)
+     - 3.4 s
+   * - Layout of commit 2b8e0d1 (110 um segments)
+     - 4.5 to 4.6 s
+   * - The same, with each resistor's segments merged into one
+     - 2.8 to 2.9 s
+
+The inner nodes of the segmented resistors, with their wiring capacitors, cost
+more than anything else, so RL and the load degeneration now use the longest
+segments that the floor plan takes. Most of what is left comes from the split
+fingers (64 instances against the schematic's 32) and the other wiring
+capacitors. An earlier draft with dummy transistors at the row ends took
+longer again, so the rows end in dummy gates. A ratio of 2.2 is still well
+above the fifth that the CI budget counts for extraction on the RF rows.
 
 Planted fault
 ~~~~~~~~~~~~~
