@@ -210,8 +210,8 @@ Simulation time of the extracted core
    -35 dBm step deck 3.4 times slower than the schematic core. Dummy gates of
    floating poly were slower still, because each one became a net with only
    capacitors on it. The rows now end in poly dummy gates tied to their taps,
-   and RL and the load degeneration use 110 um segments (2.6 times the
-   schematic core's time).
+   and RL and the load degeneration use segments of about 200 um (2.2
+   times the schematic core's time).
 
 Records
 -------
