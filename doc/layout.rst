@@ -95,16 +95,16 @@ netlist that signoff extracts.
      - 32 s (23 s on the layout of commit 9c93e01)
 
 The offset figure moves with the extracted netlist's device list: the same
-circuit gave 48.2 mV with 110 um load resistor segments (commit 2b8e0d1),
+schematic gave 48.2 mV with 110 um load resistor segments (commit 2b8e0d1),
 because the fixed-seed mismatch draws then land on other devices.
 
 The common-source nets carry 6.5 to 8 fF of their wiring to vdd and vss. The
 rest couples to their own pair's gates (4 fF on the main pairs, 6 fF on the
 replica pairs), to the neighbouring row's source where a replica tail's drain
 climbs past it (1.9 fF between s1 and s1r), to the drain and bias bars of the
-array, and to the tail row. Each finger also
-has its own source junction, so a common source carries eight of them, twice
-the area of the schematic's two-finger devices.
+array, and to the tail row. Each finger also has its own source junction, so
+a common source carries eight of them, twice the area of the schematic's
+two-finger devices.
 
 Simulation time
 ~~~~~~~~~~~~~~~
@@ -121,7 +121,7 @@ blocks. The machine was shared with other runs, so the times move by about
    * - Rectifier core in the deck
      - Transient analysis time
    * - Schematic
-     - 1.5 to 1.6 s
+     - 1.5 to 1.8 s
    * - Layout of commit 7046777 (about 200 um load resistor segments)
      - 3.4 s
    * - Layout of commit 2b8e0d1 (110 um segments)
@@ -130,11 +130,12 @@ blocks. The machine was shared with other runs, so the times move by about
      - 2.8 to 2.9 s
 
 The inner nodes of the segmented resistors, with their wiring capacitors, cost
-more than anything else, so RL and the load degeneration now use the longest
-segments that the floor plan takes. Most of what is left comes from the split
+more than anything else, so RL and the load degeneration now use segments of
+about 200 um. Most of what is left comes from the split
 fingers (64 instances against the schematic's 32) and the other wiring
 capacitors. An earlier draft with dummy transistors at the row ends took
-longer again, so the rows end in dummy gates. A ratio of 2.2 is still well
+longer again, so the rows end in dummy gates. Against the schematic runs made
+beside it, the layout of commit 7046777 takes 2.2 times as long, still well
 above the fifth that the CI budget counts for extraction on the RF rows.
 
 Planted fault
