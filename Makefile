@@ -32,16 +32,22 @@ build/xschem:
 $(HOME)/.xschem:
 	mkdir -p $@
 
-test:
+# PYTHON PACKAGES
+# numpy for the measurements, pytest for their tests, matplotlib for the plots
+build/python.stamp:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
+	mkdir -p $(@D) && touch $@
+
+test: build/python.stamp
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB
 # -42 dBm 0-1-0-1 burst at 3.3 GHz, typical corner, with a PNG of the envelope
 OOK_RUN := build/signoff/detector.sim.ook/spec/ook/tt_fin_3.3g
-demo: netlist
+demo: build/python.stamp netlist layout
 	signoff sim signoff/detector.toml ook --corner tt --at fin=3.3g
 	$(PYTHON) -m measure.plot $(OOK_RUN)/tran.txt build/ook_tt.png --bit 4e-6 \
-		--title "-42 dBm OOK at 3.3 GHz, typical corner, schematic"
+		--title "-42 dBm OOK at 3.3 GHz, typical corner, extracted core"
 	@echo "plot: build/ook_tt.png"
 
 # RECORDED BLOCK RUNS
