@@ -126,8 +126,9 @@ proc mim {name w l x y} {
 
 # BUS
 # An m3 lane a net. A connection is an m2 bar that ends on the lane with a via2 (tie), or an
-# m4 bar that ends on it with a via3 (reach).
-set bus_nets {vss vdd ibl dp0 dp1 dp2 dp3 dla dlb ibt ta tb tar tbr t0 tga tgb tgar tgbr
+# m4 bar that ends on it with a via3 (reach). The tail gates carry RF in antiphase, so the vss
+# lane runs between them and each has its own tail source on the other side.
+set bus_nets {vdd ibl dp0 dp1 dp2 dp3 dla dlb ibt t0 tar tbr ta tga vss tgb tb tgar tgbr
     tline vg vgra vgrb ibg gmid}
 set lanes [dict create]
 set i 0
@@ -169,9 +170,10 @@ proc bars {row_vias} {
 # Resistor bank: vertical segments 0.9 um apart, each resistor's segments spread over the bank
 # in alternating order (A B C C B A A B C ...). A resistor owns one m2 track in each head, for
 # its jumpers and its terminals: the first terminal leaves to the left from the lower head, the
-# second to the right. Returns the left terminals {net y ...}, the right terminals' y, the
-# right edge and the top.
-proc bank {name x0 y0 seg_l plan} {
+# second to the right. The tracks follow the plan unless a track order is given, and the lower
+# head's tracks can be spread wider. Returns the left terminals {net y ...}, the right
+# terminals' y, the right edge and the top.
+proc bank {name x0 y0 seg_l plan {tracks {}} {low_pitch 0.45}} {
     set names {}
     set left {}
     foreach {res count lnet} $plan {
@@ -180,6 +182,8 @@ proc bank {name x0 y0 seg_l plan} {
         dict set track $res [llength $names]
         dict set lnets $res $lnet
     }
+    set t 0
+    foreach res $tracks { dict set track $res [incr t] }
     set order {}
     set j 0
     while {[tcl::mathop::+ {*}[dict values $remain]] > 0} {
@@ -207,7 +211,7 @@ proc bank {name x0 y0 seg_l plan} {
     set rights {}
     foreach res $names {
         set t [expr {[dict get $track $res] - 1}]
-        set yb [expr {$low - 0.23 - 0.45 * $t}]
+        set yb [expr {$low - 0.23 - $low_pitch * $t}]
         set yt [expr {$high + 0.23 + 0.45 * $t}]
         set xs [dict get $strips $res]
         set n [llength $xs]
@@ -294,8 +298,8 @@ dict set load_lanes b [expr {[dict get $load_lanes a] + 2.65}]
 dict set load_lanes b_up [expr {[dict get $load_lanes a] + 0.9}]
 # The gate lanes clear the main rows and cross the replica rows' last fingers in m3
 set gate_x0 [expr {$x_mid + 4.5 * $main_pitch + 3.0}]
-set gate_lanes [dict create inp $gate_x0 inn [expr {$gate_x0 + 0.8}] \
-    vgra [expr {$gate_x0 + 1.6}] vgrb [expr {$gate_x0 + 2.4}]]
+set gate_lanes [dict create inp $gate_x0 vgra [expr {$gate_x0 + 0.8}] \
+    inn [expr {$gate_x0 + 1.6}] vgrb [expr {$gate_x0 + 2.4}]]
 set gate_spans [dict create]
 set mim_x0 [expr {$gate_x0 + 2.4 + 0.23 + 1.3 + 1.43 + 0.1}]
 set mim_pitch 4.2
@@ -382,8 +386,10 @@ foreach {pair y kind drain gate_small gate_large source} $rows {
 }
 
 # Tail row bars: ibt +2.0, drains +1.2 (no bar), sources ta +0.5 tb 0 tar -0.5 tbr -1.0 t0 -1.5,
-# vss -2.0; gates tga and tgb above, tgar and tgbr below.
+# vss -2.0; gates tga above, tgb, tgar and tgbr below. tga and tgb carry RF in antiphase, so
+# each runs between two vss bars (tga +tp and +tp+0.9, tgb -2.0 and -tp-0.45).
 set row_vias [dict create]
+set gate_xs [dict create]
 set i -1
 foreach unit $tail_order {
     set x [expr {$x_mid + ($i - 4.5) * $tail_pitch}]
@@ -413,14 +419,15 @@ foreach unit $tail_order {
         vlane $xd [tcl::mathfunc::min $yd $yr] [tcl::mathfunc::max $yd $yr]
         via2 $xd $yr
         switch $unit {
-            A { set yg [expr {$y_t + $tp}] }
-            B { set yg [expr {$y_t + $tp + 0.45}] }
-            C { set yg [expr {$y_t - $tp}] }
-            D { set yg [expr {$y_t - $tp - 0.45}] }
+            A { set yg [expr {$y_t + $tp + 0.45}] }
+            B { set yg [expr {$y_t - $tp}] }
+            C { set yg [expr {$y_t - $tp - 0.9}] }
+            D { set yg [expr {$y_t - $tp - 1.35}] }
         }
         rect m1 [expr {$x - 0.13}] [expr {$y_t + ($yg > $y_t ? $tp : -$tp)}] [expr {$x + 0.13}] $yg
         via1 $x $yg
         dict lappend row_vias [list $gate $yg] $x
+        dict lappend gate_xs $gate $x
     }
     incr i
 }
@@ -429,7 +436,9 @@ set x0 [expr {$x_mid - 5.5 * $tail_pitch}]
 row_taps p $tail_finger $tail_l $x0 [expr {$x_mid + 5.5 * $tail_pitch}] $y_t
 set xt [expr {$x0 - [tap_offset $tail_l]}]
 via1 $xt [expr {$y_t - 2.0}]
-tie vss [expr {$y_t - 2.0}] $xt
+foreach {net y} [list tgb -2.0 tgb [expr {-$tp - 0.45}] tga $tp tga [expr {$tp + 0.9}]] {
+    tie vss [expr {$y_t + $y}] [expr {[tcl::mathfunc::max {*}[dict get $gate_xs $net]] + 0.6}]
+}
 
 # Gate lanes right of the array; the replica gates continue below row C to the bus
 foreach net {inp inn vgra vgrb} {
@@ -552,11 +561,13 @@ foreach y $vdd_bars {
 # Three banks in a staircase below the core, so that each one's left terminals pass under the
 # banks to its left: tail degeneration (to vss), the tail-gate feed RI1-RI4 with RT0 (to tline),
 # and the pair-gate feed RG0, RGA, RGB (to vg). Their right lanes return to the bus below.
+# In the tail-gate feed, tga and tgb take the outer tracks of the lower head, 1.35 um apart,
+# so that their bars to the bus keep off each other and off the replica feeds.
 set n_ts [segments $tail_rs $strip_l]
 set seg_ts [expr {$tail_rs / $n_ts}]
 set y_b1 [expr {$core_bottom - 0.8 - $seg_ts - 4.16}]
 set y_b2 [expr {min($y_b1 - 3.0, $core_bottom - 0.8 - $strip_l - 4.16)}]
-set y_b3 [expr {$y_b2 - 3.0}]
+set y_b3 [expr {$y_b2 - 6.6}]
 set y_ret [expr {$y_b3 - 1.4}]
 set tail_bank [bank TS 0 $y_b1 $seg_ts [list \
     RSA $n_ts ta RSC $n_ts tar RSB $n_ts tb RSD $n_ts tbr RS0 $n_ts t0]]
@@ -564,7 +575,7 @@ set x_b2 [expr {[lindex $tail_bank 2] + 1.2}]
 set line_bank [bank TL $x_b2 $y_b2 $strip_l [list \
     RI1 [segments $ri $strip_l] tga RI3 [segments $ri $strip_l] tgar \
     RI2 [segments $ri $strip_l] tgb RI4 [segments $ri $strip_l] tgbr \
-    RT0 [segments $rt0 $strip_l] ibt]]
+    RT0 [segments $rt0 $strip_l] ibt] {RI1 RI3 RT0 RI4 RI2} 1.35]
 set x_b3 [expr {[lindex $line_bank 2] + 1.2}]
 set gate_bank [bank GB $x_b3 $y_b3 $strip_l [list \
     RGA [segments $rgr $strip_l] vgra RG0 [segments $rg0 $strip_l] ibg RGB [segments $rgr $strip_l] vgrb]]
@@ -668,6 +679,10 @@ foreach {name net} {CLA a CLB b_up} {
 }
 
 # LANES
+# ta and tb run beside their tail gates down to the tail-gate feed
+foreach {shield net} {ta tga tb tgb} {
+    reach $shield [tcl::mathfunc::min {*}[dict get $spans $net]]
+}
 dict for {net ys} $load_spans {
     vlane [dict get $load_lanes $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
