@@ -59,6 +59,27 @@ drains, 2.65 um apart, and reach MLA and MLB, the first segments of RL and RL',
 and CLA and CLB. In an earlier draft that took a and b along the bus, each
 carried 38 fF of wiring.
 
+The tail gates tga and tgb carry the RF input in antiphase from the injection
+capacitors outside the core, so a capacitance between them loads the balun at
+about twice its value. They are kept apart in three places:
+
+- On the bus, the vss lane runs between the tga and tgb lanes, and each tail
+  gate has its own tail's source lane (ta or tb) on its other side. The ta and
+  tb lanes are drawn down to the tail-gate feed for this.
+- In the tail row, tga leaves above the row and tgb below it, each between two
+  vss bars.
+- In the tail-gate feed, RI1 and RI2 take the outer tracks of the lower head,
+  which are spread 1.35 um apart, so their bars to the bus run next to the
+  replica feeds only.
+
+The layout of commit 7046777 had tga and tgb on neighbouring lanes and bars.
+There tga and tgb coupled by 10.7 fF, tgb and tgar by 9.6 fF, and tga and t0
+by 5.0 fF.
+
+The inp and inn lanes right of the array have the vgra lane between them,
+which CGA holds at AC ground. This cut the coupling between inp and inn from
+3.2 to 1.7 fF.
+
 Long resistors are drawn as series segments joined in m2 (about 200 um for RL
 and the load degeneration, 55 um for the bias resistors). LVS merges the
 series segments and compares the total length. The long segments make the
@@ -68,7 +89,7 @@ Figures
 ~~~~~~~
 
 The figures below come from ``signoff run signoff/rectifier_core.toml`` on
-commit 7046777, on the extracted layout (parasitics ``c``). A net's wiring
+commit a64239a, on the extracted layout (parasitics ``c``). A net's wiring
 capacitance is the sum of its coupling capacitances to all other nets in the
 netlist that signoff extracts.
 
@@ -80,23 +101,38 @@ netlist that signoff extracts.
    * - Devices in the extracted netlist
      - 149: 64 transistor fingers, 26 MIMs, 59 resistor segments
    * - Wiring capacitance of s1, s2, s1r, s2r
-     - 15.8, 15.6, 20.1, 21.0 fF
+     - 16.0, 15.7, 20.2, 21.1 fF
    * - Wiring capacitance of a, b
-     - 14.7, 19.4 fF
+     - 14.8, 19.6 fF
    * - Wiring capacitance of inp, inn
-     - 19.0, 19.8 fF
+     - 19.3, 19.8 fF
+   * - Coupling between inp and inn
+     - 1.7 fF
+   * - Wiring capacitance of tga, tgb
+     - 28.2, 27.4 fF
+   * - Of that, to vss and to their own tail's source
+     - 17.9 and 7.7 fF (tga), 15.3 and 7.6 fF (tgb)
+   * - Coupling between tga and tgb
+     - 0.1 fF
+   * - Largest coupling of tga, tgb to any other net
+     - 1.1 fF (tga to tgar), 1.5 fF (tgb to tgbr)
    * - Wiring capacitance of the whole cell
-     - 1238 fF
+     - 1256 fF
    * - Area of the bounding box
-     - 45 228 um2
+     - 45 720 um2
    * - offset_sigma (50 samples, tt)
-     - 43.4 mV, against 48.4 mV on the schematic
+     - 48.7 mV, against 48.4 mV on the schematic
    * - Wall time of the run, on 8 cores shared with other runs
-     - 32 s (23 s on the layout of commit 9c93e01)
+     - 40 s (32 s on the layout of commit 7046777)
 
 The offset figure moves with the extracted netlist's device list: the same
-schematic gave 48.2 mV with 110 um load resistor segments (commit 2b8e0d1),
-because the fixed-seed mismatch draws then land on other devices.
+schematic gave 43.4 mV on the layout of commit 7046777 and 48.2 mV with 110 um
+load resistor segments (commit 2b8e0d1), because the fixed-seed mismatch draws
+then land on other devices. The extracted device list of commit a64239a holds
+the same devices as that of commit 7046777, in another order.
+
+The wall time moves with the load of the shared machine. Runs of the same
+configuration on commit a64239a took 40 and 47 s.
 
 The common-source nets carry 6.5 to 8 fF of their wiring to vdd and vss. The
 rest couples to their own pair's gates (4 fF on the main pairs, 6 fF on the
