@@ -54,10 +54,13 @@ demo: build/python.stamp netlist layout
 # Plain ngspice at typical; each log is kept in build/blocks and its figures copied into doc/.
 BLOCK_RUN = mkdir -p build/blocks && $(NGSPICE) benches/blocks/$(1).sp build/models/tt.sp > build/blocks/$(1).log 2>&1 \
 	&& grep -E '^[a-z0-9_.-]+ = ' build/blocks/$(1).log
-rectifier-rf: netlist models
+rectifier-rf: netlist models build/extracted/rectifier_core.spice
 	$(call BLOCK_RUN,rectifier_rf)
-balun-drive: netlist models
+balun-drive: netlist models build/extracted/rectifier_core.spice
 	$(call BLOCK_RUN,balun_drive)
+
+build/extracted/rectifier_core.spice: build/layout/rectifier_core.gds build/xschem/rectifier_core.spice
+	signoff extract signoff/rectifier_core.toml rectifier_core
 opamp-loop: netlist models
 	$(call BLOCK_RUN,opamp_loop)
 res-high-po: models

@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-C {ind.sym} 0 0 0 0 {name=L1 m=1 value=21.5n}
+C {ind.sym} 0 0 0 0 {name=L1 m=1 value=18.5n}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=rfin}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=l1m}
 T {band-centred lattice arm, off core} 20 -20 0 0 0.2 0.2 {}
-C {res.sym} 0 200 0 0 {name=RL1 m=1 value=44.6}
+C {res.sym} 0 200 0 0 {name=RL1 m=1 value=38.4}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=l1m}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=l1b}
 T {L1 loss, Q = 10 at 3.3 GHz} 20 180 0 0 0.2 0.2 {}
@@ -20,11 +20,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 260 0 0 0 {name=C1 model=cap_mim_m3_1 W=6.88 L
 C {lab_pin.sym} 260 -30 0 0 {name=l7 lab=rfin}
 C {lab_pin.sym} 260 30 0 0 {name=l8 lab=inn}
 T {lattice arm, gate load takes the other C} 280 -20 0 0 0.2 0.2 {}
-C {ind.sym} 520 0 0 0 {name=L2 m=1 value=10.3n}
+C {ind.sym} 520 0 0 0 {name=L2 m=1 value=9.5n}
 C {lab_pin.sym} 520 -30 0 0 {name=l9 lab=inn}
 C {lab_pin.sym} 520 30 0 0 {name=l10 lab=l2m}
 T {lattice arm to ground} 540 -20 0 0 0.2 0.2 {}
-C {res.sym} 520 200 0 0 {name=RL2 m=1 value=21.4}
+C {res.sym} 520 200 0 0 {name=RL2 m=1 value=19.7}
 C {lab_pin.sym} 520 170 0 0 {name=l11 lab=l2m}
 C {lab_pin.sym} 520 230 0 0 {name=l12 lab=l2b}
 T {L2 loss, Q = 10 at 3.3 GHz} 540 180 0 0 0.2 0.2 {}

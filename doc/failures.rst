@@ -97,6 +97,16 @@ Step over offset after the repairs
    where the targets of 230 mV and 48 mV need 4.8. The gain of 6 puts the
    figures near 215 and 48 mV on the schematic.
 
+Balun detuned by the extracted core
+   The lattice tuned for the draft wire loads gave 18.5, 20.5 and 10.7 mV
+   of gate drive at 2.7, 3.3 and 3.9 GHz into the extracted core
+   (``make balun-drive``), against 15.2, 25.9 and 15.2 mV into the draft.
+   The extracted gates carry more than the draft's wiring: the tail-gate
+   lines, each loaded through its injection capacitor, coupled to each
+   other by 10.7 fF in antiphase. The tail-gate lines were separated by a
+   vss lane (0.1 fF left) and the lattice was retuned on the extracted
+   core (L1 18.0 nH, L2 9.3 nH).
+
 Op-amp and difference network
 -----------------------------
 

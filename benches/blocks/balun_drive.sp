@@ -3,7 +3,8 @@
 
 .include build/xschem/lattice_balun.spice
 .include build/xschem/tail_inject.spice
-.include build/xschem/rectifier_core.spice
+* the drawn core as extracted, with its wiring capacitance
+.include build/extracted/rectifier_core.spice
 
 .param vsup=1.8
 .param inductor_cpar1=0 inductor_cpar2=0
