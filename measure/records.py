@@ -150,10 +150,12 @@ def convergence_table(results, meta):
         text += [sentence, ""] + ([bullet_list(high)] if high else [])
     if candidate is not None and reference is not None:
         error = error_pct(candidate, reference)
+        where = "Gear 10 ps, run at tt, 3.3 GHz and -35 dBm only,"
         if abs(error) <= 3:
-            text += [f"Gear 10 ps reads within 3% of converged ({error:+.2f}%), so it is the cheaper setting that CI may take.", ""]
+            text += [f"{where} reads {error:+.2f}% from converged, within 3%, so CI may take it in place of Gear 15 ps "
+                     "once it holds at the other carriers and corners too.", ""]
         else:
-            text += [f"Gear 10 ps reads {error:+.2f}% from converged, outside 3%, so CI keeps Gear 15 ps where it reads low.", ""]
+            text += [f"{where} reads {error:+.2f}% from converged, outside 3%, so CI keeps Gear 15 ps where it reads low.", ""]
     text += failure_section(results)
     return "\n".join(text)
 
