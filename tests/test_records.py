@@ -87,3 +87,14 @@ def srf_rows_from_case():
 def test_srf_log_missing_fails(tmp_path):
     with pytest.raises(MeasureError, match="no log"):
         srf_rows(tmp_path / "run.log")
+
+
+def test_provenance_names_the_run_and_its_retries():
+    from measure.records import provenance
+    meta = dict(META, command="make records", retried=[{"started": "2026-01-01 01:00 UTC", "runs": ["a", "b"]}])
+    text = provenance(meta)
+    assert "``make records`` started 2026-01-01 00:00 UTC on commit abc1234" in text
+    assert "2 runs that had failed ran again from 2026-01-01 01:00 UTC on the same state" in text
+    assert "schematic" in text
+    assert "uncommitted" not in text
+    assert "uncommitted changes to cells/opamp.sch" in provenance(dict(META, changed=["cells/opamp.sch"]))
