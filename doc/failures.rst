@@ -244,3 +244,17 @@ Operating points solved to 1 uV
 A minus sign inside an ngspice variable name
    In the budget's control section, ``let stepped = $value-0.001`` was read
    as the variable ``value-0.001``. The operators now stand between spaces.
+
+The self-capacitance as a bench parameter
+   signoff refuses a parameter that the deck itself never uses, and the
+   sensitivity bench leaves ``inductor_cpar1`` and ``inductor_cpar2`` to
+   the top level. The self-resonance check now runs
+   benches/records/sensitivity_cpar.sp, the same bench with the two values
+   as its own parameters.
+
+The configuration changed under a running record
+   The full run of the records took the shared configuration from its tree
+   at each start, and 12 crossing runs and the self-resonance check failed
+   when that tree gained a layout key for rectifier_core. The records now
+   always simulate the schematic, and ``--retry`` runs the failed runs
+   again, refusing a tree that is no longer at the run's commit.
