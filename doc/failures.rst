@@ -107,6 +107,27 @@ Balun detuned by the extracted core
    vss lane (0.1 fF left) and the lattice was retuned on the extracted
    core (L1 18.0 nH, L2 9.3 nH).
 
+Output step at ff_hot on the extracted core
+   The -35 dBm step at ff_hot misses the 200 mV row on the extracted core.
+   The attempts, each a whole-detector step run at ff_hot, 3.3 GHz:
+
+   1. Tails degenerated (gm Rs about 0.7), load sources degenerated, replica
+      pairs at four times the area, gain 6, on the schematic with the draft
+      wire loads: 214.8 mV, offset 48.4 mV on the row's seed (schematic).
+   2. The same circuit on the extracted core, with the lattice retuned on
+      it: 155.4 mV. The rectified current at -35 dBm is 69.9 nA against
+      140.7 nA in the first circuit (``make rectifier-rf``); the extracted
+      gates take 14% of the drive power and the common sources, with twice
+      the source junction of the schematic and 16 fF of wiring, most of the
+      rest.
+   3. Gain 7 with the tail-gate lines decoupled: 189.2 mV, but the offset
+      rose to 63.8 mV on the row's seed, over its 60 mV row.
+
+   The step over the offset is the rectified current over the mismatch
+   current, so only more drive, less capacitance on the common sources or
+   less mismatch can close both rows. The gain stays at 6, where the offset
+   row is met, and the step row stands in ``signoff/pending``.
+
 Op-amp and difference network
 -----------------------------
 
