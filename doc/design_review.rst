@@ -117,58 +117,13 @@ R2) came later from another reading of the plan.
 Offset budget
 -------------
 
-Offset over step is the mismatch current at A over the rectified current,
-whatever the transimpedance, so each term is given as a current at A and as
-its share at ``out`` through the 2.13 MOhm from A to ``out`` at typical (the
--35 dBm step of 300 mV over the 140.7 nA of ``make rectifier-rf``). Only the
-total comes from a mismatch run. The terms are hand analysis from the device
-areas, with Avt of 3.4 mV um for nfet_01v8 and about 4.5 mV um for
-pfet_01v8, and were not run one at a time.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Term
-     - Current at A (nA, 1 sigma)
-     - At out (mV)
-     - Source
-   * - Four pairs, main against replica
-     - 15.0
-     - 32
-     - hand analysis
-   * - Four tails, share p = 1/4 to A
-     - 16.7
-     - 36
-     - hand analysis
-   * - Two load sources (8/8, 0.4 uA)
-     - 3.7
-     - 8
-     - hand analysis
-   * - RL against RL'
-     - 0.6
-     - 1
-     - hand analysis
-   * - Op-amp, input offset 1.9 mV times (1 + G)
-     -
-     - 10
-     - hand analysis
-   * - Network ratio times the common mode
-     -
-     - 2
-     - hand analysis
-   * - Root sum of squares
-     - 
-     - 50
-     - hand analysis
-   * - Whole detector, 50 samples
-     - 27.8
-     - 59.2
-     - mismatch run, offset bench at tt
-
-A sigma from 50 samples is uncertain by about 10%. An earlier run of the
-same circuit, whose netlist listed the instances in another order, gave
-52.3 mV. The tails and the pairs dominate, so they are where the margin
-must come from.
+The offset budget is run, not worked by hand. ``make offset-budget`` steps
+the threshold of each device (or the sheet resistance of each resistor) in
+turn, takes the shift of out - vref, multiplies it by the device's sigma from
+the kit's matching constants, and sums each group and then the groups in
+quadrature, beside the mismatch run. Its table is
+``doc/records/offset_budget.rst``. The main pairs and the tails lead, then
+the replica pairs; every other group is under 7 mV at the output.
 
 Review of the first circuit
 ---------------------------
@@ -196,7 +151,8 @@ named below. The figures are in the README's results table and in
        bypass, load sources degenerated, replica pairs at four times the
        area and the main pairs' current density, network gain re-centred
        to 6.
-     - offset row; ``make offset-seeds``; ``make offset-budget``
+     - offset row; ``make offset-seeds`` (pooled 49.5 mV on the schematic,
+       missing the 48 mV target); ``make offset-budget``
    * - C2
      - The -35 dBm step at ff_hot falls 4.4% for 5 fF more on each common
        source, and 2 fF was an underestimate.
@@ -204,13 +160,15 @@ named below. The figures are in the README's results table and in
      - Wire loads from a first draft of the pair array (12.3 fF on each
        common source, 18 to 19 fF on the gates); balun retuned for them;
        every row now runs on the extracted core.
-     - step row on the extracted core
+     - step row on the extracted core, which misses at ff_hot and stands in
+       ``signoff/pending`` with its three attempts
    * - C3
      - CI's Gear 15 ps transients read the -35 dBm step 7% low at tt.
      - figures of record
      - CI keeps its setting where it reads low; the correction is recorded
        per frequency and corner.
-     - ``make convergence``
+     - ``make convergence``, which found CI's setting reading 6 to 10% high
+       at 3.3 GHz, -35 dBm; listed in ``signoff/pending``
    * - C4
      - The op-amp input pair sat at the edge of triode at ss_cold and in
        triode at sf, -20 C, 1.62 V.
@@ -242,7 +200,8 @@ named below. The figures are in the README's results table and in
      - Start-up of 50 to 80 us at ss_cold through 9.8 pF DC blocks.
      - blind after power-up
      - DC blocks of 3.2 pF with the lattice retuned.
-     - power-up run in ``make supply-steps``
+     - power-up run in ``make supply-steps``: 33.7 us at ss_cold, which
+       misses the 20 us target and stands in ``signoff/pending``
    * - C9
      - The replica added 46% of the output noise power.
      - error budget term over
