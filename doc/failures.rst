@@ -128,6 +128,16 @@ Output step at ff_hot on the extracted core
    less mismatch can close both rows. The gain stays at 6, where the offset
    row is met, and the step row stands in ``signoff/pending``.
 
+Supply power against the 24 uW aim
+   Halving the pfet reference branch (MN1 1/4, MP0 2/4) cut the supply to
+   18.7 uW at tt, because the narrow MN1 carried well under half of IREF,
+   and every bias line fell with it (node A rose to 1.51 V). Halving only
+   the baseline line (MP4 2/4 with RB doubled) gave 26.4 uW but raised the
+   baseline to 0.52 V, past the 0.5 V of the port table, because the
+   network's return current also flows in RB. Both were reverted; the
+   supply stays near 27.1 uW. The larger savings need the core's diodes
+   halved with their lines, which was left for a later layout pass.
+
 Op-amp and difference network
 -----------------------------
 
