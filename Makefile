@@ -125,14 +125,14 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 all: layout
 layout: build/layout/opamp.gds
 
-build/layout/opamp.gds: layout/opamp.tcl
+build/layout/%.gds: layout/%.tcl
 	mkdir -p $(@D)
 	rm -f $@
-	$(MAGIC) $< > build/layout/opamp.log 2>&1
-	@test -s $@ && ! grep -q '^Error' build/layout/opamp.log || { echo "$@: Magic failed, see build/layout/opamp.log"; rm -f $@; exit 1; }
+	$(MAGIC) $< > build/layout/$*.log 2>&1
+	@test -s $@ && ! grep -q '^Error' build/layout/$*.log || { echo "$@: Magic failed, see build/layout/$*.log"; rm -f $@; exit 1; }
 
 opamp-png: build/layout/opamp.gds
-	klayout -zz -r layout/opamp_png.py -rd gds=$< -rd png=doc/opamp_layout.png
+	klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=doc/opamp_layout.png
 
 # RECORDS OUTSIDE CI
 # Each target runs its benches through signoff sim (measure/records.py) and writes its table in
@@ -152,11 +152,5 @@ records: netlist
 .PHONY: rectifier-core-png
 layout: build/layout/rectifier_core.gds
 
-build/layout/rectifier_core.gds: layout/rectifier_core.tcl
-	mkdir -p $(@D)
-	rm -f $@
-	$(MAGIC) $< > build/layout/rectifier_core.log 2>&1
-	@test -s $@ && ! grep -q '^Error' build/layout/rectifier_core.log || { echo "$@: Magic failed, see build/layout/rectifier_core.log"; rm -f $@; exit 1; }
-
 rectifier-core-png: build/layout/rectifier_core.gds
-	klayout -zz -r layout/rectifier_core_png.py -rd gds=$< -rd png=doc/rectifier_core_layout.png
+	klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=doc/rectifier_core_layout.png

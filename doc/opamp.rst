@@ -153,7 +153,7 @@ inside each row, and one m3 lane a net on the right.
 - Cc to the right of the lanes, top plate on out.
 
 ``make layout`` writes ``build/layout/opamp.gds`` and ``make opamp-png``
-redraws ``doc/opamp_layout.png`` with ``layout/opamp_png.py``.
+redraws ``doc/opamp_layout.png`` with ``layout/layout_png.py``.
 ``signoff run signoff/opamp.toml`` ends in SIGNOFF PASS: no DRC errors, LVS
 matched, and the phase margin met at tt, ss_cold and ff_hot on the extracted
 op-amp, in 7 s of wall time. The extracted netlist holds 93 devices (72 PMOS

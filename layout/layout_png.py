@@ -1,4 +1,4 @@
-# klayout -zz -r layout/rectifier_core_png.py -rd gds=build/layout/rectifier_core.gds -rd png=doc/rectifier_core_layout.png
+# klayout -zz -r layout/layout_png.py -rd gds=build/layout/CELL.gds -rd png=doc/CELL_layout.png
 import os
 
 import pya
