@@ -3,23 +3,27 @@
 lunula-wake is a microwatt RF envelope detector, hard IP on SKY130 for a radio
 SoC. An on-off-keyed burst at -42 dBm anywhere from 2.7 to 3.9 GHz, applied to
 its 50 ohm input, gives the SoC's ADC a clean envelope, so that the main
-receiver can sleep. It runs from 1.62 to 1.98 V over -20 to 85 C.
+receiver can sleep. It runs from 1.62 to 1.98 V over -20 to 85 C. The IP holds
+no logic. The wake-up comparator with threshold trim is the next release.
 
 There is no LNA. A lumped LC balun gives passive voltage gain into a full-wave
 unbalanced source-coupled (USC) rectifier in weak inversion. Part of the input
 is injected into the gates of the rectifier's tail sources, each tail driven
 opposite to its own pair's small gate, so that the tails' RF current and
-their own square law both add to the rectified current. A matched replica with no
-RF input sets the baseline, and a two-stage Miller op-amp wired as a
-difference amplifier filters the difference and drives 2 pF.
+their own square law both add to the rectified current. The tails carry a
+small source degeneration that is bypassed at RF. A replica with no RF input,
+built at four times the pairs' area, sets the baseline, and a two-stage op-amp
+wired as a difference amplifier (gain 6) filters the difference and drives
+2 pF. The baseline leaves the block as vref, so that the next stage reads the
+envelope as out - vref.
 
 ```
-          lattice_balun        rectifier_core                      difference_network + opamp
+          lattice_balun        rectifier_core (drawn)              difference_network + opamp (drawn)
  rfin --> L, C (Q = 10) --> inp, inn --> USC pairs 1:3 --> A --R1--+--R2 || C2--+
  50 ohm                       |          tails <-- tail_inject  RL, CL   (-) opamp --> out (2 pF)
                               +--------> (Cinj, antiphase)               (+)
-                                         replica, no RF  -------> B --R1'-+--R2' || C2'-- vbase
- iref --> bias --> tails, pair gates, loads, op-amp, vbase
+                                         replica, no RF  -------> B --R1'-+--R2' || C2'-- vref
+ iref --> bias --> tails, pair gates, loads, op-amp, vref
 ```
 
 ## Ports
@@ -27,50 +31,92 @@ difference amplifier filters the difference and drives 2 pF.
 | Port | Direction | Description |
 |---|---|---|
 | rfin | input | RF input, 50 ohm single-ended, 2.7 to 3.9 GHz, DC-blocked inside |
-| out | output | envelope into up to 2 pF, baseline about 0.41 V, rises with input power |
+| out | output | envelope into up to 2 pF, baseline about 0.40 V, rises with input power |
+| vref | output | the baseline, for the next stage to read out - vref; high impedance, benches load it with 20 fF |
 | iref | input | 1 uA reference current sourced into the pin (tolerance 10%) |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
 
+## Interface requirements
+
+| Item | Requirement |
+|---|---|
+| Source | 50 ohm, with about 50 fF of routing to rfin |
+| Lattice inductors (off the core) | L1 18.5 nH and L2 9.5 nH, Q of 10 at 3.3 GHz, self-resonance above 18 GHz |
+| Reference current | 1 uA into iref, within 10% |
+| Loads | out up to 2 pF; vref a gate or buffered input |
+
+The self-resonance comes from `make inductor-srf` (table in
+`doc/records/inductor_srf.rst`): at 18 GHz the 3.9 GHz drive has lost 1 dB.
+
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from
-the CI run `signoff run signoff/detector.toml` on the committed design, at
-the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C, IREF
-+10%) and ff_hot (1.98 V, 85 C, low R and C, IREF -10%). The worst corner is
-given. Sensitivity is an estimate: the transient step at -42 dBm scaled as a
-square law to 10 dB SNR against the `.noise` output noise from 1 kHz to
-1 MHz.
+Every figure below comes from the CI run (`bash .ci/run` on a clean clone of
+commit e7e06c7, 8 cores), with the rectifier core and the op-amp simulated
+from their extracted layouts (capacitance only) and the other blocks from
+their schematics, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C,
+high R and C, IREF +10%) and ff_hot (1.98 V, 85 C, low R and C, IREF -10%).
+The worst corner is given. Sensitivity is an estimate: the transient step at
+-42 dBm scaled as a square law to 10 dB SNR against the `.noise` output noise
+from 1 kHz to 1 MHz.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| sensitivity | at most -42 dBm | -46.6 dBm | ff_hot, 2.7 GHz | schematic |
-| tail_injection_gain | at least 1.5 dB | 2.53 dB, of which 0.19 dB from the lattice's detuning | tt, 3.3 GHz | schematic |
-| output_step (-35 dBm, 2 pF) | at least 200 mV | 214.6 mV (300.0 at tt) | ff_hot | schematic |
-| offset_sigma (50 samples) | at most 60 mV | 59.2 mV | tt | schematic, mismatch run |
-| rise_time (-30 dBm) | at most 3 us | 1.31 us | ss_cold | schematic |
-| fall_time (-30 dBm) | at most 3 us | 1.41 us | ss_cold | schematic |
-| phase_margin | at least 55 deg | 76.7 deg at 0.68 MHz | ff_hot | schematic |
-| supply_power | at most 30 uW | 27.2 uW | tt | schematic |
-| function_typical (OOK SNR) | at least 10 dB | 30.1 dB | tt, 3.3 GHz | schematic |
-| function (OOK SNR) | at least 10 dB | 19.2 dB | ff_hot, 2.7 GHz | schematic |
+| sensitivity | at most -42 dBm | -46.9 dBm | ff_hot, 3.9 GHz | extracted |
+| tail_injection_gain | at least 1.5 dB | 2.62 dB, of which 0.82 dB from the lattice's detuning | tt, 3.3 GHz | extracted |
+| output_step (-35 dBm, 2 pF) | at least 200 mV | 162.5 mV, missed (226.0 at tt, 258.1 at ss_cold) | ff_hot | extracted |
+| offset_sigma (50 samples) | at most 60 mV | 52.4 mV | tt | extracted, mismatch run |
+| rise_time (-30 dBm) | at most 3 us | 1.40 us | ss_cold | extracted |
+| fall_time (-30 dBm) | at most 3 us | 1.03 us | ss_cold | extracted |
+| phase_margin | at least 55 deg | 86.9 deg at 0.45 MHz | ff_hot | extracted |
+| supply_power | at most 30 uW | 27.1 uW | tt | extracted |
+| function_typical (OOK SNR) | at least 10 dB | 27.7 dB | tt, 3.3 GHz | extracted |
+| function (OOK SNR) | at least 10 dB | 19.9 dB | ff_hot, 3.9 GHz | extracted |
 | model_agreement | at most 10% | not built | | pending |
-| sensitivity_stretch | at most -48 dBm | -52.0 dBm | tt, 3.3 GHz | schematic |
+| sensitivity_stretch | at most -48 dBm | -50.9 dBm | tt, 3.3 GHz | extracted |
 | monotonic_stretch | at most 1 mV | not built | | pending |
+| offset_sigma, `signoff/rectifier_core.toml` | at most 60 mV | 48.7 mV | tt | extracted core, other blocks schematic |
+| phase_margin, `signoff/opamp.toml` | at least 55 deg | 87.5 deg | ff_hot | extracted op-amp, other blocks schematic |
 
-The RF transients use Gear integration with a 15 ps maximum step, which
-damps the balun's resonance. A 5 ps step gave a 17% larger output step at
--42 dBm, so the RF figures above are conservative.
+The output step misses at ff_hot and stands in `signoff/pending`. The step
+and the offset share the network gain, and on the extracted core the step at
+ff_hot over the offset at tt is about 3.1, where both rows together need
+3.33. The gain of 6 meets the offset row. The attempts are in
+`doc/failures.rst`.
 
-The offset margin is thin. A sigma from 50 samples is uncertain by about
-10%, and the same circuit gave 52.3 mV in an earlier run whose netlist
-listed the instances in another order, which moves the fixed-seed draws onto
-other devices.
+The RF transients use Gear integration with a 15 ps maximum step. The
+convergence record (`doc/records/convergence.rst`, schematic) found this
+setting 15 to 23% low at 2.7 and 3.9 GHz and at -42 dBm, so the sensitivity
+and band-edge figures are conservative, but 6% (tt) to 10% (ff_hot) high for
+the -35 dBm step at 3.3 GHz, so the output step figures are optimistic by
+that much. A fixed-seed sigma from 50 samples is uncertain by about 10%. At a gain of
+6 the row's seed read 43.5, 48.7 and 52.4 mV on extractions of the same
+circuit whose device order differed, and the offset over four seeds is in
+`doc/records/offset_seeds.rst` (schematic).
 
 ![-42 dBm OOK at 3.3 GHz](doc/ook_tt.png)
 
 The plot is the output of the ook bench at tt and 3.3 GHz from the same CI
-run (schematic): the pattern 0-1-0-1 with 4 us bits at -42 dBm.
+run (extracted core): the pattern 0-1-0-1 with 4 us bits at -42 dBm.
+
+## Records
+
+Runs too long for CI are make targets whose tables are committed in
+`doc/records`, failures included. They ran on the schematic at commit
+c95e978, before the lattice was retuned on the extracted core.
+
+| Target | What it records | Outcome |
+|---|---|---|
+| `make convergence` | the -35 and -42 dBm steps at CI's setting (Gear, 15 ps) against Gear at 2 ps | CI reads 15 to 23% low at 2.7 and 3.9 GHz and at -42 dBm, but 6 to 10% high at 3.3 GHz, -35 dBm |
+| `make crossings` | every binding row at ss with low R and C, ff with high R and C, sf and fs at -20 C and 1.62 V, and ff at 1.62 V and 85 C | every row met; the op-amp pair keeps at least 345 mV of vds - vdsat |
+| `make supply-steps` | 20 mV supply and 5% IREF steps at ss_cold and ff_hot, power-up at ss_cold | steps within 4 mV; power-up takes 33.7 us against the 20 us target |
+| `make offset-seeds` | the offset run on four seeds | pooled 49.5 mV against the 48 mV target |
+| `make offset-budget` | each device group's share of the offset from threshold steps | 50.9 mV in quadrature, led by the main pairs and the tails |
+| `make inductor-srf` | sensitivity against the inductors' self-resonance | see the interface requirements |
+
+Block runs of the balun, the rectifier at RF and the op-amp are in
+`doc/blocks.rst`, the op-amp's own runs in `doc/opamp.rst`, and the layouts
+in `doc/layout.rst`.
 
 ## Sign-off
 
@@ -78,33 +124,41 @@ The project needs `signoff`, the sign-off command installed on the
 development machines and in CI. Only `SIGNOFF PASS`, the last line of
 `signoff run`, means signed off. While rows are still open the run ends with
 `SIGNOFF OPEN`, and every open item is listed with its reason in
-`signoff/pending`.
+`signoff/pending`. There are three configurations: `signoff/detector.toml`
+(kind models, every row of the specification on the whole detector with the
+drawn blocks extracted), and `signoff/rectifier_core.toml` and
+`signoff/opamp.toml` (kind analog, DRC, LVS and one row on each drawn block).
 
 ## Getting started
 
-On a fresh machine with the EDA tools (ngspice 45, xschem, signoff and the
-sky130A kit under `$PDK_ROOT`):
+On a machine with the EDA tools (ngspice 45, xschem, Magic, netgen, KLayout,
+signoff and the sky130A kit under `$PDK_ROOT`), these two commands do all the
+set-up, Python packages included:
 
 ```
-python3 -m pip install numpy scipy pytest matplotlib
-make demo     # -42 dBm OOK burst at 3.3 GHz, typical corner; plot in build/ook_tt.png
-make test     # tests of the measurement code and the schematic generators
+make demo     # -42 dBm OOK burst at 3.3 GHz, typical corner, on the extracted core; plot in build/ook_tt.png
+make test     # tests of the measurement and record code
 ```
 
 `bash .ci/run` builds everything, runs the tests and then `signoff run` on
 every configuration in `signoff/`, prints the pending list and each bench's
-wall time. On 8 cores the run behind the results table took 1624 s
-(27 minutes), of which the specification's benches took 1136 s and the
-planted fault 480 s. The longest single run is an ook run of 581 s.
+wall time. In the run behind the results table, on 8 cores, the detector's
+specification benches took 3545 s and its planted fault reruns the
+tail injection row (one run of about 30 minutes) after them. The RF transients on the extracted core take about 2.7 times as long
+as on the schematic, so the run is well past the 30 minute aim, and the
+detector's configuration doubles signoff's time-outs. The longest single runs
+are the ook runs at about 26 to 30 minutes each.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| cells | xschem leaf cells, and in `cells/generate` the scripts that wrote the generated ones |
+| cells | xschem leaf cells, the source of every block |
 | spice | the hand-written top level, `envelope_detector` |
-| benches | ngspice decks of the specification's rows, and block decks in `benches/blocks` |
-| measure | measurement code run after each bench, with the plot and wall-time scripts |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review, design failures and block notes |
-| tests | tests of the measurement code; inputs in `tests/cases` |
+| layout | Magic scripts of the drawn blocks and the scripts that draw their PNGs |
+| benches | ngspice decks of the specification's rows; block, op-amp, rectifier core and record decks below them |
+| measure | measurement and record code run after each bench, with the plot and wall-time scripts |
+| records | the sign-off configurations of the records, which run outside CI |
+| signoff | the sign-off configurations, the locked limits and the pending list |
+| doc | design review, design failures, block, op-amp and layout notes, records |
+| tests | tests of the measurement and record code; inputs in `tests/cases`, planted faults in `tests/faults` |
