@@ -142,12 +142,12 @@ make test     # tests of the measurement and record code
 
 `bash .ci/run` builds everything, runs the tests and then `signoff run` on
 every configuration in `signoff/`, prints the pending list and each bench's
-wall time. In the run behind the results table, on 8 cores, the detector's
-specification benches took 3545 s and its planted fault reruns the
-tail injection row (one run of about 30 minutes) after them. The RF transients on the extracted core take about 2.7 times as long
+wall time. The run behind the results table took 5612 s on 8 cores, of
+which the detector's specification benches took 3545 s and its planted fault,
+which reruns the tail injection row, 2041 s. The RF transients on the extracted core take about 2.7 times as long
 as on the schematic, so the run is well past the 30 minute aim, and the
-detector's configuration doubles signoff's time-outs. The longest single runs
-are the ook runs at about 26 to 30 minutes each.
+detector's configuration doubles signoff's time-outs. The longest single run
+is an ook run of 1871 s.
 
 ## Repository
 
