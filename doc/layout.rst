@@ -120,12 +120,11 @@ netlist that signoff extracts.
      - 1256 fF
    * - Area of the bounding box
      - 45 720 um2
-   * - offset_sigma (50 samples, tt)
-     - 48.7 mV, against 48.4 mV on the schematic
    * - Wall time of the run, on 8 cores shared with other runs
      - 40 s (32 s on the layout of commit 7046777)
 
-The offset figure moves with the extracted netlist's device list: the same
+The offset row's figure, from this configuration, is in the README's results
+table. It moves with the extracted netlist's device list: the same
 schematic gave 43.4 mV on the layout of commit 7046777 and 48.2 mV with 110 um
 load resistor segments (commit 2b8e0d1), because the fixed-seed mismatch draws
 then land on other devices. The extracted device list of commit a64239a holds
