@@ -435,7 +435,7 @@ N 2200 890 2200 860 {}
 N 2200 950 2200 1000 {}
 N 2200 1000 2300 1000 {}
 N 2300 1000 2300 1030 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1060 0 0 {name=CGA model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1060 0 0 {name=CGA model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 N 2300 1090 2300 1120 {}
 C {lab_pin.sym} 2300 1120 0 0 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2200 1000 0 0 {name=l112 sig_type=std_logic lab=vgra}
@@ -445,11 +445,11 @@ N 2460 890 2460 860 {}
 N 2460 950 2460 1000 {}
 N 2460 1000 2560 1000 {}
 N 2560 1000 2560 1030 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 1060 0 0 {name=CGB model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 1060 0 0 {name=CGB model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 N 2560 1090 2560 1120 {}
 C {lab_pin.sym} 2560 1120 0 0 {name=l114 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2460 1000 0 0 {name=l115 sig_type=std_logic lab=vgrb}
-T {200k and 3.2 pF: the same bias impedance as the main gates through the balun} 2200 1160 0 0 0.2 0.2 {}
+T {200k and 1.3 pF (25x25 MIM): the same bias impedance as the main gates through the balun} 2200 1160 0 0 0.2 0.2 {}
 T {LOAD SOURCE DIODE} 3500 620 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 3520 710 0 0 {name=RDP0 W=0.35 L=800 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3500 710 0 0 {name=l116 sig_type=std_logic lab=vss}

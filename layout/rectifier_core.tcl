@@ -30,7 +30,7 @@ set load_strip_l 220.0         ;# RL and load degeneration segment
 set c_gs 1.0
 set c_bypass 16.0
 set c_line 16.0                ;# CT0, CG0
-set c_gr 40.0                  ;# CGA, CGB
+set c_gr 25.0                  ;# CGA, CGB
 set c_load 2.0
 
 # PRIMITIVES
@@ -114,22 +114,22 @@ proc row_taps {kind w l x_first x_last y} {
     }
 }
 
-# MIM centred at (x, y). The generator's 2 um minimum is lowered for the 1 um units, and its
-# 30 um maximum raised for the 40 um replica-gate capacitors.
+# MIM centred at (x, y). The generator's 2 um minimum is lowered for the 1 um units.
 proc mim {name w l x y} {
     box [format %.3fum [expr {$x - $w / 2.0 - 0.93}]] [format %.3fum [expr {$y - $l / 2.0 - 0.2}]] \
         [format %.3fum [expr {$x - $w / 2.0 - 0.93}]] [format %.3fum [expr {$y - $l / 2.0 - 0.2}]]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}[dict merge \
         [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-        [list w $w l $l wmin 1 lmin 1 wmax 40 lmax 40]]
+        [list w $w l $l wmin 1 lmin 1]]
 }
 
 # BUS
 # An m3 lane a net. A connection is an m2 bar that ends on the lane with a via2 (tie), or an
-# m4 bar that ends on it with a via3 (reach). The tail gates carry RF in antiphase, so the vss
-# lane runs between them and each has its own tail source on the other side.
-set bus_nets {vdd ibl dp0 dp1 dp2 dp3 dla dlb ibt t0 tar tbr ta tga vss tgb tb tgar tgbr
-    tline vg vgra vgrb ibg gmid}
+# m4 bar that ends on it with a via3 (reach). The tail gates carry RF in antiphase from the
+# injection capacitors, so each has an empty lane on either side (the names in capitals) and
+# neither lies next to vss or a tail source.
+set bus_nets {vdd ibl dp0 dp1 dp2 dp3 dla dlb ibt t0 tar tbr ta tb vss GAP1 GAP2 tga GAP3 GAP4
+    tgb GAP5 GAP6 tgar tgbr tline vg vgra vgrb ibg gmid}
 set lanes [dict create]
 set i 0
 foreach net $bus_nets {
@@ -142,6 +142,13 @@ proc at {net} { global lanes; return [dict get $lanes $net] }
 proc tie {net y x} {
     global vias spans
     hbar $y $x [at $net]
+    dict lappend vias $net $y
+    dict lappend spans $net $y
+}
+# Minimum-width m2 bar for the tail gates
+proc thin_tie {net y x} {
+    global vias spans
+    rect m2 $x [expr {$y - 0.07}] [at $net] [expr {$y + 0.07}]
     dict lappend vias $net $y
     dict lappend spans $net $y
 }
@@ -169,11 +176,11 @@ proc bars {row_vias} {
 
 # Resistor bank: vertical segments 0.9 um apart, each resistor's segments spread over the bank
 # in alternating order (A B C C B A A B C ...). A resistor owns one m2 track in each head, for
-# its jumpers and its terminals: the first terminal leaves to the left from the lower head, the
-# second to the right. The tracks follow the plan unless a track order is given, and the lower
-# head's tracks can be spread wider. Returns the left terminals {net y ...}, the right
-# terminals' y, the right edge and the top.
-proc bank {name x0 y0 seg_l plan {tracks {}} {low_pitch 0.45}} {
+# its jumpers and its terminals: the first terminal leaves to the left from the lower head (the
+# upper head if flipped), the second to the right. The tracks follow the plan unless a track
+# order is given, and the terminal head's tracks can be spread wider. Returns the left terminals
+# {net y ...}, the right terminals' y and the right edge.
+proc bank {name x0 y0 seg_l plan {tracks {}} {term_pitch 0.45} {flip 0}} {
     set names {}
     set left {}
     foreach {res count lnet} $plan {
@@ -211,13 +218,20 @@ proc bank {name x0 y0 seg_l plan {tracks {}} {low_pitch 0.45}} {
     set rights {}
     foreach res $names {
         set t [expr {[dict get $track $res] - 1}]
-        set yb [expr {$low - 0.23 - $low_pitch * $t}]
-        set yt [expr {$high + 0.23 + 0.45 * $t}]
+        set y_low [expr {$low - 0.23 - ($flip ? 0.45 : $term_pitch) * $t}]
+        set y_high [expr {$high + 0.23 + ($flip ? $term_pitch : 0.45) * $t}]
         set xs [dict get $strips $res]
         set n [llength $xs]
         foreach x $xs {
-            rect m1 [expr {$x - 0.125}] $yb [expr {$x + 0.125}] [expr {$low - 0.2}]
-            rect m1 [expr {$x - 0.125}] $yt [expr {$x + 0.125}] [expr {$high + 0.2}]
+            rect m1 [expr {$x - 0.125}] $y_low [expr {$x + 0.125}] [expr {$low - 0.2}]
+            rect m1 [expr {$x - 0.125}] $y_high [expr {$x + 0.125}] [expr {$high + 0.2}]
+        }
+        if {$flip} {
+            set yb $y_high
+            set yt $y_low
+        } else {
+            set yb $y_low
+            set yt $y_high
         }
         via1 [lindex $xs 0] $yb
         lappend left [dict get $lnets $res] $yb [lindex $xs 0]
@@ -234,7 +248,7 @@ proc bank {name x0 y0 seg_l plan {tracks {}} {low_pitch 0.45}} {
         hbar $y [lindex $xs end] [expr {$right_edge + 0.6}]
         lappend rights $y
     }
-    return [list $left $rights [expr {$right_edge + 0.6}] [expr {$high + 2.08}]]
+    return [list $left $rights [expr {$right_edge + 0.6}]]
 }
 
 # Left terminals to the bus, right terminals to one lane at the bank's right edge
@@ -272,7 +286,7 @@ set tail_half [expr {$tp + 0.45 + 0.13}]
 
 set y_c 0.0
 set y_a [expr {$y_c + $replica_half + 2.4 + $main_half}]
-set y_t [expr {$y_a + $main_half + 1.2 + $tail_half}]
+set y_t [expr {$y_a + $main_half + 2.1 + $tail_half}]
 set y_b [expr {$y_t + $tail_half + 1.2 + $main_half}]
 set y_d [expr {$y_b + $main_half + 2.4 + $replica_half}]
 
@@ -386,8 +400,8 @@ foreach {pair y kind drain gate_small gate_large source} $rows {
 }
 
 # Tail row bars: ibt +2.0, drains +1.2 (no bar), sources ta +0.5 tb 0 tar -0.5 tbr -1.0 t0 -1.5,
-# vss -2.0; gates tga above, tgb, tgar and tgbr below. tga and tgb carry RF in antiphase, so
-# each runs between two vss bars (tga +tp and +tp+0.9, tgb -2.0 and -tp-0.45).
+# vss -2.0 at the taps only; gates tga above, tgb, tgar and tgbr below. tga and tgb leave on
+# minimum-width bars, with no supply bar beside them.
 set row_vias [dict create]
 set gate_xs [dict create]
 set i -1
@@ -421,24 +435,27 @@ foreach unit $tail_order {
         switch $unit {
             A { set yg [expr {$y_t + $tp + 0.45}] }
             B { set yg [expr {$y_t - $tp}] }
-            C { set yg [expr {$y_t - $tp - 0.9}] }
-            D { set yg [expr {$y_t - $tp - 1.35}] }
+            C { set yg [expr {$y_t - $tp - 1.8}] }
+            D { set yg [expr {$y_t - $tp - 2.25}] }
         }
         rect m1 [expr {$x - 0.13}] [expr {$y_t + ($yg > $y_t ? $tp : -$tp)}] [expr {$x + 0.13}] $yg
         via1 $x $yg
-        dict lappend row_vias [list $gate $yg] $x
-        dict lappend gate_xs $gate $x
+        if {$gate in {tga tgb}} {
+            dict lappend gate_xs $gate $x
+        } else {
+            dict lappend row_vias [list $gate $yg] $x
+        }
     }
     incr i
 }
 bars $row_vias
+thin_tie tga [expr {$y_t + $tp + 0.45}] [expr {[tcl::mathfunc::max {*}[dict get $gate_xs tga]] + 0.16}]
+thin_tie tgb [expr {$y_t - $tp}] [expr {[tcl::mathfunc::max {*}[dict get $gate_xs tgb]] + 0.16}]
 set x0 [expr {$x_mid - 5.5 * $tail_pitch}]
 row_taps p $tail_finger $tail_l $x0 [expr {$x_mid + 5.5 * $tail_pitch}] $y_t
 set xt [expr {$x0 - [tap_offset $tail_l]}]
 via1 $xt [expr {$y_t - 2.0}]
-foreach {net y} [list tgb -2.0 tgb [expr {-$tp - 0.45}] tga $tp tga [expr {$tp + 0.9}]] {
-    tie vss [expr {$y_t + $y}] [expr {[tcl::mathfunc::max {*}[dict get $gate_xs $net]] + 0.6}]
-}
+tie vss [expr {$y_t - 2.0}] $xt
 
 # Gate lanes right of the array; the replica gates continue below row C to the bus
 foreach net {inp inn vgra vgrb} {
@@ -558,15 +575,17 @@ foreach y $vdd_bars {
 }
 
 # BIAS RESISTORS
-# Three banks in a staircase below the core, so that each one's left terminals pass under the
-# banks to its left: tail degeneration (to vss), the tail-gate feed RI1-RI4 with RT0 (to tline),
-# and the pair-gate feed RG0, RGA, RGB (to vg). Their right lanes return to the bus below.
-# In the tail-gate feed, tga and tgb take the outer tracks of the lower head, 1.35 um apart,
-# so that their bars to the bus keep off each other and off the replica feeds.
+# Three banks below the core: tail degeneration (to vss), the tail-gate feed RI1-RI4 with RT0
+# (to tline), and the pair-gate feed RG0, RGA, RGB (to vg). Their right lanes return to the bus
+# below. The tail-gate feed is flipped, so that tga and tgb leave from its upper head, just
+# under the core, and reach the bus above the tail degeneration; their lanes then end there
+# instead of running the height of the bank. tga and tgb take the outer tracks of that head,
+# 1.35 um apart, to keep off each other and off the replica feeds. The pair-gate feed's left
+# terminals pass under the other two banks.
 set n_ts [segments $tail_rs $strip_l]
 set seg_ts [expr {$tail_rs / $n_ts}]
-set y_b1 [expr {$core_bottom - 0.8 - $seg_ts - 4.16}]
-set y_b2 [expr {min($y_b1 - 3.0, $core_bottom - 0.8 - $strip_l - 4.16)}]
+set y_b2 [expr {$core_bottom - 0.8 - $strip_l - 4.16 - 3.6}]
+set y_b1 [expr {$y_b2 + $strip_l + 2.31 - 0.6 - $seg_ts - 4.11}]
 set y_b3 [expr {$y_b2 - 6.6}]
 set y_ret [expr {$y_b3 - 1.4}]
 set tail_bank [bank TS 0 $y_b1 $seg_ts [list \
@@ -575,7 +594,7 @@ set x_b2 [expr {[lindex $tail_bank 2] + 1.2}]
 set line_bank [bank TL $x_b2 $y_b2 $strip_l [list \
     RI1 [segments $ri $strip_l] tga RI3 [segments $ri $strip_l] tgar \
     RI2 [segments $ri $strip_l] tgb RI4 [segments $ri $strip_l] tgbr \
-    RT0 [segments $rt0 $strip_l] ibt] {RI1 RI3 RT0 RI4 RI2} 1.35]
+    RT0 [segments $rt0 $strip_l] ibt] {RI1 RI3 RT0 RI4 RI2} 1.35 1]
 set x_b3 [expr {[lindex $line_bank 2] + 1.2}]
 set gate_bank [bank GB $x_b3 $y_b3 $strip_l [list \
     RGA [segments $rgr $strip_l] vgra RG0 [segments $rg0 $strip_l] ibg RGB [segments $rgr $strip_l] vgrb]]
@@ -679,10 +698,6 @@ foreach {name net} {CLA a CLB b_up} {
 }
 
 # LANES
-# ta and tb run beside their tail gates down to the tail-gate feed
-foreach {shield net} {ta tga tb tgb} {
-    reach $shield [tcl::mathfunc::min {*}[dict get $spans $net]]
-}
 dict for {net ys} $load_spans {
     vlane [dict get $load_lanes $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
