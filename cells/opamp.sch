@@ -62,28 +62,28 @@ C {lab_pin.sym} 100 -300 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -200 300 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 900 60 0 1 {name=l3 lab=out}
 C {lab_pin.sym} -20 100 0 1 {name=l4 lab=ib}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -220 0 0 {name=M3 L=0.2 W=80 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 -220 0 0 {name=M3 L=0.2 W=80 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -220 0 1 {name=l5 lab=vdd}
-T {80/0.2 in 10 um fingers: short for a low Vsg, so the
+T {80/0.2 in 40 um fingers: short for a low Vsg, so the
 pair keeps 100 mV over vdsat at 1.3 V in; no wider,
 since M6 follows and its Cgd couples vdd into out} 240 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -220 0 0 {name=M4 L=0.2 W=160 nf=16 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 500 -220 0 0 {name=M4 L=0.2 W=160 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -220 0 1 {name=l6 lab=vdd}
 T {two units of M3: 0.5 uA of M2
-and 0.5 uA of the MC branch} 540 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -220 0 0 {name=M6 L=0.2 W=400 nf=40 mult=1
+and 0.5 uA of the MC branch; 40 um fingers} 540 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -220 0 0 {name=M6 L=0.2 W=400 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -220 0 1 {name=l7 lab=vdd}
 T {five times M3 at the same density, 2.5 uA,
-so Vsg6 = Vsg3 and x1 sits at d1} 840 -280 0 0 0.2 0.2 {}
+so Vsg6 = Vsg3 and x1 sits at d1; 50 um fingers} 840 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 L=2 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

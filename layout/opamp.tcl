@@ -73,98 +73,115 @@ proc pin {name layer x y} {
 set lx [dict create vdd 66.0 d1 66.8 x1 67.6 tail 68.4 ib 69.2 vss 70.0 out 70.8 y 71.6]
 proc at {net} { global lx; return [dict get $lx $net] }
 
-# PMOS ROW: dummy, M6 x5, mirror x6 (M4 M3 M4 M4 M3 M4), M6 x5, dummy, in units of 4 fingers
-# of 10/0.2. Strips S D S D S; bars: vdd +3, d1 +1, x1 -1, out -3 about the row.
-# Gate pads alternate top and bottom, so each group has a bar on both sides, joined by an
+# PMOS ROW: M6 M4 M3 M4 M6, 40 um fingers in the mirror and 50 um in M6, at the same current density
+# Strips S D S; bars: vdd +12, d1 +4, x1 -4, out -12 about the row.
+# Gate pads alternate bottom and top, so each group has a bar on both sides, joined by an
 # m1 riser in the gap left of the group.
-set yp 20.0
-set pitch 2.8
-set order [list D]
-for {set i 0} {$i < 5} {incr i} { lappend order M6 }
-foreach unit {M4 M3 M4 M4 M3 M4} { lappend order $unit }
-for {set i 0} {$i < 5} {incr i} { lappend order M6 }
-lappend order D
+set yp 40.0
+set gap 0.55
+set edge 50.0
+set units {}
 set i 0
-foreach unit $order {
-    set x [expr {$i * $pitch}]
-    if {$unit eq "D"} {
-        device P$i pfet_01v8 10 0.2 4 $x $yp
-        foreach dx {-0.975 0 0.975} { via1v [expr {$x + $dx}] [expr {$yp + 3}] }
-        rect m1 [expr {$x - 1.09}] [expr {$yp + 4.8}] [expr {$x + 1.09}] [expr {$yp + 5.44}]
-        rect m1 [expr {$x - 1.09}] [expr {$yp - 5.44}] [expr {$x + 1.09}] [expr {$yp - 4.8}]
-        incr i
-        continue
-    }
+foreach {unit w nf} {M6 50 4 M4 40 2 M3 40 2 M4 40 2 M6 50 4} {
+    set width [expr {$nf * 0.49 + 0.29}]
+    set x [expr {$edge + $width / 2.0}]
     # source and drain on li only, so that no m1 strip of vdd runs beside one of out
-    device P$i pfet_01v8 10 0.2 4 $x $yp {viasrc 0 viadrn 0}
-    foreach dx {-0.98 0 0.98} { via1li [expr {$x + $dx}] [expr {$yp + 3}] }
-    switch $unit {
-        M3 { foreach dx {-0.495 0.495} { via1li [expr {$x + $dx}] [expr {$yp + 1}] } }
-        M4 { foreach dx {-0.495 0.495} { via1li [expr {$x + $dx}] [expr {$yp - 1}] } }
-        M6 { foreach dx {-0.495 0.495} { via1li [expr {$x + $dx}] [expr {$yp - 3}] } }
+    device P$i pfet_01v8 $w 0.2 $nf $x $yp {viasrc 0 viadrn 0}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xs [expr {$x + ($k - $nf / 2.0) * 0.49}]
+        if {$k % 2 == 0} {
+            via1li $xs [expr {$yp + 12}]
+        } else {
+            switch $unit {
+                M3 { via1li $xs [expr {$yp + 4}] }
+                M4 { via1li $xs [expr {$yp - 4}] }
+                M6 { via1li $xs [expr {$yp - 12}] }
+            }
+        }
     }
+    lappend units [list $unit $w $edge [expr {$edge + $width}]]
+    set edge [expr {$edge + $width + $gap}]
     incr i
 }
-set last [expr {($i - 1) * $pitch}]
+set row_left 50.0
+set row_right [expr {$edge - $gap}]
 
-proc gate_group {first final yp pitch} {
-    set left [expr {$first * $pitch - 1.4}]
-    set right [expr {$final * $pitch}]
-    rect m1 [expr {$left - 0.115}] [expr {$yp + 5.21}] [expr {$right + 0.88}] [expr {$yp + 5.44}]
-    rect m1 [expr {$left - 0.115}] [expr {$yp - 5.44}] [expr {$right + 0.39}] [expr {$yp - 5.21}]
-    rect m1 [expr {$left - 0.115}] [expr {$yp - 5.44}] [expr {$left + 0.115}] [expr {$yp + 5.44}]
+proc gate_group {first final yp half gap} {
+    set left [expr {[lindex $first 2] - $gap / 2.0}]
+    set right [expr {[lindex $final 3] - 0.1}]
+    rect m1 [expr {$left - 0.115}] [expr {$yp + $half + 0.21}] $right [expr {$yp + $half + 0.44}]
+    rect m1 [expr {$left - 0.115}] [expr {$yp - $half - 0.44}] $right [expr {$yp - $half - 0.21}]
+    rect m1 [expr {$left - 0.115}] [expr {$yp - $half - 0.44}] [expr {$left + 0.115}] [expr {$yp + $half + 0.44}]
 }
-gate_group 1 5 $yp $pitch
-gate_group 6 11 $yp $pitch
-gate_group 12 16 $yp $pitch
+gate_group [lindex $units 0] [lindex $units 0] $yp 25 $gap
+gate_group [lindex $units 1] [lindex $units 3] $yp 20 $gap
+gate_group [lindex $units 4] [lindex $units 4] $yp 25 $gap
 
 # x1 to the M6 gates over the top, d1 to the mirror gates under the bottom
-set gl [expr {3 * $pitch + 0.245}]
-set gr [expr {14 * $pitch + 0.245}]
-set gm [expr {8 * $pitch + 0.245}]
-via1h $gl [expr {$yp + 5.325}]
-via1h $gr [expr {$yp + 5.325}]
-rect m2 [expr {$gl - 0.13}] [expr {$yp + 5.325}] [expr {$gl + 0.13}] [expr {$yp + 6.5}]
-rect m2 [expr {$gr - 0.13}] [expr {$yp + 5.325}] [expr {$gr + 0.13}] [expr {$yp + 6.5}]
-hbar [expr {$yp + 6.5}] [expr {$gl - 0.13}] [at x1]
-via1h $gm [expr {$yp - 5.325}]
-rect m2 [expr {$gm - 0.13}] [expr {$yp - 6.5}] [expr {$gm + 0.13}] [expr {$yp - 5.325}]
-hbar [expr {$yp - 6.5}] [expr {$gm - 0.13}] [at d1]
+set gl [expr {([lindex $units 0 2] + [lindex $units 0 3]) / 2.0}]
+set gr [expr {([lindex $units 4 2] + [lindex $units 4 3]) / 2.0}]
+set gm [expr {([lindex $units 2 2] + [lindex $units 2 3]) / 2.0}]
+foreach xg [list $gl $gr] {
+    via1h $xg [expr {$yp + 25.325}]
+    rect m2 [expr {$xg - 0.13}] [expr {$yp + 25.325}] [expr {$xg + 0.13}] [expr {$yp + 26.5}]
+}
+hbar [expr {$yp + 26.5}] [expr {$gl - 0.13}] [at x1]
+via1h $gm [expr {$yp - 20.325}]
+rect m2 [expr {$gm - 0.13}] [expr {$yp - 21.5}] [expr {$gm + 0.13}] [expr {$yp - 20.325}]
+hbar [expr {$yp - 21.5}] [expr {$gm - 0.13}] [at d1]
 
 # bars to the lanes
-hbar [expr {$yp + 3}] -1.2 [at vdd]
-hbar [expr {$yp + 1}] [expr {6 * $pitch - 0.8}] [at d1]
-hbar [expr {$yp - 1}] [expr {6 * $pitch - 0.8}] [at x1]
-hbar [expr {$yp - 3}] [expr {$pitch - 0.8}] [at out]
+hbar [expr {$yp + 12}] [expr {$row_left - 1.46}] [at vdd]
+hbar [expr {$yp + 4}] [expr {[lindex $units 2 2] - 0.2}] [at d1]
+hbar [expr {$yp - 4}] [expr {[lindex $units 1 2] - 0.2}] [at x1]
+hbar [expr {$yp - 12}] [expr {$row_left - 0.2}] [at out]
 
-# n-tap above the row, in one well with the devices
-rect nwell -1.6 [expr {$yp - 5.7}] [expr {$last + 1.6}] [expr {$yp + 8.3}]
-rect nsubdiff -1.0 [expr {$yp + 7.2}] [expr {$last + 1.0}] [expr {$yp + 7.8}]
-rect nsubdiffcont -0.87 [expr {$yp + 7.33}] [expr {$last + 0.87}] [expr {$yp + 7.67}]
-rect li -0.87 [expr {$yp + 7.25}] [expr {$last + 0.87}] [expr {$yp + 7.75}]
-rect mcon -0.8 [expr {$yp + 7.415}] [expr {$last + 0.8}] [expr {$yp + 7.585}]
-rect m1 -0.87 [expr {$yp + 7.355}] [expr {$last + 0.87}] [expr {$yp + 7.645}]
-via1h [expr {$last}] [expr {$yp + 7.5}]
-hbar [expr {$yp + 7.5}] [expr {$last - 0.16}] [at vdd]
+# n-taps above the row and along both sides, in one well with the devices
+# The side taps keep the middle of the 50 um fingers within the 15 um latch-up limit.
+set tl [expr {$row_left + 0.1}]
+set tr [expr {$row_right - 0.1}]
+rect nwell [expr {$row_left - 1.9}] [expr {$yp - 25.7}] [expr {$row_right + 1.9}] [expr {$yp + 28.3}]
+foreach xt [list [expr {$row_left - 1.3}] [expr {$row_right + 1.3}]] {
+    rect nsubdiff [expr {$xt - 0.3}] [expr {$yp - 25.0}] [expr {$xt + 0.3}] [expr {$yp + 25.0}]
+    rect nsubdiffcont [expr {$xt - 0.17}] [expr {$yp - 24.87}] [expr {$xt + 0.17}] [expr {$yp + 24.87}]
+    rect li [expr {$xt - 0.17}] [expr {$yp - 24.95}] [expr {$xt + 0.17}] [expr {$yp + 24.95}]
+    rect mcon [expr {$xt - 0.085}] [expr {$yp - 24.8}] [expr {$xt + 0.085}] [expr {$yp + 24.8}]
+    rect m1 [expr {$xt - 0.145}] [expr {$yp - 24.86}] [expr {$xt + 0.145}] [expr {$yp + 24.86}]
+    via1v $xt [expr {$yp + 12}]
+}
+rect nsubdiff $tl [expr {$yp + 27.2}] $tr [expr {$yp + 27.8}]
+rect nsubdiffcont [expr {$tl + 0.13}] [expr {$yp + 27.33}] [expr {$tr - 0.13}] [expr {$yp + 27.67}]
+rect li [expr {$tl + 0.13}] [expr {$yp + 27.25}] [expr {$tr - 0.13}] [expr {$yp + 27.75}]
+rect mcon [expr {$tl + 0.2}] [expr {$yp + 27.415}] [expr {$tr - 0.2}] [expr {$yp + 27.585}]
+rect m1 [expr {$tl + 0.13}] [expr {$yp + 27.355}] [expr {$tr - 0.13}] [expr {$yp + 27.645}]
+via1h [expr {$tr - 0.4}] [expr {$yp + 27.5}]
+hbar [expr {$yp + 27.5}] [expr {$tr - 0.56}] [at vdd]
 
-# INPUT PAIR: dummy M1 M2 M2 M1 dummy (ABBA), 5/2 fingers
-# Strips: source left (tail), drain right. Bars: d1 +1.5, x1 0, tail -1, vss -2.
+# INPUT PAIR: M1 M2 M2 M1 (ABBA), 5/2 fingers, between two dummy gates
+# The dummy gates are poly over field, tied to vss, so the outer fingers see the same gate
+# pitch as the inner ones without adding a device. Strips: source left (tail), drain right.
+# Bars: d1 +1.5, x1 0, tail -1, vss -2.
 set yn 6.0
 set i 0
 foreach unit {D M1 M2 M2 M1 D} {
     set x [expr {4.0 + $i * 3.2}]
-    device N$i nfet_01v8 5 2 1 $x $yn
     switch $unit {
         D {
-            via1v [expr {$x - 1.145}] [expr {$yn - 2}]
-            rect m1 [expr {$x - 1.26}] [expr {$yn + 2.3}] [expr {$x + 1.26}] [expr {$yn + 2.89}]
+            rect poly [expr {$x - 1.0}] [expr {$yn - 2.63}] [expr {$x + 1.0}] [expr {$yn + 2.63}]
+            rect polycont [expr {$x - 0.085}] [expr {$yn - 1.485}] [expr {$x + 0.085}] [expr {$yn - 1.315}]
+            rect li [expr {$x - 0.085}] [expr {$yn - 2.16}] [expr {$x + 0.085}] [expr {$yn - 1.235}]
+            via1li $x [expr {$yn - 2}]
+            incr i
+            continue
         }
         M1 {
+            device N$i nfet_01v8 5 2 1 $x $yn
             via1v [expr {$x - 1.145}] [expr {$yn - 1}]
             via1v [expr {$x + 1.145}] [expr {$yn + 1.5}]
             via1h $x [expr {$yn + 2.775}]
         }
         M2 {
+            device N$i nfet_01v8 5 2 1 $x $yn
             via1v [expr {$x - 1.145}] [expr {$yn - 1}]
             via1v [expr {$x + 1.145}] $yn
         }
@@ -208,17 +225,17 @@ rect m2 24.87 [expr {$yn + 5.275}] 25.13 [expr {$yn + 6.2}]
 hbar [expr {$yn + 6.2}] 24.87 [at ib]
 hbar [expr {$yn - 4}] 23.4 [at y]
 
-# SINK ROW: 4/4 units, dummy M7 M7 M5 M8 MY M8 M5 M7 M7 M7 dummy, gates on one top bar (ib)
+# SINK ROW: 4/4 units, M7 M7 M5 M8 MY M8 M5 M7 M7 M7, gates on one top bar (ib)
+# The outer units are M7, whose current needs no matching, so the row has no dummies.
 # No bottom gate contact, so each source strip runs down to the m1 vss rail.
 # Bars: out +1.2, tail +0.4, ib -0.4, y -1.2.
 set ys -3.0
-set i 0
-foreach unit {D M7 M7 M5 M8 MY M8 M5 M7 M7 M7 D} {
+set i 1
+foreach unit {M7 M7 M5 M8 MY M8 M5 M7 M7 M7} {
     set x [expr {4.0 + $i * 5.2}]
     device S$i nfet_01v8 4 4 1 $x $ys {botc 0}
     rect m1 [expr {$x - 2.26}] [expr {$ys - 2.6}] [expr {$x - 2.03}] [expr {$ys - 1.8}]
     switch $unit {
-        D { rect m1 [expr {$x - 2.26}] [expr {$ys + 1.8}] [expr {$x + 2.26}] [expr {$ys + 2.39}] }
         M7 { via1v [expr {$x + 2.145}] [expr {$ys + 1.2}] }
         M5 { via1v [expr {$x + 2.145}] [expr {$ys + 0.4}] }
         M8 { via1v [expr {$x + 2.145}] [expr {$ys - 0.4}] }
@@ -248,13 +265,13 @@ hbar [expr {$ys - 2.9}] [expr {$rail_end - 0.36}] [at vss]
 
 # LANES AND THEIR VIAS
 foreach {net ys_list} [list \
-    vdd  [list [expr {$yp + 3}] [expr {$yp + 7.5}]] \
-    d1   [list [expr {$yp + 1}] [expr {$yp - 6.5}] [expr {$yn + 1.5}]] \
-    x1   [list [expr {$yp - 1}] [expr {$yp + 6.5}] $yn] \
+    vdd  [list [expr {$yp + 12}] [expr {$yp + 27.5}]] \
+    d1   [list [expr {$yp + 4}] [expr {$yp - 21.5}] [expr {$yn + 1.5}]] \
+    x1   [list [expr {$yp - 4}] [expr {$yp + 26.5}] $yn] \
     tail [list [expr {$yn - 1}] [expr {$ys + 0.4}]] \
     ib   [list [expr {$yn + 6.2}] [expr {$ys + 3.2}] [expr {$ys - 0.4}]] \
     vss  [list [expr {$yn - 2}] [expr {$ys - 2.9}]] \
-    out  [list [expr {$yp - 3}] [expr {$ys + 1.2}]] \
+    out  [list [expr {$yp - 12}] [expr {$ys + 1.2}]] \
     y    [list [expr {$yn - 4}] [expr {$ys - 1.2}]]] {
     set low [tcl::mathfunc::min {*}$ys_list]
     set high [tcl::mathfunc::max {*}$ys_list]
@@ -262,20 +279,21 @@ foreach {net ys_list} [list \
     foreach y $ys_list { via2 [at $net] $y }
 }
 
-# COMPENSATION CAPACITOR: top plate (m4) to out, bottom plate (m3) to y
-box 74.5um -4.0um 74.5um -4.0um
+# COMPENSATION CAPACITOR: beside M6, top plate (m4) to out, bottom plate (m3) to y
+box 74.5um 20.0um 74.5um 20.0um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CC {*}[dict merge \
     [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 22 l 22}]
-via3 [at out] 8.0
-rect m4 [at out] 7.77 79.0 8.23
-rect m3 [at y] -0.19 75.0 0.19
+via3 [at out] 27.0
+rect m4 [at out] 26.77 79.0 27.23
+lane [at y] [expr {$yn - 4}] 24.0
+rect m3 [at y] 23.81 75.0 24.19
 
 # PORTS
 pin inp m2 12.0 [expr {$yn - 2.775}]
 pin inm m2 12.0 [expr {$yn + 2.775}]
 pin out m3 [at out] 4.0
 pin ib m3 [at ib] 4.0
-pin vdd m3 [at vdd] 25.0
+pin vdd m3 [at vdd] [expr {$yp + 20}]
 pin vss m3 [at vss] 0.0
 
 select top cell
