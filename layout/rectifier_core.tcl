@@ -268,15 +268,19 @@ proc segments {total seg} { return [expr {max(1, round($total / $seg))}] }
 # common sources, which carry RF, get the shortest climbs from their tails. In a pair row the
 # small device's two fingers sit in the middle and each large device's mirror about them. Odd
 # fingers are flipped (source right), so that every device has one finger each way and sources
-# face sources.
+# face sources. The fingers stand at the generator's own nf > 1 pitch, so that neighbours share
+# their source and drain strips and a common source has four source strips, as in the
+# schematic. The dummy gates stand 0.6 um or more off the end fingers' diffusion.
 set sizes [dict create main [list $main_w $main_l] replica [list $replica_w $replica_l]]
-proc row_geometry {w l} {
+proc row_geometry {kind w l} {
     set finger [expr {$w / 2.0}]
     set pad [gate_pad nfet_01v8 $finger]
-    return [list $finger [expr {$l + 1.2}] [strip nfet_01v8 $l] $pad [expr {max($pad + 0.13, 1.8)}]]
+    set pitch [expr {$l + 0.29}]
+    return [list $finger $pitch [strip nfet_01v8 $l] $pad [expr {max($pad + 0.13, 1.8)}] \
+        [expr {max($pitch, $l + 0.6)}]]
 }
-lassign [row_geometry $main_w $main_l] - - - - main_half
-lassign [row_geometry $replica_w $replica_l] - replica_pitch - - replica_half
+lassign [row_geometry main $main_w $main_l] - - - - main_half
+lassign [row_geometry replica $replica_w $replica_l] - replica_pitch - - replica_half
 set x_mid [expr {4.5 * max($main_l, $replica_l) + 5.4}]
 set tail_finger [expr {$tail_w / 2.0}]
 set tail_pitch [expr {$tail_l + 1.7}]
@@ -290,8 +294,9 @@ set y_t [expr {$y_a + $main_half + 2.1 + $tail_half}]
 set y_b [expr {$y_t + $tail_half + 1.2 + $main_half}]
 set y_d [expr {$y_b + $main_half + 2.4 + $replica_half}]
 
-# Tail row: X T0 A C B D D B C A T0 X. Each tail's drain climbs on m3 to its pair's source bar.
-set tail_order {X T0 A C B D D B C A T0 X}
+# Tail row: X T0 C D A B B A D C T0 X. Each tail's drain climbs on m3 to its pair's source bar.
+# The main tails stand in the middle, so that their climbs land inside the main rows.
+set tail_order {X T0 C D A B B A D C T0 X}
 set tail_net [dict create A [list s1 ta tga 0] B [list s2 tb tgb 1] \
     C [list s1r tar tgar 2] D [list s2r tbr tgbr 3] T0 [list ibt t0 ibt 4]]
 set drops [dict create]
@@ -304,14 +309,14 @@ foreach unit $tail_order {
     incr i
 }
 
-# a rises over the small devices' drains; b climbs between two tail drops, 2.65 um from a,
+# a rises over the small devices' drains; b climbs between two tail drops, 4.4 um from a,
 # and steps next to a only above the load rows
-lassign [row_geometry $main_w $main_l] - main_pitch main_strip
+lassign [row_geometry main $main_w $main_l] - main_pitch main_strip
 dict set load_lanes a [expr {$x_mid - $main_pitch / 2.0 + $main_strip}]
-dict set load_lanes b [expr {[dict get $load_lanes a] + 2.65}]
+dict set load_lanes b [expr {[dict get $load_lanes a] + 4.4}]
 dict set load_lanes b_up [expr {[dict get $load_lanes a] + 0.9}]
-# The gate lanes clear the main rows and cross the replica rows' last fingers in m3
-set gate_x0 [expr {$x_mid + 4.5 * $main_pitch + 3.0}]
+# The gate lanes clear the main rows and the replica rows' last gate contacts
+set gate_x0 [expr {max($x_mid + 4.5 * $main_pitch + 3.0, $x_mid + 3.5 * $replica_pitch + 1.7)}]
 set gate_lanes [dict create inp $gate_x0 vgra [expr {$gate_x0 + 0.8}] \
     inn [expr {$gate_x0 + 1.6}] vgrb [expr {$gate_x0 + 2.4}]]
 set gate_spans [dict create]
@@ -328,9 +333,11 @@ set source_y [dict create]
 
 foreach {pair y kind drain gate_small gate_large source} $rows {
     lassign [dict get $sizes $kind] w l
-    lassign [row_geometry $w $l] finger pitch ps pp
+    lassign [row_geometry $kind $w $l] finger pitch ps pp - dummy_gap
     dict set source_y $source $y
     set x0 [expr {$x_mid - 4.5 * $pitch}]
+    set x_first [expr {$x0 + $pitch - $dummy_gap}]
+    set x_end [expr {$x0 + 8 * $pitch + $dummy_gap}]
     set first_source 1e9
     foreach xd [expr {[dict exists $drops $source] ? [dict get $drops $source] : {}}] {
         set first_source [tcl::mathfunc::min $first_source $xd]
@@ -339,6 +346,7 @@ foreach {pair y kind drain gate_small gate_large source} $rows {
     foreach unit $order {
         set x [expr {$x0 + $i * $pitch}]
         if {$unit eq "X"} {
+            set x [expr {$i == 0 ? $x_first : $x_end}]
             dummy M${pair}X$i nfet_01v8 $finger $l $x $y
         } else {
             mos M$pair$unit$i nfet_01v8 $finger $l $x $y
@@ -357,9 +365,8 @@ foreach {pair y kind drain gate_small gate_large source} $rows {
         }
         incr i
     }
-    set x_end [expr {$x0 + 9 * $pitch}]
-    row_taps p $finger $l $x0 $x_end $y
-    set xt [expr {$x0 - [tap_offset $l]}]
+    row_taps p $finger $l $x_first $x_end $y
+    set xt [expr {$x_first - [tap_offset $l]}]
     via1 $xt $y
     tie vss $y $xt
     hbar [expr {$y + 0.9}] [expr {$x0 + 4 * $pitch + $ps - 0.16}] \
