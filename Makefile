@@ -154,3 +154,11 @@ layout: build/layout/rectifier_core.gds
 
 rectifier-core-png: build/layout/rectifier_core.gds
 	klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=doc/rectifier_core_layout.png
+
+# DIFFERENCE NETWORK LAYOUT
+# The row is 500 um tall, so the PNG shows its lower end with C2, C2' and the terminals.
+.PHONY: difference-network-png
+layout: build/layout/difference_network.gds
+
+difference-network-png: build/layout/difference_network.gds
+	klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=doc/difference_network_layout.png -rd window=-3.5,-11.5,30.5,10

@@ -1,4 +1,5 @@
 # klayout -zz -r layout/layout_png.py -rd gds=build/layout/CELL.gds -rd png=doc/CELL_layout.png
+# A tall block can be drawn in part with -rd window=x1,y1,x2,y2 (um).
 import os
 
 import pya
@@ -10,7 +11,11 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
-view.zoom_fit()
-box = view.cellview(0).layout().top_cell().dbbox()
+if "window" in globals():
+    box = pya.DBox(*(float(value) for value in window.split(",")))
+    view.zoom_box(box)
+else:
+    view.zoom_fit()
+    box = view.cellview(0).layout().top_cell().dbbox()
 width = 480
 view.save_image(png, width, int(width * box.height() / box.width()))
