@@ -43,15 +43,15 @@ the two. The common gate also makes the nulling resistor unnecessary.
      - 0.5 uA each
      - 0.85 mV of pair mismatch, weak inversion
    * - M3
-     - 80/0.2, 8 fingers
+     - 80/0.2, 2 fingers
      - 0.5 uA
      - low Vsg for the pair's headroom
    * - M4
-     - 160/0.2, 16 fingers
+     - 160/0.2, 4 fingers
      - 1.0 uA
      - M2 and the MC branch
    * - M6
-     - 400/0.2, 40 fingers
+     - 400/0.2, 8 fingers
      - 2.5 uA
      - five times M3 at the same density
    * - MC
@@ -142,22 +142,61 @@ Layout
 wires them itself: m1 for the device strips and gate bars, one m2 bar a net
 inside each row, and one m3 lane a net on the right.
 
-- PMOS row: M6 split on both sides of the mirror, which is interleaved as
-  M4 M3 M4 M4 M3 M4 in units of four fingers, with a dummy at each end and an
-  n-tap along the top. Sources and drains are contacted on li only, with m1
-  just at the vias, because m1 strips of vdd beside those of out doubled the
-  out-vdd wiring capacitance (66 against 28 fF) and the supply step.
-- Pair row: M1 M2 M2 M1 with a dummy at each end, MC beside it, p-taps at
-  both sides.
-- Sink row: the 4/4 units with dummies, on a vss rail over a p-tap strip.
-- Cc to the right of the lanes, top plate on out.
+- PMOS row: M6 M4 M3 M4 M6. The mirror has 40 um fingers in two-finger
+  units, M4 M3 M4, so that M3 and M4 share the row's centroid. M6 has 50 um
+  fingers, four on each side of the mirror, at the same current density as
+  the mirror. There are no dummies. N-taps run along both sides and the top,
+  because the middle of a 50 um finger is otherwise more than 15 um from a
+  tap (LU.3). Sources and drains are contacted on li only, with m1 just at
+  the vias, because m1 strips of vdd beside those of out doubled the out-vdd
+  wiring capacitance (66 against 28 fF) and the supply step.
+- Pair row: M1 M2 M2 M1 between two dummy gates, MC beside it, p-taps at
+  both sides. The dummy gates are poly over field tied to vss, so the outer
+  fingers see the same gate pitch as the inner ones without adding a device.
+- Sink row: the ten 4/4 units on a vss rail over a p-tap strip, with M7 at
+  both ends. M7 needs no matching, so the row has no dummies.
+- Cc to the right of the lanes, level with M6, top plate on out.
+
+The fingers are wide because every transistor of the extracted op-amp costs
+time at each step of the detector's RF transients. The schematic has the
+same finger counts, so its simulation sees the same finger width.
 
 ``make layout`` writes ``build/layout/opamp.gds`` and ``make opamp-png``
 redraws ``doc/opamp_layout.png`` with ``layout/layout_png.py``.
-``signoff run signoff/opamp.toml`` ends in SIGNOFF PASS: no DRC errors, LVS
-matched, and the phase margin met at tt, ss_cold and ff_hot on the extracted
-op-amp, in 7 s of wall time. The extracted netlist holds 93 devices (72 PMOS
-fingers, 20 NMOS, one MIM) and 44 wiring capacitors, and the cell covers
-3486 um2.
+``signoff run signoff/opamp.toml`` on commit 3a5424c ends in SIGNOFF PASS:
+no DRC errors, LVS matched, and the phase margin met at tt, ss_cold and
+ff_hot on the extracted op-amp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted op-amp
+     - Commit dd1edf0 (10 um fingers)
+     - Commit 3a5424c
+   * - Transistors
+     - 92 (72 PMOS, 20 NMOS)
+     - 30 (14 PMOS, 16 NMOS)
+   * - MIM capacitors, wiring capacitors
+     - 1, 44
+     - 1, 52
+   * - Phase margin, tt, ss_cold, ff_hot
+     - 94.0, 104.5, 87.5 deg
+     - 94.0, 104.5, 87.5 deg
+   * - Supply step share, gain 4, ss_cold, ff_hot
+     - 1.47, 1.84 mV
+     - 1.50, 1.86 mV
+   * - Transient analysis time, op-amp alone
+     - 23.8 s
+     - 7.3 s
+   * - Cell area
+     - 3486 um2
+     - 7284 um2
+
+The supply step figures come from the deck of ``make opamp-supply-step``
+on each extracted netlist, with the other blocks' schematics of commit
+3a5424c. The transient time is from a plain ngspice run of the extracted
+op-amp alone as a follower into 2 pF at tt, 1 us of Gear transient with a
+15 ps maximum step (one thread, on a machine shared with other runs). The
+tall PMOS row doubles the cell's bounding box, most of which is empty.
 
 .. image:: opamp_layout.png
