@@ -182,3 +182,101 @@ climb to main pair A's source bar. The layout still passes DRC, and LVS refuses
 it: main pair A then has two tails and replica pair C none. The fault is a
 ``[[fault]]`` of ``signoff/rectifier_core.toml`` with ``fails = "lvs"``, and its
 build rebuilds the GDS.
+
+Difference network
+------------------
+
+The difference network is drawn by ``layout/difference_network.tcl`` as one
+row of 30 res_high_po strips (0.35 x 501.6 um, 0.9 um pitch), one strip for
+each unit of the schematic, with C2 and C2' under the row. ``make layout``
+writes ``build/layout/difference_network.gds``, and
+``make difference-network-png`` draws ``doc/difference_network_layout.png``.
+The row is 500 um tall, so the PNG shows only its lower end: the heads, the
+terminals and the two MIMs. The cell is drawn alone, and it is placed beside
+the op-amp at the top level.
+
+Matching
+~~~~~~~~
+
+The strips are ordered as follows, from left to right (A is a unit of R2, B of
+R2', M of R1, P of R1', D a dummy)::
+
+    D B A A B B A A B B A A B M P P M B A A B B A A B B A A B D
+
+- The row is mirrored about its middle, so every resistor has its centroid
+  there and a linear gradient across the row cancels in R2/R1 and in R2'/R1'
+  alike. R2 and R2' alternate in pairs, and R1 and R1' take the four middle
+  strips.
+- Every unit spans the full height of the row, so a gradient along the strips
+  is common to all of them.
+- The end strips are dummies. Both their heads are tied to a p-tap column on
+  each side of the row, which is the cell's vss, so LVS drops them as shorted.
+
+Wiring
+~~~~~~
+
+The units of a string are joined in m2 over the strips' m1 heads, on tracks
+0.45 um apart. Jumpers alternate between the top and bottom heads, so every
+string starts and ends at the bottom. Each string runs outward from the middle
+and crosses the row once, at the bottom, on a track of its own. This keeps the
+summing nodes short: the inm and inp bars each span two strips, next to the
+body, and drop on m3 lanes to the top plates (m4) of C2 and C2'. out and
+vbase leave the last strips of R2 and R2' on lower tracks and drop onto the
+bottom plates (m3). a and b leave on the lowest tracks to the row's edges,
+where they are labelled on m2.
+
+The m3 lanes of inm and inp end 1.4 um above the bottom plates and step onto
+the top plates in m4. A MIM needs 1.34 um from its capm to unrelated m3 and
+1.2 um from its bottom plate to other m3, which is also why C2' sits 1.44 um
+from C2's bottom plate.
+
+Figures
+~~~~~~~
+
+The figures below come from commit 925188e, on the extracted layouts
+(parasitics ``c``). DRC, LVS and the phase margin come from ``signoff run``
+and ``signoff sim`` on a configuration that differs from
+``signoff/opamp.toml`` only in listing difference_network beside opamp, with
+the schematic's estimated wire loads (CW1 to CW3) taken out, and in a loop
+deck without the network's schematic. A net's wiring capacitance is the sum
+of its coupling capacitances in ``build/extracted/difference_network.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - DRC (KLayout deck and Magic)
+     - no violation
+   * - LVS
+     - 30 devices and 7 ports match
+   * - Devices in the extracted netlist
+     - 32: 28 resistor units, 2 dummies, 2 MIMs
+   * - Wiring capacitance of inm, inp, out
+     - 7.6, 7.7, 9.0 fF (schematic estimates 10, 10, 40 fF)
+   * - Of that, between inm and out, and between inp and vbase
+     - 4.4 fF each, mostly at the MIMs' edges, in parallel with C2 and C2'
+   * - Wiring capacitance of the whole cell
+     - 55.8 fF
+   * - Area of the bounding box
+     - 16 617 um2
+
+The phase margin of the op-amp loop at each corner of the row, with the
+network's schematic (and its estimated wire loads) and with its extracted
+layout, the op-amp extracted in both:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Network schematic
+     - Network extracted
+   * - tt
+     - 94.0 deg
+     - 95.2 deg
+   * - ss_cold
+     - 104.5 deg
+     - 107.7 deg
+   * - ff_hot
+     - 87.5 deg
+     - 87.4 deg
