@@ -192,8 +192,8 @@ each unit of the schematic, with C2 and C2' under the row. ``make layout``
 writes ``build/layout/difference_network.gds``, and
 ``make difference-network-png`` draws ``doc/difference_network_layout.png``.
 The row is 500 um tall, so the PNG shows only its lower end: the heads, the
-terminals and the two MIMs. The cell is drawn alone, and it is placed beside
-the op-amp at the top level.
+terminals and the two MIMs. The cell is drawn on its own, to sit beside the
+op-amp at the top level.
 
 Matching
 ~~~~~~~~
@@ -219,8 +219,8 @@ The units of a string are joined in m2 over the strips' m1 heads, on tracks
 0.45 um apart. Jumpers alternate between the top and bottom heads, so every
 string starts and ends at the bottom. Each string runs outward from the middle
 and crosses the row once, at the bottom, on a track of its own. This keeps the
-summing nodes short: the inm and inp bars each span two strips, next to the
-body, and drop on m3 lanes to the top plates (m4) of C2 and C2'. out and
+summing nodes short: the inm and inp bars each run 1.8 um along the track
+next to the body, and drop on m3 lanes to the top plates (m4) of C2 and C2'. out and
 vbase leave the last strips of R2 and R2' on lower tracks and drop onto the
 bottom plates (m3). a and b leave on the lowest tracks to the row's edges,
 where they are labelled on m2.
@@ -255,11 +255,17 @@ of its coupling capacitances in ``build/extracted/difference_network.spice``.
    * - Wiring capacitance of inm, inp, out
      - 7.6, 7.7, 9.0 fF (schematic estimates 10, 10, 40 fF)
    * - Of that, between inm and out, and between inp and vbase
-     - 4.4 fF each, mostly at the MIMs' edges, in parallel with C2 and C2'
+     - 4.4 fF each, in parallel with C2 and C2'
    * - Wiring capacitance of the whole cell
      - 55.8 fF
    * - Area of the bounding box
      - 16 617 um2
+
+Magic extracts 4.2 fF between the plates of a lone 6.5 x 6.5 um MIM from the
+kit's generator, where the top plate overhangs the bottom plate, so nearly all
+of the 4.4 fF comes with the device and not with the wiring. The MIM model
+has a perimeter term of its own, so this may count part of the same fringe
+twice. It adds 5% to C2 and C2' alike.
 
 The phase margin of the op-amp loop at each corner of the row, with the
 network's schematic (and its estimated wire loads) and with its extracted
