@@ -59,22 +59,33 @@ proc via3 {x y} {
     rect m4 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
 }
 proc hbar {y x1 x2} { rect m2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}] }
+proc thin_hbar {y x1 x2} { rect m2 $x1 [expr {$y - 0.07}] $x2 [expr {$y + 0.07}] }
 proc vlane {x y1 y2} { rect m3 [expr {$x - 0.19}] [expr {$y1 - 0.19}] [expr {$x + 0.19}] [expr {$y2 + 0.19}] }
 proc m4bar {y x1 x2} { rect m4 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}] }
+proc thin_m4bar {y x1 x2} { rect m4 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}] }
 
-# One finger centred at (x, y); the generators place a cell by its lower left corner.
-proc mos {name kind w l x y} {
+# One finger centred at (x, y); the generators place a cell by its lower left corner. An nfet
+# finger can keep only its upper or lower gate contact (pad top or bottom), because every unused
+# pad is wiring capacitance on the gate.
+proc mos {name kind w l x y {pad both}} {
+    set contacts {}
     if {$kind eq "pfet_01v8"} {
         set dx [expr {$l / 2.0 + 0.47}]
         set dy [expr {$w / 2.0 + 0.5}]
     } else {
         set dx [expr {$l / 2.0 + 0.29}]
         set dy [expr {$w / 2.0 + 0.44}]
+        if {$pad eq "top"} {
+            set dy [expr {$w / 2.0 + 0.13}]
+            set contacts {botc 0}
+        } elseif {$pad eq "bottom"} {
+            set contacts {topc 0}
+        }
     }
     box [format %.3fum [expr {$x - $dx}]] [format %.3fum [expr {$y - $dy}]] \
         [format %.3fum [expr {$x - $dx}]] [format %.3fum [expr {$y - $dy}]]
     magic::gencell sky130::sky130_fd_pr__$kind $name {*}[dict merge \
-        [sky130::sky130_fd_pr__${kind}_defaults] [list w $w l $l nf 1 guard 0]]
+        [sky130::sky130_fd_pr__${kind}_defaults] [list w $w l $l nf 1 guard 0] $contacts]
 }
 
 # Finger geometry: strip centres either side of the gate, gate pads above and below
@@ -315,13 +326,16 @@ lassign [row_geometry main $main_w $main_l] - main_pitch main_strip
 dict set load_lanes a [expr {$x_mid - $main_pitch / 2.0 + $main_strip}]
 dict set load_lanes b [expr {[dict get $load_lanes a] + 4.4}]
 dict set load_lanes b_up [expr {[dict get $load_lanes a] + 0.9}]
-# The gate lanes clear the main rows and the replica rows' last gate contacts
+# The main gate lanes clear the main rows and the replica rows' last gate contacts, 2.4 um
+# apart. The replica gate lanes run right of the gate-to-source MIMs, so that they keep off
+# inp and inn.
 set gate_x0 [expr {max($x_mid + 4.5 * $main_pitch + 3.0, $x_mid + 3.5 * $replica_pitch + 1.7)}]
-set gate_lanes [dict create inp $gate_x0 vgra [expr {$gate_x0 + 0.8}] \
-    inn [expr {$gate_x0 + 1.6}] vgrb [expr {$gate_x0 + 2.4}]]
-set gate_spans [dict create]
 set mim_x0 [expr {$gate_x0 + 2.4 + 0.23 + 1.3 + 1.43 + 0.1}]
 set mim_pitch 4.2
+set x_replica_gates [expr {$mim_x0 + 3 * $mim_pitch + 1.43 + 1.3 + 0.23 + 0.1}]
+set gate_lanes [dict create inp $gate_x0 inn [expr {$gate_x0 + 2.4}] \
+    vgra $x_replica_gates vgrb [expr {$x_replica_gates + 0.8}]]
+set gate_spans [dict create]
 
 set rows [list \
     C $y_c replica b vgra vgrb s1r \
@@ -349,7 +363,7 @@ foreach {pair y kind drain gate_small gate_large source} $rows {
             set x [expr {$i == 0 ? $x_first : $x_end}]
             dummy M${pair}X$i nfet_01v8 $finger $l $x $y
         } else {
-            mos M$pair$unit$i nfet_01v8 $finger $l $x $y
+            mos M$pair$unit$i nfet_01v8 $finger $l $x $y [expr {$unit eq "1" ? "top" : "bottom"}]
             set side [expr {$i % 2 ? 1 : -1}]
             set xs [expr {$x + $side * $ps}]
             set xd [expr {$x - $side * $ps}]
@@ -375,8 +389,8 @@ foreach {pair y kind drain gate_small gate_large source} $rows {
     tie vdd [expr {$y - 0.9}] [expr {$x0 + 8 * $pitch + $ps + 0.16}]
 
     # gates to the lanes right of the array
-    hbar [expr {$y + $pp}] [expr {$x0 + 4 * $pitch}] [dict get $gate_lanes $gate_small]
-    hbar [expr {$y - $pp}] [expr {$x0 + $pitch}] [dict get $gate_lanes $gate_large]
+    thin_hbar [expr {$y + $pp}] [expr {$x0 + 4 * $pitch}] [dict get $gate_lanes $gate_small]
+    thin_hbar [expr {$y - $pp}] [expr {$x0 + $pitch}] [dict get $gate_lanes $gate_large]
     via2 [dict get $gate_lanes $gate_small] [expr {$y + $pp}]
     via2 [dict get $gate_lanes $gate_large] [expr {$y - $pp}]
     dict lappend gate_spans $gate_small [expr {$y + $pp}] [expr {$y - 1.5}]
@@ -398,10 +412,17 @@ foreach {pair y kind drain gate_small gate_large source} $rows {
     }
     set mim_end [expr {$mim_x0 + 3 * $mim_pitch}]
     hbar $y [expr {$first_source - 0.2}] [expr {$mim_end + 0.6}]
-    m4bar [expr {$y - 1.5}] [expr {[dict get $gate_lanes $gate_small] - 0.23}] \
-        [expr {$mim_x0 + $mim_pitch - $c_gs / 2.0 + 0.2}]
-    m4bar [expr {$y + 1.5}] [expr {[dict get $gate_lanes $gate_large] - 0.23}] \
-        [expr {$mim_end - $c_gs / 2.0 + 0.2}]
+    if {$kind eq "main"} {
+        thin_m4bar [expr {$y - 1.5}] [expr {[dict get $gate_lanes $gate_small] - 0.23}] \
+            [expr {$mim_x0 + $mim_pitch - $c_gs / 2.0 + 0.2}]
+        thin_m4bar [expr {$y + 1.5}] [expr {[dict get $gate_lanes $gate_large] - 0.23}] \
+            [expr {$mim_end - $c_gs / 2.0 + 0.2}]
+    } else {
+        m4bar [expr {$y - 1.5}] [expr {[dict get $gate_lanes $gate_small] + 0.23}] \
+            [expr {$mim_x0 + $mim_pitch - $c_gs / 2.0 - 0.535}]
+        m4bar [expr {$y + 1.5}] [expr {[dict get $gate_lanes $gate_large] + 0.23}] \
+            [expr {$mim_x0 - $c_gs / 2.0 - 0.535}]
+    }
     via3 [dict get $gate_lanes $gate_small] [expr {$y - 1.5}]
     via3 [dict get $gate_lanes $gate_large] [expr {$y + 1.5}]
 }
@@ -419,7 +440,7 @@ foreach unit $tail_order {
         incr i
         continue
     }
-    mos M5$unit$i nfet_01v8 $tail_finger $tail_l $x $y_t
+    mos M5$unit$i nfet_01v8 $tail_finger $tail_l $x $y_t [expr {$unit in {A T0} ? "top" : "bottom"}]
     lassign [dict get $tail_net $unit] drain source gate index
     set side [expr {$i % 2 ? -1 : 1}]
     set xs [expr {$x + $side * $ts}]
