@@ -69,17 +69,18 @@ proc pin {name layer x y} {
     port make
 }
 
-# LANES (m3), one a net, right of the rows
-set lx [dict create vdd 66.0 d1 66.8 x1 67.6 tail 68.4 ib 69.2 vss 70.0 out 70.8 y 71.6]
+# LANES (m3), one a net, between the NMOS rows and the PMOS row
+# y is the leftmost lane, so that Cc's bottom plate reaches it in m3 without crossing another lane.
+set lx [dict create y 66.0 vdd 66.8 d1 67.6 x1 68.4 tail 69.2 ib 70.0 vss 70.8 out 71.6]
 proc at {net} { global lx; return [dict get $lx $net] }
 
 # PMOS ROW: M6 M4 M3 M4 M6, 40 um fingers in the mirror and 50 um in M6, at the same current density
-# Strips S D S; bars: vdd +12, d1 +4, x1 -4, out -12 about the row.
+# Right of the lanes. Strips S D S; bars: vdd +12, d1 +4, x1 -4, out -12 about the row.
 # Gate pads alternate bottom and top, so each group has a bar on both sides, joined by an
 # m1 riser in the gap left of the group.
-set yp 40.0
+set yp 22.0
 set gap 0.55
-set edge 50.0
+set edge 74.5
 set units {}
 set i 0
 foreach {unit w nf} {M6 50 4 M4 40 2 M3 40 2 M4 40 2 M6 50 4} {
@@ -103,7 +104,7 @@ foreach {unit w nf} {M6 50 4 M4 40 2 M3 40 2 M4 40 2 M6 50 4} {
     set edge [expr {$edge + $width + $gap}]
     incr i
 }
-set row_left 50.0
+set row_left 74.5
 set row_right [expr {$edge - $gap}]
 
 proc gate_group {first final yp half gap} {
@@ -117,7 +118,8 @@ gate_group [lindex $units 0] [lindex $units 0] $yp 25 $gap
 gate_group [lindex $units 1] [lindex $units 3] $yp 20 $gap
 gate_group [lindex $units 4] [lindex $units 4] $yp 25 $gap
 
-# x1 to the M6 gates over the top, d1 to the mirror gates under the bottom
+# x1 to the M6 gates and d1 to the mirror gates, both over the top
+# The mirror is 10 um shorter than M6, so its bar passes over M6 below the x1 bar.
 set gl [expr {([lindex $units 0 2] + [lindex $units 0 3]) / 2.0}]
 set gr [expr {([lindex $units 4 2] + [lindex $units 4 3]) / 2.0}]
 set gm [expr {([lindex $units 2 2] + [lindex $units 2 3]) / 2.0}]
@@ -125,16 +127,16 @@ foreach xg [list $gl $gr] {
     via1h $xg [expr {$yp + 25.325}]
     rect m2 [expr {$xg - 0.13}] [expr {$yp + 25.325}] [expr {$xg + 0.13}] [expr {$yp + 26.5}]
 }
-hbar [expr {$yp + 26.5}] [expr {$gl - 0.13}] [at x1]
-via1h $gm [expr {$yp - 20.325}]
-rect m2 [expr {$gm - 0.13}] [expr {$yp - 21.5}] [expr {$gm + 0.13}] [expr {$yp - 20.325}]
-hbar [expr {$yp - 21.5}] [expr {$gm - 0.13}] [at d1]
+hbar [expr {$yp + 26.5}] [at x1] [expr {$gr + 0.13}]
+via1h $gm [expr {$yp + 20.325}]
+rect m2 [expr {$gm - 0.13}] [expr {$yp + 20.325}] [expr {$gm + 0.13}] [expr {$yp + 23}]
+hbar [expr {$yp + 23}] [at d1] [expr {$gm + 0.13}]
 
 # bars to the lanes
-hbar [expr {$yp + 12}] [expr {$row_left - 1.46}] [at vdd]
-hbar [expr {$yp + 4}] [expr {[lindex $units 2 2] - 0.2}] [at d1]
-hbar [expr {$yp - 4}] [expr {[lindex $units 1 2] - 0.2}] [at x1]
-hbar [expr {$yp - 12}] [expr {$row_left - 0.2}] [at out]
+hbar [expr {$yp + 12}] [at vdd] [expr {$row_right + 1.46}]
+hbar [expr {$yp + 4}] [at d1] [expr {[lindex $units 2 3] + 0.2}]
+hbar [expr {$yp - 4}] [at x1] [expr {[lindex $units 3 3] + 0.2}]
+hbar [expr {$yp - 12}] [at out] [expr {$row_right + 0.2}]
 
 # n-taps above the row and along both sides, in one well with the devices
 # The side taps keep the middle of the 50 um fingers within the 15 um latch-up limit.
@@ -155,7 +157,7 @@ rect li [expr {$tl + 0.13}] [expr {$yp + 27.25}] [expr {$tr - 0.13}] [expr {$yp 
 rect mcon [expr {$tl + 0.2}] [expr {$yp + 27.415}] [expr {$tr - 0.2}] [expr {$yp + 27.585}]
 rect m1 [expr {$tl + 0.13}] [expr {$yp + 27.355}] [expr {$tr - 0.13}] [expr {$yp + 27.645}]
 via1h [expr {$tr - 0.4}] [expr {$yp + 27.5}]
-hbar [expr {$yp + 27.5}] [expr {$tr - 0.56}] [at vdd]
+hbar [expr {$yp + 27.5}] [at vdd] [expr {$tr - 0.24}]
 
 # INPUT PAIR: M1 M2 M2 M1 (ABBA), 5/2 fingers, between two dummy gates
 # The dummy gates are poly over field, tied to vss, so the outer fingers see the same gate
@@ -266,7 +268,7 @@ hbar [expr {$ys - 2.9}] [expr {$rail_end - 0.36}] [at vss]
 # LANES AND THEIR VIAS
 foreach {net ys_list} [list \
     vdd  [list [expr {$yp + 12}] [expr {$yp + 27.5}]] \
-    d1   [list [expr {$yp + 4}] [expr {$yp - 21.5}] [expr {$yn + 1.5}]] \
+    d1   [list [expr {$yp + 4}] [expr {$yp + 23}] [expr {$yn + 1.5}]] \
     x1   [list [expr {$yp - 4}] [expr {$yp + 26.5}] $yn] \
     tail [list [expr {$yn - 1}] [expr {$ys + 0.4}]] \
     ib   [list [expr {$yn + 6.2}] [expr {$ys + 3.2}] [expr {$ys - 0.4}]] \
@@ -279,14 +281,19 @@ foreach {net ys_list} [list \
     foreach y $ys_list { via2 [at $net] $y }
 }
 
-# COMPENSATION CAPACITOR: beside M6, top plate (m4) to out, bottom plate (m3) to y
-box 74.5um 20.0um 74.5um 20.0um
+# COMPENSATION CAPACITOR: above the NMOS rows, left of the lanes; top plate (m4) to out,
+# bottom plate (m3) to y
+box 39.0um 14.0um 39.0um 14.0um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CC {*}[dict merge \
     [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 22 l 22}]
-via3 [at out] 27.0
-rect m4 [at out] 26.77 79.0 27.23
+# The generator ties the bottom plate to an m4 column along the cap's right side, so the
+# top plate is reached over the top of the cap.
+lane [at out] [expr {$ys + 1.2}] 38.5
+via3 [at out] 38.5
+rect m4 49.77 38.27 [at out] 38.73
+rect m4 49.77 34.0 50.23 38.73
 lane [at y] [expr {$yn - 4}] 24.0
-rect m3 [at y] 23.81 75.0 24.19
+rect m3 60.0 23.81 [at y] 24.19
 
 # PORTS
 pin inp m2 12.0 [expr {$yn - 2.775}]
