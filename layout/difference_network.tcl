@@ -67,7 +67,7 @@ proc track {head t} {
 }
 # A strip's m1 head runs 2.1 um beyond the body, which holds tracks 0 to 4. Further tracks
 # are reached by an m1 riser.
-proc tap_strip {k head t} {
+proc head_via {k head t} {
     global low high
     set x [x_of $k]
     set y [track $head $t]
@@ -79,7 +79,7 @@ proc tap_strip {k head t} {
 }
 proc jumper {k1 k2 head t} {
     set y [track $head $t]
-    hbar $y [tap_strip $k1 $head $t] [tap_strip $k2 $head $t]
+    hbar $y [head_via $k1 $head $t] [head_via $k2 $head $t]
 }
 
 # STRINGS
@@ -137,7 +137,7 @@ foreach {net x} {inm 10.8 inp 15.6} {
 }
 foreach {net k t x} {out 18 5 13.0 vbase 12 6 22.0} {
     set y [track bottom $t]
-    hbar $y [tap_strip $k bottom $t] $x
+    hbar $y [head_via $k bottom $t] $x
     via2 $x $y
     vlane $x [expr {$plate_top - 0.3}] $y
     pin $net m3 $x [expr {$y - 0.6}]
@@ -146,13 +146,17 @@ set x_left -2.6
 set x_right [expr {[x_of $last] + 3.0}]
 foreach {net k t x} [list a 16 7 $x_right b 14 8 $x_left] {
     set y [track bottom $t]
-    hbar $y [tap_strip $k bottom $t] $x
+    hbar $y [head_via $k bottom $t] $x
     pin $net m2 [expr {$x + ($x > 0 ? -0.2 : 0.2)}] $y
 }
 
 # SUBSTRATE TAPS AND DUMMIES
-# A p-tap column on each side of the row, with both heads of each dummy strip tied to it
+# A p-tap column on each side of the row, with both heads of each dummy strip tied to it, and
+# an m1 bar over the top heads joining the columns
+set y_join [expr {$high + $low + 0.6}]
+rect m1 [expr {[x_of 0] - 2.145}] [expr {$y_join - 0.15}] [expr {[x_of $last] + 2.145}] [expr {$y_join + 0.15}]
 foreach {k x} [list 0 [expr {[x_of 0] - 2.0}] $last [expr {[x_of $last] + 2.0}]] {
+    rect m1 [expr {$x - 0.145}] [expr {$high + $low - 0.24}] [expr {$x + 0.145}] $y_join
     set y1 0.0
     set y2 [expr {$high + $low}]
     rect psubdiff [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
