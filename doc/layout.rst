@@ -211,6 +211,7 @@ R2', M of R1, P of R1', D a dummy)::
   is common to all of them.
 - The end strips are dummies. Both their heads are tied to a p-tap column on
   each side of the row, which is the cell's vss, so LVS drops them as shorted.
+  An m1 bar over the top heads joins the two columns.
 
 Wiring
 ~~~~~~
@@ -233,9 +234,9 @@ from C2's bottom plate.
 Figures
 ~~~~~~~
 
-The figures below come from commit 925188e, on the extracted layouts
-(parasitics ``c``). DRC, LVS and the phase margin come from ``signoff run``
-and ``signoff sim`` on a configuration that differs from
+The figures below come from the network of commit e50c27c and the op-amp of
+commit 925188e, on the extracted layouts (parasitics ``c``). DRC, LVS and the
+phase margin come from ``signoff run`` and ``signoff sim`` on a configuration that differs from
 ``signoff/opamp.toml`` only in listing difference_network beside opamp, with
 the schematic's estimated wire loads (CW1 to CW3) taken out, and in a loop
 deck without the network's schematic. A net's wiring capacitance is the sum
@@ -257,9 +258,9 @@ of its coupling capacitances in ``build/extracted/difference_network.spice``.
    * - Of that, between inm and out, and between inp and vbase
      - 4.4 fF each, in parallel with C2 and C2'
    * - Wiring capacitance of the whole cell
-     - 55.8 fF
+     - 56.1 fF
    * - Area of the bounding box
-     - 16 617 um2
+     - 16 635 um2
 
 Magic extracts 4.2 fF between the plates of a lone 6.5 x 6.5 um MIM from the
 kit's generator, where the top plate overhangs the bottom plate, so nearly all
@@ -285,4 +286,4 @@ layout, the op-amp extracted in both:
      - 107.7 deg
    * - ff_hot
      - 87.5 deg
-     - 87.4 deg
+     - 87.3 deg
