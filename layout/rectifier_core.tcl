@@ -137,10 +137,10 @@ proc mim {name w l x y} {
 # BUS
 # An m3 lane a net. A connection is an m2 bar that ends on the lane with a via2 (tie), or an
 # m4 bar that ends on it with a via3 (reach). The tail gates carry RF in antiphase from the
-# injection capacitors, so each has an empty lane on either side (the names in capitals) and
-# neither lies next to vss or a tail source.
-set bus_nets {vdd ibl dp0 dp1 dp2 dp3 dla dlb ibt t0 tar tbr ta tb vss GAP1 GAP2 tga GAP3 GAP4
-    tgb GAP5 GAP6 tgar tgbr tline vg vgra vgrb ibg gmid}
+# injection capacitors. Their lanes come first, next to the array, so that their bars are short,
+# and empty lanes (the names in capitals) keep them off each other and off vdd.
+set bus_nets {tga GAP1 GAP2 tgb GAP3 GAP4 vdd ibl dp0 dp1 dp2 dp3 dla dlb ibt t0 tar tbr ta tb
+    vss tgar tgbr tline vg vgra vgrb ibg gmid}
 set lanes [dict create]
 set i 0
 foreach net $bus_nets {
@@ -608,11 +608,12 @@ foreach y $vdd_bars {
 # below. The tail-gate feed is flipped, so that tga and tgb leave from its upper head, just
 # under the core, and reach the bus above the tail degeneration; their lanes then end there
 # instead of running the height of the bank. tga and tgb take the outer tracks of that head,
-# 1.35 um apart, to keep off each other and off the replica feeds. The pair-gate feed's left
+# 2.25 um apart, to keep off each other and off the replica feeds. The pair-gate feed's left
 # terminals pass under the other two banks.
 set n_ts [segments $tail_rs $strip_l]
 set seg_ts [expr {$tail_rs / $n_ts}]
-set y_b2 [expr {$core_bottom - 0.8 - $strip_l - 4.16 - 3.6}]
+set feed_pitch 2.25
+set y_b2 [expr {$core_bottom - 0.8 - $strip_l - 4.16 - (4 * $feed_pitch - 1.8)}]
 set y_b1 [expr {$y_b2 + $strip_l + 2.31 - 0.6 - $seg_ts - 4.11}]
 set y_b3 [expr {$y_b2 - 6.6}]
 set y_ret [expr {$y_b3 - 1.4}]
@@ -622,7 +623,7 @@ set x_b2 [expr {[lindex $tail_bank 2] + 1.2}]
 set line_bank [bank TL $x_b2 $y_b2 $strip_l [list \
     RI1 [segments $ri $strip_l] tga RI3 [segments $ri $strip_l] tgar \
     RI2 [segments $ri $strip_l] tgb RI4 [segments $ri $strip_l] tgbr \
-    RT0 [segments $rt0 $strip_l] ibt] {RI1 RI3 RT0 RI4 RI2} 1.35 1]
+    RT0 [segments $rt0 $strip_l] ibt] {RI1 RI3 RT0 RI4 RI2} $feed_pitch 1]
 set x_b3 [expr {[lindex $line_bank 2] + 1.2}]
 set gate_bank [bank GB $x_b3 $y_b3 $strip_l [list \
     RGA [segments $rgr $strip_l] vgra RG0 [segments $rg0 $strip_l] ibg RGB [segments $rgr $strip_l] vgrb]]
