@@ -83,8 +83,8 @@ proc jumper {k1 k2 head t} {
 }
 
 # STRINGS
-# Each string starts at the bottom head and runs out from the middle, so inm and inp each
-# span two strips. The one jump across the row is at the bottom, on a track of its own.
+# Each string starts at the bottom head and runs out from the middle, so the inm and inp
+# bars are two pitches long. The one jump across the row is at the bottom, on a track of its own.
 # Columns: strips in string order, top track, bottom track, crossing track.
 set strings [dict create \
     R1 {{16 13} 1 - -} \
@@ -111,7 +111,7 @@ jumper 11 13 bottom 0
 jumper 15 17 bottom 0
 
 # MIMs
-# C2 under the left half, C2' under the right; the generator puts the cell's lower left at the
+# C2 under the left half, C2' (C3) under the right; the generator puts the cell's lower left at the
 # box. Top plates (m4) to inm and inp, bottom plates (m3) to out and vbase.
 set y_cap [expr {-4.0 - $c_side - 0.4}]
 foreach {name x} {C2 5.2 C3 14.8} {
