@@ -140,7 +140,8 @@ Layout
 
 ``layout/opamp.tcl`` places the kit's generated devices in three rows and
 wires them itself: m1 for the device strips and gate bars, one m2 bar a net
-inside each row, and one m3 lane a net on the right.
+inside each row, and one m3 lane a net. The lanes run between the two NMOS
+rows on the left and the PMOS row on the right.
 
 - PMOS row: M6 M4 M3 M4 M6. The mirror has 40 um fingers in two-finger
   units, M4 M3 M4, so that M3 and M4 share the row's centroid. M6 has 50 um
@@ -155,7 +156,10 @@ inside each row, and one m3 lane a net on the right.
   fingers see the same gate pitch as the inner ones without adding a device.
 - Sink row: the ten 4/4 units on a vss rail over a p-tap strip, with M7 at
   both ends. M7 needs no matching, so the row has no dummies.
-- Cc to the right of the lanes, level with M6, top plate on out.
+- Cc above the NMOS rows, left of the lanes, with its bottom plate on y,
+  the leftmost lane. The kit's generator ties the bottom plate to an m4
+  column along the cap's right side, so the top plate is reached from out
+  over the top of the cap.
 
 The fingers are wide because every transistor of the extracted op-amp costs
 time at each step of the detector's RF transients. The schematic has the
@@ -163,7 +167,7 @@ same finger counts, so its simulation sees the same finger width.
 
 ``make layout`` writes ``build/layout/opamp.gds`` and ``make opamp-png``
 redraws ``doc/opamp_layout.png`` with ``layout/layout_png.py``.
-``signoff run signoff/opamp.toml`` on commit 3a5424c ends in SIGNOFF PASS:
+``signoff run signoff/opamp.toml`` on commit a8d0d7a ends in SIGNOFF PASS:
 no DRC errors, LVS matched, and the phase margin met at tt, ss_cold and
 ff_hot on the extracted op-amp.
 
@@ -172,31 +176,32 @@ ff_hot on the extracted op-amp.
 
    * - Extracted op-amp
      - Commit dd1edf0 (10 um fingers)
-     - Commit 3a5424c
+     - Commit a8d0d7a
    * - Transistors
      - 92 (72 PMOS, 20 NMOS)
      - 30 (14 PMOS, 16 NMOS)
    * - MIM capacitors, wiring capacitors
      - 1, 44
-     - 1, 52
+     - 1, 42
    * - Phase margin, tt, ss_cold, ff_hot
      - 94.0, 104.5, 87.5 deg
      - 94.0, 104.5, 87.5 deg
    * - Supply step share, gain 4, ss_cold, ff_hot
      - 1.47, 1.84 mV
-     - 1.50, 1.86 mV
+     - 1.46, 1.83 mV
    * - Transient analysis time, op-amp alone
      - 23.8 s
-     - 7.3 s
+     - 7.4 s
    * - Cell area
      - 3486 um2
-     - 7284 um2
+     - 4882 um2
 
 The supply step figures come from the deck of ``make opamp-supply-step``
 on each extracted netlist, with the other blocks' schematics of commit
-3a5424c. The transient time is from a plain ngspice run of the extracted
+a8d0d7a. The transient time is from a plain ngspice run of the extracted
 op-amp alone as a follower into 2 pF at tt, 1 us of Gear transient with a
 15 ps maximum step (one thread, on a machine shared with other runs). The
-tall PMOS row doubles the cell's bounding box, most of which is empty.
+50 um fingers make the PMOS row tall, so the cell's bounding box grows by
+40% although the devices cover less area than before.
 
 .. image:: opamp_layout.png
