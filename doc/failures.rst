@@ -184,6 +184,18 @@ Offset against supply rejection
    units and a Cc of 0.99 pF gives 1.92 mV of offset sigma, and 1.52 and
    1.97 mV of supply step extracted.
 
+Latch-up distance in the wide PMOS row
+   With 50 um fingers and an n-tap only above the PMOS row, ``signoff run
+   signoff/opamp.toml`` failed DRC with 19 LU.3 errors (p-diffusion more than
+   15 um from an n-tap) in the middle of the row. N-taps now also run along
+   both sides of the row.
+
+Compensation capacitor shorted to y
+   With Cc moved left of the lanes, LVS found out and y as one net. The m4
+   wire to the top plate crossed the m4 column by which the kit's generator
+   ties the bottom plate to m4 along the cap's right side. The wire now
+   reaches the top plate over the top of the cap.
+
 Benches
 -------
 

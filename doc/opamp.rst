@@ -201,7 +201,7 @@ on each extracted netlist, with the other blocks' schematics of commit
 a8d0d7a. The transient time is from a plain ngspice run of the extracted
 op-amp alone as a follower into 2 pF at tt, 1 us of Gear transient with a
 15 ps maximum step (one thread, on a machine shared with other runs). The
-50 um fingers make the PMOS row tall, so the cell's bounding box grows by
-40% although the devices cover less area than before.
+50 um fingers make the PMOS row tall, and the cell's bounding box grows by
+40%.
 
 .. image:: opamp_layout.png
