@@ -1,7 +1,8 @@
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/opamp.tcl
 # Rows of devices from the kit's generators, wired in m1 (strips, gate bars),
-# m2 (one horizontal bar a net inside each row) and m3 (one vertical lane a net on the right).
+# m2 (one horizontal bar a net inside each row) and m3 (one vertical lane a net, between the
+# NMOS rows and the PMOS row).
 cellname rename (UNNAMED) opamp
 
 proc rect {layer x1 y1 x2 y2} {
