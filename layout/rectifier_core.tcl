@@ -58,6 +58,10 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect m4 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
 }
+proc strip_via {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    via1 $x $y
+}
 proc hbar {y x1 x2} { rect m2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}] }
 proc thin_hbar {y x1 x2} { rect m2 $x1 [expr {$y - 0.07}] $x2 [expr {$y + 0.07}] }
 proc vlane {x y1 y2} { rect m3 [expr {$x - 0.19}] [expr {$y1 - 0.19}] [expr {$x + 0.19}] [expr {$y2 + 0.19}] }
@@ -66,9 +70,10 @@ proc thin_m4bar {y x1 x2} { rect m4 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}
 
 # One finger centred at (x, y); the generators place a cell by its lower left corner. An nfet
 # finger can keep only its upper or lower gate contact (pad top or bottom), because every unused
-# pad is wiring capacitance on the gate.
-proc mos {name kind w l x y {pad both}} {
-    set contacts {}
+# pad is wiring capacitance on the gate. A bare finger has no m1 on its strips, only li, and
+# takes an mcon under each via1 (strip_via), to keep m1 strips from coupling to their neighbours.
+proc mos {name kind w l x y {pad both} {bare 0}} {
+    set contacts [expr {$bare ? {viasrc 0 viadrn 0} : {}}]
     if {$kind eq "pfet_01v8"} {
         set dx [expr {$l / 2.0 + 0.47}]
         set dy [expr {$w / 2.0 + 0.5}]
@@ -77,9 +82,9 @@ proc mos {name kind w l x y {pad both}} {
         set dy [expr {$w / 2.0 + 0.44}]
         if {$pad eq "top"} {
             set dy [expr {$w / 2.0 + 0.13}]
-            set contacts {botc 0}
+            lappend contacts botc 0
         } elseif {$pad eq "bottom"} {
-            set contacts {topc 0}
+            lappend contacts topc 0
         }
     }
     box [format %.3fum [expr {$x - $dx}]] [format %.3fum [expr {$y - $dy}]] \
@@ -156,7 +161,7 @@ proc tie {net y x} {
     dict lappend vias $net $y
     dict lappend spans $net $y
 }
-# Minimum-width m2 bar for the tail gates
+# Minimum-width m2 bar
 proc thin_tie {net y x} {
     global vias spans
     rect m2 $x [expr {$y - 0.07}] [at $net] [expr {$y + 0.07}]
@@ -363,17 +368,17 @@ foreach {pair y kind drain gate_small gate_large source} $rows {
             set x [expr {$i == 0 ? $x_first : $x_end}]
             dummy M${pair}X$i nfet_01v8 $finger $l $x $y
         } else {
-            mos M$pair$unit$i nfet_01v8 $finger $l $x $y [expr {$unit eq "1" ? "top" : "bottom"}]
+            mos M$pair$unit$i nfet_01v8 $finger $l $x $y [expr {$unit eq "1" ? "top" : "bottom"}] 1
             set side [expr {$i % 2 ? 1 : -1}]
             set xs [expr {$x + $side * $ps}]
             set xd [expr {$x - $side * $ps}]
             set first_source [tcl::mathfunc::min $first_source $xs]
-            via1 $xs $y
+            strip_via $xs $y
             if {$unit eq "1"} {
-                via1 $xd [expr {$y + 0.9}]
+                strip_via $xd [expr {$y + 0.9}]
                 via1 $x [expr {$y + $pp}]
             } else {
-                via1 $xd [expr {$y - 0.9}]
+                strip_via $xd [expr {$y - 0.9}]
                 via1 $x [expr {$y - $pp}]
             }
         }
@@ -386,7 +391,7 @@ foreach {pair y kind drain gate_small gate_large source} $rows {
     hbar [expr {$y + 0.9}] [expr {$x0 + 4 * $pitch + $ps - 0.16}] \
         [expr {max($x0 + 5 * $pitch - $ps + 0.16, [dict get $load_lanes $drain])}]
     local $drain [expr {$y + 0.9}]
-    tie vdd [expr {$y - 0.9}] [expr {$x0 + 8 * $pitch + $ps + 0.16}]
+    thin_tie vdd [expr {$y - 0.9}] [expr {$x0 + 8 * $pitch + $ps + 0.16}]
 
     # gates to the lanes right of the array
     thin_hbar [expr {$y + $pp}] [expr {$x0 + 4 * $pitch}] [dict get $gate_lanes $gate_small]
@@ -411,7 +416,11 @@ foreach {pair y kind drain gate_small gate_large source} $rows {
         incr k
     }
     set mim_end [expr {$mim_x0 + 3 * $mim_pitch}]
-    hbar $y [expr {$first_source - 0.2}] [expr {$mim_end + 0.6}]
+    if {$kind eq "main"} {
+        thin_hbar $y [expr {$first_source - 0.2}] [expr {$mim_end + 0.6}]
+    } else {
+        hbar $y [expr {$first_source - 0.2}] [expr {$mim_end + 0.6}]
+    }
     if {$kind eq "main"} {
         thin_m4bar [expr {$y - 1.5}] [expr {[dict get $gate_lanes $gate_small] - 0.23}] \
             [expr {$mim_x0 + $mim_pitch - $c_gs / 2.0 + 0.2}]
