@@ -336,7 +336,7 @@ dict set load_lanes b_up [expr {[dict get $load_lanes a] + 0.9}]
 # inp and inn.
 set gate_x0 [expr {max($x_mid + 4.5 * $main_pitch + 3.0, $x_mid + 3.5 * $replica_pitch + 1.7)}]
 set mim_x0 [expr {$gate_x0 + 2.4 + 0.23 + 1.3 + 1.43 + 0.1}]
-set mim_pitch 4.2
+set mim_pitch 3.0
 set x_replica_gates [expr {$mim_x0 + 3 * $mim_pitch + 1.43 + 1.3 + 0.23 + 0.1}]
 set gate_lanes [dict create inp $gate_x0 inn [expr {$gate_x0 + 2.4}] \
     vgra $x_replica_gates vgrb [expr {$x_replica_gates + 0.8}]]
@@ -416,6 +416,7 @@ foreach {pair y kind drain gate_small gate_large source} $rows {
         incr k
     }
     set mim_end [expr {$mim_x0 + 3 * $mim_pitch}]
+    rect m3 [expr {$mim_x0 - 0.5}] [expr {$y - 0.7}] [expr {$mim_end + 0.5}] [expr {$y + 0.7}]
     if {$kind eq "main"} {
         thin_hbar $y [expr {$first_source - 0.2}] [expr {$mim_end + 0.6}]
     } else {
