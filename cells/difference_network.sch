@@ -130,19 +130,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 800 0 0 {name=C3 model=cap_mim_m3_1 W=6.5 
 C {lab_pin.sym} 400 770 0 0 {name=l63 lab=inp}
 C {lab_pin.sym} 400 830 0 0 {name=l64 lab=vbase}
 T {C2', identical to C2} 420 780 0 0 0.2 0.2 {}
-T {ESTIMATED WIRE LOADS} 2200 -160 0 0 0.2 0.2 {}
-C {capa.sym} 2200 0 0 0 {name=CW1 m=1 value=10f}
-C {lab_pin.sym} 2200 -30 0 0 {name=l65 lab=inm}
-C {lab_pin.sym} 2200 30 0 0 {name=l66 lab=vss}
-T {estimated wire load} 2220 -20 0 0 0.2 0.2 {}
-C {capa.sym} 2400 0 0 0 {name=CW2 m=1 value=10f}
-C {lab_pin.sym} 2400 -30 0 0 {name=l67 lab=inp}
-C {lab_pin.sym} 2400 30 0 0 {name=l68 lab=vss}
-T {estimated wire load} 2420 -20 0 0 0.2 0.2 {}
-C {capa.sym} 2600 0 0 0 {name=CW3 m=1 value=40f}
-C {lab_pin.sym} 2600 -30 0 0 {name=l69 lab=out}
-C {lab_pin.sym} 2600 30 0 0 {name=l70 lab=vss}
-T {estimated wire load, route to the ADC} 2620 -20 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=a}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=b}
 C {iopin.sym} -400 -560 0 0 {name=p3 lab=out}

@@ -1,10 +1,9 @@
 loop: loop gain of the whole detector, broken at the op-amp output, for the op-amp's own configuration
-* signoff supplies only the op-amp, so the other blocks come from their schematics.
+* signoff supplies the op-amp and the difference network, so the other blocks come from their schematics.
 .include $ROOT/build/xschem/lattice_balun.spice
 .include $ROOT/build/xschem/tail_inject.spice
 .include $ROOT/build/xschem/rectifier_core.spice
 .include $ROOT/build/xschem/bias.spice
-.include $ROOT/build/xschem/difference_network.spice
 .include $ROOT/spice/envelope_detector.spice
 .include $ROOT/benches/stimulus.spice
 .include $ROOT/measure/tian_probe.spice
