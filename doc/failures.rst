@@ -266,6 +266,39 @@ Simulation time of the extracted core
    and RL and the load degeneration use segments of about 200 um (2.2
    times the schematic core's time).
 
+Gate-to-source MIMs closer than 3 um
+   At 2.4 um apart, each MIM's top-plate strap fell on its neighbour's capm
+   and via3 (capm.4 and via3 rules), and LVS found inp and inn shorted. At
+   3 um with a bottom plate each, the plates stood under 0.3 um apart (m3.2).
+   The four MIMs of a row now stand 3 um apart on one common bottom plate.
+
+Gate lanes moved in with the shorter rows
+   With the fingers at 1.29 um, the inp, vgra, inn and vgrb lanes moved left
+   of the replica rows' last fingers, whose gate bar ended at its lane and
+   left one finger's gate open (LVS). The replica gate lanes now run right of
+   the MIMs, and their bars cross the whole row.
+
+b lane on a main tail's climb
+   Moving the main tails to the middle of the tail row put one main tail's
+   drain climb on the b lane, 2.65 um from a (LVS short). The b lane is now
+   4.4 um from a, between the main and replica tails' climbs.
+
+Minimum-width source bars on the replica rows
+   The 0.14 um source bar left notches under 0.14 um between the via pads of
+   the replica rows (m2.2). The replica rows keep 0.26 um source bars.
+
+vdd bar beside the small-device gate
+   Moving the main rows' vdd bar to 0.6 um above the source bar took 0.2 to
+   0.3 fF off inp and inn but added 0.2 fF to s1, past its 9 fF target, so
+   it was not kept.
+
+inp and inn above their 12 fF target
+   The gate nets end at 13.9 and 13.3 fF. Most of it is fringe to the
+   substrate, about 0.08 fF per um on every metal layer, on some 65 um of
+   wire a net: the gate bars across the rows, the lanes between rows A and
+   B, and the m4 bars to the MIMs. A shorter path needs the MIMs placed
+   along the lanes, which was not tried.
+
 Records
 -------
 

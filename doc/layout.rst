@@ -16,8 +16,9 @@ The block is built from the bottom up as follows:
 - the pair-gate bias row (MG1 to MG4 and MG0) and three resistor banks: the
   tail degeneration, the tail-gate feed RI1 to RI4 with RT0, and the pair-gate
   feed RG0, RGA and RGB;
-- the pair array, with the tail row in its middle, the 16 gate-to-source MIMs
-  beside their rows and the lanes of inp, inn, vgra and vgrb between them;
+- the pair array, with the tail row in its middle, the inp and inn lanes right
+  of it, the 16 gate-to-source MIMs beside their rows and the vgra and vgrb
+  lanes right of the MIMs;
 - the load sources in two pfet rows;
 - RL and RL' interdigitated, with the six load degeneration resistors beside
   them.
@@ -32,53 +33,64 @@ Matching
 - Each pair has its own row. The small device's two fingers sit in the middle
   and each large device's two fingers mirror about them, so every device of the
   pair shares the row's centroid. Odd fingers are flipped, so that every device
-  has one finger of each orientation and sources face sources.
+  has one finger of each orientation and sources face sources. The fingers
+  stand at the generator's own pitch for nf > 1 (1.29 um in the main rows),
+  so that neighbouring fingers share their source and drain strips.
 - The main rows sit next to the tail row and the replica rows outside them
   (C, A, tails, B, D), and every row is centred on the same line. A linear
   gradient across the rows then moves main and replica alike, and the main
   common sources, which carry RF, get the shortest climbs from their tails.
   The replica rows are wider because their devices are 10/2.
 - The tail row interleaves the four tails and MT0 about its centre
-  (T0 A C B D D B C A T0).
+  (T0 C D A B B A D C T0). The main tails stand in the middle, so that their
+  drains climb into the main rows.
 - MLA and MLB are cross-coupled over the two load rows, next to the a and b
   lanes. Each diode MP0 to MP3 keeps its own centroid in the middle of the rows.
 - RL and RL' are interleaved A B B A, and the other banks spread each
   resistor's segments in alternating order (A B C C B A ...).
 - Each row ends in a dummy gate on both sides. The dummy gates are poly only,
-  contacted and tied to the row's tap. Every finger has its own diffusion, so a
-  dummy transistor would add nothing at the diffusion edge, and it would cost
-  simulation time (see below).
+  contacted and tied to the row's tap, and stand at least 0.6 um off the end
+  finger's diffusion. A dummy transistor would cost simulation time (see
+  below).
 
 Wiring
 ~~~~~~
 
+The RF nets (tga, tgb, s1, s2, inp and inn) are drawn for low capacitance to
+RF ground. In the extraction, a wire's fringe capacitance to the substrate is
+about 0.08 fF per um of length on every metal layer, so length counts far
+more than layer or width. Every coupling to vss, vdd, a replica net or a tail
+source loads the balun, and only the coupling of a common source to its own
+pair's gates is harmless, because it adds to the gate-to-source MIMs.
+
 Each tail drain climbs on m3 straight to its pair's source bar, and the source
-bar runs on to the pair's four MIMs, whose bottom plates sit on it. The a and b
-nets do not use the bus. They rise on two short lanes beside the small devices'
-drains, 2.65 um apart, and reach MLA and MLB, the first segments of RL and RL',
-and CLA and CLB. In an earlier draft that took a and b along the bus, each
-carried 38 fF of wiring.
+bar runs on to the pair's four MIMs. The four MIMs of a row share one m3
+bottom plate, the row's source net, and stand 3 um apart. The pair fingers
+carry no m1 on their strips, only li, with an mcon under each via1, and each
+finger keeps only the gate contact that is wired. The main source, vdd and
+gate bars are of minimum width.
+
+The a and b nets do not use the bus. They rise on two short lanes beside the
+small devices' drains, 4.4 um apart, and reach MLA and MLB, the first segments
+of RL and RL', and CLA and CLB. In an earlier draft that took a and b along the
+bus, each carried 38 fF of wiring.
 
 The tail gates tga and tgb carry the RF input in antiphase from the injection
 capacitors outside the core, so a capacitance between them loads the balun at
-about twice its value. They are kept apart in three places:
+about twice its value. Their layout is as follows:
 
-- On the bus, the vss lane runs between the tga and tgb lanes, and each tail
-  gate has its own tail's source lane (ta or tb) on its other side. The ta and
-  tb lanes are drawn down to the tail-gate feed for this.
-- In the tail row, tga leaves above the row and tgb below it, each between two
-  vss bars.
-- In the tail-gate feed, RI1 and RI2 take the outer tracks of the lower head,
-  which are spread 1.35 um apart, so their bars to the bus run next to the
-  replica feeds only.
+- Their lanes are the first two of the bus, next to the array, with two empty
+  lanes between them and two between tgb and vdd. No supply bar runs beside
+  them.
+- In the tail row, tga leaves above the row and tgb below it, on
+  minimum-width bars. The replica tail gates run 1.8 um and more below tgb.
+- The tail-gate feed is flipped, so that its terminals leave from the head
+  next to the core. The tga and tgb lanes end there instead of running the
+  height of the bank. RI1 and RI2 take the outer tracks of that head, spread
+  2.25 um apart.
 
-The layout of commit 7046777 had tga and tgb on neighbouring lanes and bars.
-There tga and tgb coupled by 10.7 fF, tgb and tgar by 9.6 fF, and tga and t0
-by 5.0 fF.
-
-The inp and inn lanes right of the array have the vgra lane between them,
-which CGA holds at AC ground. This cut the coupling between inp and inn from
-3.2 to 1.7 fF.
+The inp and inn lanes right of the array are 2.4 um apart, and the replica gate
+lanes vgra and vgrb run right of the MIMs, away from them.
 
 Long resistors are drawn as series segments joined in m2 (about 200 um for RL
 and the load degeneration, 55 um for the bias resistors). LVS merges the
@@ -88,10 +100,11 @@ block tall, because they keep the extracted core's inner nodes few (see below).
 Figures
 ~~~~~~~
 
-The figures below come from ``signoff run signoff/rectifier_core.toml`` on
-commit a64239a, on the extracted layout (parasitics ``c``). A net's wiring
-capacitance is the sum of its coupling capacitances to all other nets in the
-netlist that signoff extracts.
+The figures below come from the extracted layout of commit 4328dd3
+(parasitics ``c``), through ``signoff extract signoff/rectifier_core.toml
+rectifier_core`` and ``signoff run signoff/rectifier_core.toml``. A net's
+wiring capacitance is the sum of its coupling capacitances to all other nets in
+the netlist that signoff extracts.
 
 .. list-table::
    :header-rows: 1
@@ -101,45 +114,52 @@ netlist that signoff extracts.
    * - Devices in the extracted netlist
      - 149: 64 transistor fingers, 26 MIMs, 59 resistor segments
    * - Wiring capacitance of s1, s2, s1r, s2r
-     - 16.0, 15.7, 20.2, 21.1 fF
+     - 12.5, 11.6, 15.6, 15.2 fF
+   * - Of that, to nets other than inp and inn
+     - 9.0 fF (s1), 8.2 fF (s2)
    * - Wiring capacitance of a, b
-     - 14.8, 19.6 fF
+     - 13.1, 18.2 fF
    * - Wiring capacitance of inp, inn
-     - 19.3, 19.8 fF
+     - 13.9, 13.3 fF
+   * - Of that, to vss
+     - 4.6 fF (inp), 5.3 fF (inn)
    * - Coupling between inp and inn
-     - 1.7 fF
+     - 1.3 fF
    * - Wiring capacitance of tga, tgb
-     - 28.2, 27.4 fF
+     - 8.8, 8.5 fF
    * - Of that, to vss and to their own tail's source
-     - 17.9 and 7.7 fF (tga), 15.3 and 7.6 fF (tgb)
+     - 4.1 and 0.5 fF (tga), 3.0 and 0.4 fF (tgb)
    * - Coupling between tga and tgb
-     - 0.1 fF
+     - 0.7 fF
    * - Largest coupling of tga, tgb to any other net
-     - 1.1 fF (tga to tgar), 1.5 fF (tgb to tgbr)
+     - 1.0 fF (tga to ibt), 1.0 fF (tgb to tgbr)
    * - Wiring capacitance of the whole cell
-     - 1256 fF
+     - 1007 fF
    * - Area of the bounding box
-     - 45 720 um2
+     - 42 780 um2
    * - Wall time of the run, on 8 cores shared with other runs
-     - 40 s (32 s on the layout of commit 7046777)
+     - 13 s
 
 The offset row's figure, from this configuration, is in the README's results
 table. It moves with the extracted netlist's device list: the same
 schematic gave 43.4 mV on the layout of commit 7046777 and 48.2 mV with 110 um
 load resistor segments (commit 2b8e0d1), because the fixed-seed mismatch draws
-then land on other devices. The extracted device list of commit a64239a holds
-the same devices as that of commit 7046777, in another order.
+then land on other devices. The drafts leading to commit 4328dd3 gave 58.6 mV
+and 51.6 mV with the same schematic.
 
-The wall time moves with the load of the shared machine. Runs of the same
+The wall time moves with the load of the shared machine. Runs of the
 configuration on commit a64239a took 40 and 47 s.
 
-The common-source nets carry 6.5 to 8 fF of their wiring to vdd and vss. The
-rest couples to their own pair's gates (4 fF on the main pairs, 6 fF on the
-replica pairs), to the neighbouring row's source where a replica tail's drain
-climbs past it (1.9 fF between s1 and s1r), to the drain and bias bars of the
-array, and to the tail row. Each finger also has its own source junction, so
-a common source carries eight of them, twice the area of the schematic's
-two-finger devices.
+The main common sources carry 3.8 fF of their wiring to vdd and vss, and 1.0
+to 1.2 fF to their own tail's source, mostly between the tail's own strips.
+Neighbouring fingers share their strips, so a common source carries four
+source strips (2.9 um2), as the schematic's two-finger devices do, against
+eight on the layout of commit a64239a.
+
+On the netlist of commit 4328dd3, ``make rectifier-rf`` gave 82.6 nA of
+rectified current at 53.1 mV of drive (3.3 GHz, -35 dBm), 0.0294 nA/mV2,
+against 69.9 nA at 51.9 mV (0.0259 nA/mV2) on the layout of commit
+a64239a, both with the same balun schematic.
 
 Simulation time
 ~~~~~~~~~~~~~~~
@@ -179,7 +199,9 @@ Planted fault
 ``tests/faults/replica_tail_on_main_source.patch`` lists the replica tail MC5
 with drain s1 instead of s1r in the script's tail table, so both of its fingers
 climb to main pair A's source bar. The layout still passes DRC, and LVS refuses
-it: main pair A then has two tails and replica pair C none. The fault is a
+it: main pair A then has two tails and replica pair C none. On the layout of
+commit 4328dd3 the s1 bar, stretched to the replica tail's climb, also meets
+row A's vss tie. The fault is a
 ``[[fault]]`` of ``signoff/rectifier_core.toml`` with ``fails = "lvs"``, and its
 build rebuilds the GDS.
 
