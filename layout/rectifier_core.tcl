@@ -398,8 +398,11 @@ foreach {pair y kind drain gate_small gate_large source} $rows {
     thin_hbar [expr {$y - $pp}] [expr {$x0 + $pitch}] [dict get $gate_lanes $gate_large]
     via2 [dict get $gate_lanes $gate_small] [expr {$y + $pp}]
     via2 [dict get $gate_lanes $gate_large] [expr {$y - $pp}]
-    dict lappend gate_spans $gate_small [expr {$y + $pp}] [expr {$y - 1.5}]
-    dict lappend gate_spans $gate_large [expr {$y - $pp}] [expr {$y + 1.5}]
+    # MIM bars: in the main rows inp takes the side towards the tail row in both rows, so that
+    # its lane ends between the rows
+    set up [expr {$kind eq "main" ? 1 : -1}]
+    dict lappend gate_spans $gate_small [expr {$y + $pp}] [expr {$y + $up * 1.5}]
+    dict lappend gate_spans $gate_large [expr {$y - $pp}] [expr {$y - $up * 1.5}]
 
     # gate-to-source MIMs beside the row, bottom plates on the source bar
     set k 0
@@ -409,9 +412,9 @@ foreach {pair y kind drain gate_small gate_large source} $rows {
         via2 [expr {$xm + 0.4}] $y
         set top_x [expr {$xm - $c_gs / 2.0 - 0.535}]
         if {$unit eq "1"} {
-            rect m4 $top_x [expr {$y - 1.8}] [expr {$top_x + 0.61}] $y
+            rect m4 $top_x [expr {$y + $up * 1.8}] [expr {$top_x + 0.61}] $y
         } else {
-            rect m4 $top_x $y [expr {$top_x + 0.61}] [expr {$y + 1.8}]
+            rect m4 $top_x $y [expr {$top_x + 0.61}] [expr {$y - $up * 1.8}]
         }
         incr k
     }
@@ -423,9 +426,9 @@ foreach {pair y kind drain gate_small gate_large source} $rows {
         hbar $y [expr {$first_source - 0.2}] [expr {$mim_end + 0.6}]
     }
     if {$kind eq "main"} {
-        thin_m4bar [expr {$y - 1.5}] [expr {[dict get $gate_lanes $gate_small] - 0.23}] \
+        thin_m4bar [expr {$y + 1.5}] [expr {[dict get $gate_lanes $gate_small] - 0.23}] \
             [expr {$mim_x0 + $mim_pitch - $c_gs / 2.0 + 0.2}]
-        thin_m4bar [expr {$y + 1.5}] [expr {[dict get $gate_lanes $gate_large] - 0.23}] \
+        thin_m4bar [expr {$y - 1.5}] [expr {[dict get $gate_lanes $gate_large] - 0.23}] \
             [expr {$mim_end - $c_gs / 2.0 + 0.2}]
     } else {
         m4bar [expr {$y - 1.5}] [expr {[dict get $gate_lanes $gate_small] + 0.23}] \
@@ -433,8 +436,8 @@ foreach {pair y kind drain gate_small gate_large source} $rows {
         m4bar [expr {$y + 1.5}] [expr {[dict get $gate_lanes $gate_large] + 0.23}] \
             [expr {$mim_x0 - $c_gs / 2.0 - 0.535}]
     }
-    via3 [dict get $gate_lanes $gate_small] [expr {$y - 1.5}]
-    via3 [dict get $gate_lanes $gate_large] [expr {$y + 1.5}]
+    via3 [dict get $gate_lanes $gate_small] [expr {$y + $up * 1.5}]
+    via3 [dict get $gate_lanes $gate_large] [expr {$y - $up * 1.5}]
 }
 
 # Tail row bars: ibt +2.0, drains +1.2 (no bar), sources ta +0.5 tb 0 tar -0.5 tbr -1.0 t0 -1.5,
