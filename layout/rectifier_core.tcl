@@ -331,10 +331,9 @@ lassign [row_geometry main $main_w $main_l] - main_pitch main_strip
 dict set load_lanes a [expr {$x_mid - $main_pitch / 2.0 + $main_strip}]
 dict set load_lanes b [expr {[dict get $load_lanes a] + 4.4}]
 dict set load_lanes b_up [expr {[dict get $load_lanes a] + 0.9}]
-# The main gate lanes clear the main rows and the replica rows' last gate contacts, 2.4 um
-# apart. The replica gate lanes run right of the gate-to-source MIMs, so that they keep off
-# inp and inn.
-set gate_x0 [expr {max($x_mid + 4.5 * $main_pitch + 3.0, $x_mid + 3.5 * $replica_pitch + 1.7)}]
+# The main gate lanes clear the main rows and the replica tails' climbs, 2.4 um apart. The
+# replica gate lanes run right of the gate-to-source MIMs, so that they keep off inp and inn.
+set gate_x0 [expr {$x_mid + 4.5 * $main_pitch + 3.0}]
 set mim_x0 [expr {$gate_x0 + 2.4 + 0.23 + 1.3 + 1.43 + 0.1}]
 set mim_pitch 3.0
 set x_replica_gates [expr {$mim_x0 + 3 * $mim_pitch + 1.43 + 1.3 + 0.23 + 0.1}]
