@@ -293,7 +293,7 @@ vdd bar beside the small-device gate
    it was not kept.
 
 inp and inn above their 12 fF target
-   The gate nets end at 13.9 and 13.3 fF. Most of it is fringe to the
+   The gate nets end at 13.2 and 13.1 fF. Most of it is fringe to the
    substrate, about 0.08 fF per um on every metal layer, on some 65 um of
    wire a net: the gate bars across the rows, the lanes between rows A and
    B, and the m4 bars to the MIMs. A shorter path needs the MIMs placed

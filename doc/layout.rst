@@ -90,7 +90,9 @@ about twice its value. Their layout is as follows:
   2.25 um apart.
 
 The inp and inn lanes right of the array are 2.4 um apart, and the replica gate
-lanes vgra and vgrb run right of the MIMs, away from them.
+lanes vgra and vgrb run right of the MIMs, away from them. In both main rows the
+m4 bars of inp to its MIMs take the side towards the tail row, so the inp lane
+ends between rows A and B.
 
 Long resistors are drawn as series segments joined in m2 (about 200 um for RL
 and the load degeneration, 55 um for the bias resistors). LVS merges the
@@ -100,7 +102,7 @@ block tall, because they keep the extracted core's inner nodes few (see below).
 Figures
 ~~~~~~~
 
-The figures below come from the extracted layout of commit 4328dd3
+The figures below come from the extracted layout of commit 858b082
 (parasitics ``c``), through ``signoff extract signoff/rectifier_core.toml
 rectifier_core`` and ``signoff run signoff/rectifier_core.toml``. A net's
 wiring capacitance is the sum of its coupling capacitances to all other nets in
@@ -114,17 +116,17 @@ the netlist that signoff extracts.
    * - Devices in the extracted netlist
      - 149: 64 transistor fingers, 26 MIMs, 59 resistor segments
    * - Wiring capacitance of s1, s2, s1r, s2r
-     - 12.5, 11.6, 15.6, 15.2 fF
+     - 12.3, 11.5, 15.6, 15.1 fF
    * - Of that, to nets other than inp and inn
-     - 9.0 fF (s1), 8.2 fF (s2)
+     - 9.0 fF (s1), 8.1 fF (s2)
    * - Wiring capacitance of a, b
      - 13.1, 18.2 fF
    * - Wiring capacitance of inp, inn
-     - 13.9, 13.3 fF
+     - 13.2, 13.1 fF
    * - Of that, to vss
-     - 4.6 fF (inp), 5.3 fF (inn)
+     - 4.5 fF (inp), 5.1 fF (inn)
    * - Coupling between inp and inn
-     - 1.3 fF
+     - 1.1 fF
    * - Wiring capacitance of tga, tgb
      - 8.8, 8.5 fF
    * - Of that, to vss and to their own tail's source
@@ -134,32 +136,33 @@ the netlist that signoff extracts.
    * - Largest coupling of tga, tgb to any other net
      - 1.0 fF (tga to ibt), 1.0 fF (tgb to tgbr)
    * - Wiring capacitance of the whole cell
-     - 1007 fF
+     - 1006 fF
    * - Area of the bounding box
      - 42 780 um2
    * - Wall time of the run, on 8 cores shared with other runs
-     - 13 s
+     - 13 to 15 s
 
 The offset row's figure, from this configuration, is in the README's results
 table. It moves with the extracted netlist's device list: the same
 schematic gave 43.4 mV on the layout of commit 7046777 and 48.2 mV with 110 um
 load resistor segments (commit 2b8e0d1), because the fixed-seed mismatch draws
-then land on other devices. The drafts leading to commit 4328dd3 gave 58.6 mV
-and 51.6 mV with the same schematic.
+then land on other devices. The drafts leading to commit 858b082 gave 58.6,
+51.6 and 51.9 mV with the same schematic.
 
 The wall time moves with the load of the shared machine. Runs of the
 configuration on commit a64239a took 40 and 47 s.
 
-The main common sources carry 3.8 fF of their wiring to vdd and vss, and 1.0
-to 1.2 fF to their own tail's source, mostly between the tail's own strips.
+The main common sources carry 3.7 to 3.8 fF of their wiring to vdd and vss,
+and 1.0 to 1.2 fF to their own tail's source, mostly between the tail's own
+strips.
 Neighbouring fingers share their strips, so a common source carries four
 source strips (2.9 um2), as the schematic's two-finger devices do, against
 eight on the layout of commit a64239a.
 
-On the netlist of commit 4328dd3, ``make rectifier-rf`` gave 82.6 nA of
-rectified current at 53.1 mV of drive (3.3 GHz, -35 dBm), 0.0294 nA/mV2,
-against 69.9 nA at 51.9 mV (0.0259 nA/mV2) on the layout of commit
-a64239a, both with the same balun schematic.
+On the extracted netlist of commit 858b082, ``make rectifier-rf`` gave
+82.2 nA of rectified current at 52.9 mV of drive (3.3 GHz, -35 dBm), or
+0.0293 nA/mV2, against 69.9 nA at 51.9 mV (0.0259 nA/mV2) on the layout of
+commit a64239a, both with the same balun schematic.
 
 Simulation time
 ~~~~~~~~~~~~~~~
@@ -200,7 +203,7 @@ Planted fault
 with drain s1 instead of s1r in the script's tail table, so both of its fingers
 climb to main pair A's source bar. The layout still passes DRC, and LVS refuses
 it: main pair A then has two tails and replica pair C none. On the layout of
-commit 4328dd3 the s1 bar, stretched to the replica tail's climb, also meets
+commit 858b082 the s1 bar, stretched to the replica tail's climb, also meets
 row A's vss tie. The fault is a
 ``[[fault]]`` of ``signoff/rectifier_core.toml`` with ``fails = "lvs"``, and its
 build rebuilds the GDS.
