@@ -4,34 +4,34 @@ K {}
 V {}
 S {}
 E {}
-C {ind.sym} 0 0 0 0 {name=L1 m=1 value=18.5n}
+C {ind.sym} 0 0 0 0 {name=L1 m=1 value=23n}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=rfin}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=l1m}
 T {band-centred lattice arm, off core} 20 -20 0 0 0.2 0.2 {}
-C {res.sym} 0 200 0 0 {name=RL1 m=1 value=38.4}
+C {res.sym} 0 200 0 0 {name=RL1 m=1 value=47.7}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=l1m}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=l1b}
 T {L1 loss, Q = 10 at 3.3 GHz} 20 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CB1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CB1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l5 lab=l1b}
 C {lab_pin.sym} 0 430 0 0 {name=l6 lab=inp}
-T {DC block, 3.2 pF: with 200k the gate bias settles within 5 us} 20 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 0 0 0 {name=C1 model=cap_mim_m3_1 W=6.88 L=6.88 MF=1 spiceprefix=X}
+T {DC block, 1.3 pF: sized with the replica gate capacitors for power-up} 20 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 0 0 0 {name=C1 model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 0 {name=l7 lab=rfin}
 C {lab_pin.sym} 260 30 0 0 {name=l8 lab=inn}
 T {lattice arm, gate load takes the other C} 280 -20 0 0 0.2 0.2 {}
-C {ind.sym} 520 0 0 0 {name=L2 m=1 value=9.5n}
+C {ind.sym} 520 0 0 0 {name=L2 m=1 value=12n}
 C {lab_pin.sym} 520 -30 0 0 {name=l9 lab=inn}
 C {lab_pin.sym} 520 30 0 0 {name=l10 lab=l2m}
 T {lattice arm to ground} 540 -20 0 0 0.2 0.2 {}
-C {res.sym} 520 200 0 0 {name=RL2 m=1 value=19.7}
+C {res.sym} 520 200 0 0 {name=RL2 m=1 value=24.9}
 C {lab_pin.sym} 520 170 0 0 {name=l11 lab=l2m}
 C {lab_pin.sym} 520 230 0 0 {name=l12 lab=l2b}
 T {L2 loss, Q = 10 at 3.3 GHz} 540 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 400 0 0 {name=CB2 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 400 0 0 {name=CB2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 370 0 0 {name=l13 lab=l2b}
 C {lab_pin.sym} 520 430 0 0 {name=l14 lab=vss}
-T {DC block, 3.2 pF} 540 380 0 0 0.2 0.2 {}
+T {DC block, 1.3 pF} 540 380 0 0 0.2 0.2 {}
 C {capa.sym} 160 100 0 0 {name=CP1 m=1 value=\{inductor_cpar1\}}
 C {lab_pin.sym} 160 70 0 0 {name=l21 lab=rfin}
 C {lab_pin.sym} 160 130 0 0 {name=l22 lab=l1b}
