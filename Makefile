@@ -141,10 +141,10 @@ opamp-png: build/layout/opamp.gds
 RECORDS := convergence crossings supply-steps offset-seeds offset-budget inductor-srf
 RECORDS_FLAGS ?=
 .PHONY: $(RECORDS) records
-$(RECORDS): netlist
+$(RECORDS): netlist layout
 	$(PYTHON) -m measure.records $@ $(RECORDS_FLAGS)
 
-records: netlist
+records: netlist layout
 	$(PYTHON) -m measure.records all $(RECORDS_FLAGS)
 
 # RECTIFIER CORE LAYOUT

@@ -28,10 +28,11 @@ class Run:
     config: str = "records/records.toml"
     samples: int = None
     seed: int = None
+    schematic: bool = False
 
     def command(self, out):
-        # the records are of the schematic, also once a block has its layout
-        words = ["signoff", "sim", self.config, self.bench, "--corner", self.corner, "--schematic", "-j", "1", "--out", str(out)]
+        words = ["signoff", "sim", self.config, self.bench, "--corner", self.corner] + (["--schematic"] if self.schematic else [])
+        words += ["-j", "1", "--out", str(out)]
         for name, value in self.at.items():
             words += ["--at", f"{name}={value}"]
         if self.samples is not None:

@@ -95,6 +95,7 @@ def test_provenance_names_the_run_and_its_retries():
     text = provenance(meta)
     assert "``make records`` started 2026-01-01 00:00 UTC on commit abc1234" in text
     assert "2 runs that had failed ran again from 2026-01-01 01:00 UTC on the same state" in text
-    assert "schematic" in text
+    assert "extracted layouts" in text
+    assert "from the schematic" in provenance(dict(meta, target="offset-budget"))
     assert "uncommitted" not in text
     assert "uncommitted changes to cells/opamp.sch" in provenance(dict(META, changed=["cells/opamp.sch"]))

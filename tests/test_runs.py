@@ -44,8 +44,9 @@ def test_errors_fail_whatever_the_exit_status():
 
 def test_command_line_of_a_run():
     run = Run("a", "offset", "tt", {"fin": "3.3g"}, samples=50, seed=2)
-    assert run.command("out") == ["signoff", "sim", "records/records.toml", "offset", "--corner", "tt", "--schematic", "-j", "1", "--out", "out",
+    assert run.command("out") == ["signoff", "sim", "records/records.toml", "offset", "--corner", "tt", "-j", "1", "--out", "out",
                                   "--at", "fin=3.3g", "--samples", "50", "--seed", "2"]
+    assert "--schematic" in Run("b", "offset_budget", "tt", schematic=True).command("out")
 
 
 def test_results_file(tmp_path):
