@@ -3,7 +3,7 @@ Block runs
 
 These runs are made at the typical corner with plain ngspice and the block
 decks in ``benches/blocks``. The figures below are from ``make balun-drive``
-and ``make rectifier-rf`` on the extracted rectifier core of commit 69ce646,
+and ``make rectifier-rf`` on the extracted rectifier core of commit d234e68,
 and from ``make opamp-loop`` on the first circuit's schematic; each target
 prints its figures and keeps its log in ``build/blocks``.
 
@@ -23,22 +23,23 @@ available power.
      - Drive without Cinj (mV)
      - S11 (dB)
    * - 2.7 GHz
-     - 14.6
-     - 11.5
-     - -1.5
+     - 14.2
+     - 11.6
+     - -1.3
    * - 3.3 GHz
-     - 24.2
-     - 20.6
-     - -13.8
+     - 25.7
+     - 23.3
+     - -24.7
    * - 3.9 GHz
-     - 14.6
-     - 23.6
-     - -2.2
+     - 14.0
+     - 22.6
+     - -1.7
 
 The lattice into a capacitive gate is one resonance, so the band edges get
-4.4 dB less drive than the centre (design review finding 4). The lattice was
-tuned on the extracted core for the best worst-case drive over the band, with
-the inductor loss at Q = 10 (L1 18.5 nH, L2 9.5 nH, C1 6.88 x 6.88 um). A shunt
+about 5 dB less drive than the centre (design review finding 4). The lattice
+was tuned on the extracted core for the most drive at 3.3 GHz that keeps at
+least 14 mV at both band edges, with the inductor loss at Q = 10 (L1 23 nH,
+L2 12 nH, C1 6.0 x 6.0 um, DC blocks 25 x 25 um). A shunt
 inductor across the rectifier inputs did not help in the first circuit's
 search and was left out. Removing the injection capacitors retunes the
 lattice, which the tail injection row reports as its detuning share.
@@ -58,22 +59,23 @@ drive. The figure is the change of the current into node A.
      - Rectified, 3.3 GHz (nA)
      - Rectified, 100 MHz (nA)
    * - -42 dBm
-     - 23.2
-     - 14.5
-     - 9.0
+     - 24.4
+     - 19.0
+     - 10.3
    * - -35 dBm
-     - 51.9
-     - 69.9
-     - 44.7
+     - 54.6
+     - 89.2
+     - 50.8
 
-The conversion at 3.3 GHz is 1.9 to 2.0 dB better than at 100 MHz, not 4 dB
+The conversion at 3.3 GHz is 2.4 to 2.7 dB better than at 100 MHz, not 4 dB
 worse as design review finding 1 feared for an unheld common source. The
 gate-to-source MIM capacitors (1 x 1 um per unit) hold the source only
 partly at RF, so the tails' injected RF current steers the pairs, and with
 each tail driven opposite to its own pair's small gate this term adds at A.
 The first circuit's schematic core gave 140.7 nA at -35 dBm. The extracted
 wiring and source junctions, the lower drive into the extracted gates and the
-tail degeneration take it to 69.9 nA.
+tail degeneration take it to 89.2 nA; the first extracted layout, with 28 fF
+on each tail-gate line and 16 fF on each common source, gave 69.9 nA.
 
 These transients use Gear integration with a 15 ps maximum step, which damps
 the balun's resonance, so these figures are low rather than high.

@@ -151,17 +151,19 @@ named below. The figures are in the README's results table and in
        bypass, load sources degenerated, replica pairs at four times the
        area and the main pairs' current density, network gain re-centred
        to 6.
-     - offset row; ``make offset-seeds`` (pooled 49.5 mV on the schematic,
-       missing the 48 mV target); ``make offset-budget``
+     - offset row; ``make offset-seeds`` (pooled over four seeds on the
+       extracted core, in ``doc/records/offset_seeds.rst``);
+       ``make offset-budget``
    * - C2
      - The -35 dBm step at ff_hot falls 4.4% for 5 fF more on each common
        source, and 2 fF was an underestimate.
      - output_step once extracted
-     - Wire loads from a first draft of the pair array (12.3 fF on each
-       common source, 18 to 19 fF on the gates); balun retuned for them;
-       every row now runs on the extracted core.
-     - step row on the extracted core, which misses at ff_hot and stands in
-       ``signoff/pending`` with its three attempts
+     - Wire loads from a first draft of the pair array; every row now runs
+       on the extracted core. The RF nets were redrawn for low capacitance
+       (common sources 12 fF, gates 13 fF, tail-gate lines 9 fF) and the
+       lattice retuned on that core.
+     - step row on the extracted core; the attempts are in
+       ``doc/failures.rst``
    * - C3
      - CI's Gear 15 ps transients read the -35 dBm step 7% low at tt.
      - figures of record
@@ -193,15 +195,15 @@ named below. The figures are in the README's results table and in
      - A 20 mV supply step gave -12.6 mV at out; the main and replica gates
        had different bias impedances.
      - false wake-ups
-     - Replica gates fed through the same 200 kOhm and 3.2 pF as the main
+     - Replica gates fed through the same 200 kOhm and 1.3 pF as the main
        gates; op-amp compensation returned for supply rejection.
      - ``make supply-steps``; ``make opamp-supply-step``
    * - C8
      - Start-up of 50 to 80 us at ss_cold through 9.8 pF DC blocks.
      - blind after power-up
-     - DC blocks of 3.2 pF with the lattice retuned.
-     - power-up run in ``make supply-steps``: 33.7 us at ss_cold, which
-       misses the 20 us target and stands in ``signoff/pending``
+     - DC blocks of 1.3 pF (25 x 25 um), and the replica gate capacitors
+       with them, with the lattice retuned. At 3.2 pF the bias took 33.7 us.
+     - power-up run in ``make supply-steps``
    * - C9
      - The replica added 46% of the output noise power.
      - error budget term over

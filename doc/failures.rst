@@ -123,10 +123,25 @@ Output step at ff_hot on the extracted core
    3. Gain 7 with the tail-gate lines decoupled: 189.2 mV, but the offset
       rose to 63.8 mV on the row's seed, over its 60 mV row.
 
-   The step over the offset is the rectified current over the mismatch
-   current, so only more drive, less capacitance on the common sources or
-   less mismatch can close both rows. The gain stays at 6, where the offset
-   row is met, and the step row stands in ``signoff/pending``.
+   4. The RF nets redrawn for low capacitance (tail-gate lines 28 to 9 fF,
+      common sources 16 to 12 fF, gates 19 to 13 fF, one source strip for
+      two fingers) and the lattice retuned on that core (L1 23 nH, L2
+      12 nH, C1 6.0 x 6.0 um, DC blocks 25 x 25 um). The rectified current
+      at -35 dBm rose from 69.9 to 89.2 nA (``make rectifier-rf``), and the
+      step at ff_hot to 215.0 mV at gain 6 (``signoff sim
+      signoff/detector.toml step --corner ff_hot`` on commit fd46a99), which
+      meets the row. The offset row reads 59.3 mV on its seed on the same
+      commit, against 44.3 to 50.1 mV on the other three seeds.
+
+   Two more levers were tried on the extracted core of 858b082 with the
+   lattice retuned for each, in block runs of the rectifier at 3.3 GHz and
+   -35 dBm with the netlist edited. Main pair devices of half the width
+   raised the drive from 54.6 to 63.1 mV but the rectified current only
+   from 89.2 to 102.2 nA, since -35 dBm then sits past the square-law
+   region, while the main pairs' share of the offset grows by the square
+   root of 2. Doubling the tail degeneration cut the rectified current to
+   65.6 nA, for about 11% less offset. Neither helps the step over the
+   offset, so the pairs stay 5/1 and the tails 30 kOhm.
 
 Supply power against the 24 uW aim
    Halving the pfet reference branch (MN1 1/4, MP0 2/4) cut the supply to

@@ -192,11 +192,13 @@ def crossings_plan(short):
         if not short:
             runs.append(Run(f"{corner}_step", "step", corner, {"fin": "3.3g"}))
             runs.append(Run(f"{corner}_burst", "burst", corner, {"fin": "3.3g"}))
+    # the headroom deck probes the op-amp pair by its schematic instance names
     for corner in corners:
-        for bench in ("loop", "power", "headroom"):
+        for bench in ("loop", "power"):
             runs.append(Run(f"{corner}_{bench}", bench, corner))
+        runs.append(Run(f"{corner}_headroom", "headroom", corner, schematic=True))
     for corner in CI_CORNERS:
-        runs.append(Run(f"{corner}_headroom", "headroom", corner))
+        runs.append(Run(f"{corner}_headroom", "headroom", corner, schematic=True))
     return runs
 
 
@@ -267,7 +269,7 @@ def crossings_table(results, meta):
             "The rows run the detector's own benches at 15 ps Gear, as CI does. The function rows are the "
             "settled -42 dBm step of the sensitivity bench over its rms output noise from 1 kHz to 1 MHz, "
             "not the OOK pattern. supply_power is specified at 1.8 V and 27 C, so it is printed and not "
-            "judged. The op-amp pair's vds - vdsat comes from an operating point (benches/records/headroom.sp) "
+            "judged. The op-amp pair's vds - vdsat comes from an operating point (benches/records/headroom.sp, on the schematic) "
             "and is judged against the plan's target, not a row.", "",
             table(["Row", "Unit", "Limit", *corners], rows), ""]
     headroom = []

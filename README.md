@@ -42,12 +42,12 @@ envelope as out - vref.
 | Item | Requirement |
 |---|---|
 | Source | 50 ohm, with about 50 fF of routing to rfin |
-| Lattice inductors (off the core) | L1 18.5 nH and L2 9.5 nH, Q of 10 at 3.3 GHz, self-resonance above 18 GHz |
+| Lattice inductors (off the core) | L1 23 nH and L2 12 nH, Q of 10 at 3.3 GHz, self-resonance above 17.4 GHz |
 | Reference current | 1 uA into iref, within 10% |
 | Loads | out up to 2 pF; vref a gate or buffered input |
 
 The self-resonance comes from `make inductor-srf` (table in
-`doc/records/inductor_srf.rst`): at 18 GHz the 3.9 GHz drive has lost 1 dB.
+`doc/records/inductor_srf.rst`): at 17.4 GHz the 3.9 GHz drive has lost 1 dB.
 
 ## Results
 
