@@ -52,66 +52,68 @@ The self-resonance comes from `make inductor-srf` (table in
 ## Results
 
 Every figure below comes from the CI run (`bash .ci/run` on a clean clone of
-commit e7e06c7, 8 cores), with the rectifier core and the op-amp simulated
-from their extracted layouts (capacitance only) and the other blocks from
-their schematics, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C,
-high R and C, IREF +10%) and ff_hot (1.98 V, 85 C, low R and C, IREF -10%).
-The worst corner is given. Sensitivity is an estimate: the transient step at
--42 dBm scaled as a square law to 10 dB SNR against the `.noise` output noise
-from 1 kHz to 1 MHz.
+commit 2a7c27c, 8 cores), with the rectifier core, the op-amp and the
+difference network simulated from their extracted layouts (capacitance only)
+and the balun, tail_inject and bias from their schematics, at the corners tt
+(1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C, IREF +10%) and ff_hot
+(1.98 V, 85 C, low R and C, IREF -10%). The worst corner is given.
+Sensitivity is an estimate: the transient step at -42 dBm scaled as a square
+law to 10 dB SNR against the `.noise` output noise from 1 kHz to 1 MHz.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| sensitivity | at most -42 dBm | -46.9 dBm | ff_hot, 3.9 GHz | extracted |
-| tail_injection_gain | at least 1.5 dB | 2.62 dB, of which 0.82 dB from the lattice's detuning | tt, 3.3 GHz | extracted |
-| output_step (-35 dBm, 2 pF) | at least 200 mV | 162.5 mV, missed (226.0 at tt, 258.1 at ss_cold) | ff_hot | extracted |
-| offset_sigma (50 samples) | at most 60 mV | 52.4 mV | tt | extracted, mismatch run |
-| rise_time (-30 dBm) | at most 3 us | 1.40 us | ss_cold | extracted |
-| fall_time (-30 dBm) | at most 3 us | 1.03 us | ss_cold | extracted |
-| phase_margin | at least 55 deg | 86.9 deg at 0.45 MHz | ff_hot | extracted |
+| sensitivity | at most -42 dBm | -46.4 dBm | ss_cold, 3.9 GHz | extracted |
+| tail_injection_gain | at least 1.5 dB | 1.87 dB, of which 0.16 dB from the lattice's detuning | tt, 3.3 GHz | extracted |
+| output_step (-35 dBm, 2 pF) | at least 200 mV | 215.0 mV (289.5 at tt, 314.9 at ss_cold) | ff_hot | extracted |
+| offset_sigma (50 samples) | at most 60 mV | 59.3 mV | tt | extracted, mismatch run |
+| rise_time (-30 dBm) | at most 3 us | 1.12 us | ff_hot | extracted |
+| fall_time (-30 dBm) | at most 3 us | 1.07 us | ss_cold | extracted |
+| phase_margin | at least 55 deg | 86.9 deg at 0.43 MHz | ff_hot | extracted |
 | supply_power | at most 30 uW | 27.1 uW | tt | extracted |
-| function_typical (OOK SNR) | at least 10 dB | 27.7 dB | tt, 3.3 GHz | extracted |
-| function (OOK SNR) | at least 10 dB | 19.9 dB | ff_hot, 3.9 GHz | extracted |
+| function_typical (OOK SNR) | at least 10 dB | 30.0 dB | tt, 3.3 GHz | extracted |
+| function (OOK SNR) | at least 10 dB | 18.8 dB | ss_cold, 3.9 GHz | extracted |
 | model_agreement | at most 10% | not built | | pending |
-| sensitivity_stretch | at most -48 dBm | -50.9 dBm | tt, 3.3 GHz | extracted |
+| sensitivity_stretch | at most -48 dBm | -52.0 dBm | tt, 3.3 GHz | extracted |
 | monotonic_stretch | at most 1 mV | not built | | pending |
-| offset_sigma, `signoff/rectifier_core.toml` | at most 60 mV | 48.7 mV | tt | extracted core, other blocks schematic |
-| phase_margin, `signoff/opamp.toml` | at least 55 deg | 87.5 deg | ff_hot | extracted op-amp, other blocks schematic |
+| offset_sigma, `signoff/rectifier_core.toml` | at most 60 mV | 58.1 mV | tt | extracted core, other blocks schematic |
+| phase_margin, `signoff/opamp.toml` | at least 55 deg | 87.3 deg | ff_hot | extracted op-amp and network, other blocks schematic |
 
-The output step misses at ff_hot and stands in `signoff/pending`. The step
-and the offset share the network gain, and on the extracted core the step at
-ff_hot over the offset at tt is about 3.1, where both rows together need
-3.33. The gain of 6 meets the offset row. The attempts are in
-`doc/failures.rst`.
+The offset row is met on its own seed with little margin. Over four seeds of
+50 samples the offset is 59.3, 44.3, 46.6 and 50.1 mV, pooled 50.4 mV
+(`make offset-seeds`), so the row's seed is the highest of the four. A
+fixed-seed sigma from 50 samples is uncertain by about 10%, and a change of
+the extracted device order draws the mismatch on other devices. The step and
+the offset share the network gain (6), so only their ratio can grow. The
+attempts are in `doc/failures.rst`.
 
-The RF transients use Gear integration with a 15 ps maximum step. The
-convergence record (`doc/records/convergence.rst`, schematic) found this
-setting 15 to 23% low at 2.7 and 3.9 GHz and at -42 dBm, so the sensitivity
-and band-edge figures are conservative, but 6% (tt) to 10% (ff_hot) high for
-the -35 dBm step at 3.3 GHz, so the output step figures are optimistic by
-that much. A fixed-seed sigma from 50 samples is uncertain by about 10%. At a gain of
-6 the row's seed read 43.5, 48.7 and 52.4 mV on extractions of the same
-circuit whose device order differed, and the offset over four seeds is in
-`doc/records/offset_seeds.rst` (schematic).
+The RF transients use Gear integration with a 15 ps maximum step. On the
+extracted core this setting reads the -35 dBm step lower than every finer
+setting tried at 3.3 and 3.9 GHz (25 to 41% under Gear 2 ps) and 5% under it
+at tt, 2.7 GHz, but 5% over it at ff_hot, 2.7 GHz, which moves that
+sensitivity by about 0.2 dB. Gear 2 ps itself is not converged: at tt,
+3.3 GHz it reads 456.2 mV and Gear 1 ps 380.4 mV. The figures at 3.3 and
+3.9 GHz are therefore conservative, but no correction can be stated yet, and
+this stands in `signoff/pending`.
 
 ![-42 dBm OOK at 3.3 GHz](doc/ook_tt.png)
 
 The plot is the output of the ook bench at tt and 3.3 GHz from the same CI
-run (extracted core): the pattern 0-1-0-1 with 4 us bits at -42 dBm.
+run (extracted blocks): the pattern 0-1-0-1 with 4 us bits at -42 dBm.
 
 ## Records
 
 Runs too long for CI are make targets whose tables are committed in
-`doc/records`, failures included. They ran on the schematic at commit
-c95e978, before the lattice was retuned on the extracted core.
+`doc/records`, failures included. They ran at commit d234e68 with the drawn
+blocks extracted, as in CI; the offset budget and the op-amp headroom
+operating points use the schematic, whose instance names they probe.
 
 | Target | What it records | Outcome |
 |---|---|---|
-| `make convergence` | the -35 and -42 dBm steps at CI's setting (Gear, 15 ps) against Gear at 2 ps | CI reads 15 to 23% low at 2.7 and 3.9 GHz and at -42 dBm, but 6 to 10% high at 3.3 GHz, -35 dBm |
-| `make crossings` | every binding row at ss with low R and C, ff with high R and C, sf and fs at -20 C and 1.62 V, and ff at 1.62 V and 85 C | every row met; the op-amp pair keeps at least 345 mV of vds - vdsat |
-| `make supply-steps` | 20 mV supply and 5% IREF steps at ss_cold and ff_hot, power-up at ss_cold | steps within 4 mV; power-up takes 33.7 us against the 20 us target |
-| `make offset-seeds` | the offset run on four seeds | pooled 49.5 mV against the 48 mV target |
-| `make offset-budget` | each device group's share of the offset from threshold steps | 50.9 mV in quadrature, led by the main pairs and the tails |
+| `make convergence` | the -35 and -42 dBm steps at CI's setting (Gear, 15 ps) against Gear at 2 ps | CI reads 25 to 41% lower than 2 ps at 3.3 and 3.9 GHz and 5% lower at 2.7 GHz at tt, but 5% higher at ff_hot, 2.7 GHz; a further 1 ps run at tt, 3.3 GHz read 380.4 mV against 456.2 at 2 ps, so the reference is not converged (pending as ci-timestep) |
+| `make crossings` | every binding row at ss with low R and C, ff with high R and C, sf and fs at -20 C and 1.62 V, and ff at 1.62 V and 85 C | every row met; the op-amp pair keeps at least 341 mV of vds - vdsat |
+| `make supply-steps` | 20 mV supply and 5% IREF steps at ss_cold and ff_hot, power-up at ss_cold | steps within 1.8 mV; power-up settles in 17.1 us against the 20 us target |
+| `make offset-seeds` | the offset run on four seeds | pooled 50.4 mV against the 50 mV target |
+| `make offset-budget` | each device group's share of the offset from threshold steps (schematic) | led by the main pairs and the tails |
 | `make inductor-srf` | sensitivity against the inductors' self-resonance | see the interface requirements |
 
 Block runs of the balun, the rectifier at RF and the op-amp are in
@@ -127,7 +129,8 @@ development machines and in CI. Only `SIGNOFF PASS`, the last line of
 `signoff/pending`. There are three configurations: `signoff/detector.toml`
 (kind models, every row of the specification on the whole detector with the
 drawn blocks extracted), and `signoff/rectifier_core.toml` and
-`signoff/opamp.toml` (kind analog, DRC, LVS and one row on each drawn block).
+`signoff/opamp.toml` (kind analog, DRC, LVS and one row on each drawn block;
+the op-amp's configuration also draws and checks the difference network).
 
 ## Getting started
 
@@ -142,12 +145,11 @@ make test     # tests of the measurement and record code
 
 `bash .ci/run` builds everything, runs the tests and then `signoff run` on
 every configuration in `signoff/`, prints the pending list and each bench's
-wall time. The run behind the results table took 5612 s on 8 cores, of
-which the detector's specification benches took 3545 s and its planted fault,
-which reruns the tail injection row, 2041 s. The RF transients on the extracted core take about 2.7 times as long
-as on the schematic, so the run is well past the 30 minute aim, and the
-detector's configuration doubles signoff's time-outs. The longest single run
-is an ook run of 1871 s.
+wall time. The run behind the results table took 3557 s on 8 cores, of
+which the detector's specification benches took 2258 s and its planted fault,
+which reruns the tail injection row, 1272 s. That is past the 30 minute aim,
+and the detector's configuration doubles signoff's time-outs. The longest
+single run is an ook run of 1218 s.
 
 ## Repository
 
