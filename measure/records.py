@@ -192,12 +192,11 @@ def crossings_plan(short):
         if not short:
             runs.append(Run(f"{corner}_step", "step", corner, {"fin": "3.3g"}))
             runs.append(Run(f"{corner}_burst", "burst", corner, {"fin": "3.3g"}))
-    # the headroom deck probes the op-amp pair by its schematic instance names
     for corner in corners:
         for bench in ("loop", "power"):
             runs.append(Run(f"{corner}_{bench}", bench, corner))
-        runs.append(Run(f"{corner}_headroom", "headroom", corner, schematic=True))
-    for corner in CI_CORNERS:
+    # the headroom deck probes the op-amp pair by its schematic instance names
+    for corner in [*corners, *CI_CORNERS]:
         runs.append(Run(f"{corner}_headroom", "headroom", corner, schematic=True))
     return runs
 
