@@ -91,7 +91,9 @@ extracted core this setting reads the -35 dBm step lower than every finer
 setting tried at 3.3 and 3.9 GHz (25 to 41% under Gear 2 ps) and 5% under it
 at tt, 2.7 GHz, but 5% over it at ff_hot, 2.7 GHz, which moves that
 sensitivity by about 0.2 dB. Gear 2 ps itself is not converged: at tt,
-3.3 GHz it reads 456.2 mV and Gear 1 ps 380.4 mV. The figures at 3.3 and
+3.3 GHz it reads 456.2 mV, and one Gear 1 ps run of the same record deck
+(`signoff sim records/records.toml step_setting --corner tt --at fin=3.3g
+--at pin=-35 --at tmax=1p` on commit d234e68, extracted) reads 380.4 mV. The figures at 3.3 and
 3.9 GHz are therefore conservative, but no correction can be stated yet, and
 this stands in `signoff/pending`.
 
