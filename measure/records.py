@@ -91,25 +91,35 @@ def bullet_list(lines):
 
 
 # CONVERGENCE
-SETTINGS = {"ci": "15p", "reference": "2p", "candidate": "10p"}
-SETTING_NAMES = {"ci": "Gear 15 ps (CI)", "reference": "Gear 2 ps", "candidate": "Gear 10 ps"}
+# Each setting is the parameters that benches/records/step_setting.sp takes beside the level and
+# carrier; reltol stays at the deck's 1e-4, CI's own, where rtol is not given.
+SETTINGS = {"ci": {"tmax": "15p"},
+            "reference": {"tmax": "2p", "rtol": "1e-5"},
+            "trapezoidal": {"tmax": "2p", "rtol": "1e-5", "trap": 1},
+            "candidate": {"tmax": "15p", "rtol": "3e-5"}}
+SETTING_NAMES = {"ci": "Gear 15 ps, reltol 1e-4 (CI)", "reference": "Gear 2 ps, reltol 1e-5",
+                 "trapezoidal": "Trapezoidal 2 ps, reltol 1e-5", "candidate": "Gear 15 ps, reltol 3e-5"}
+# Run at tt, 3.3 GHz and -35 dBm only: the reference's check by another method, and the candidate.
+TT_ONLY = ("trapezoidal", "candidate")
 CONVERGENCE_CASES = [(-35, corner, fin) for corner in ("tt", "ff_hot") for fin in ("2.7g", "3.3g", "3.9g")] + [(-42, "tt", "3.3g")]
+REFERENCE_CHECK_PCT = 1.0
+CANDIDATE_PCT = 3.0
 
 
 def case_name(pin, corner, fin, setting):
     return f"{corner}_{fin}_{pin}dbm_{setting}"
 
 
+def setting_run(pin, corner, fin, setting, **more):
+    return Run(case_name(pin, corner, fin, setting), "step_setting", corner, {"fin": fin, "pin": pin, **SETTINGS[setting], **more})
+
+
 def convergence_plan(short):
     if short:
-        return [Run(case_name(-35, "tt", "3.3g", setting), "step_setting", "tt",
-                    {"fin": "3.3g", "pin": -35, "tmax": SETTINGS[setting], "tstop": "0.6u"})
-                for setting in ("ci", "reference")]
-    runs = [Run(case_name(pin, corner, fin, "reference"), "step_setting", corner, {"fin": fin, "pin": pin, "tmax": SETTINGS["reference"]})
-            for pin, corner, fin in CONVERGENCE_CASES]
-    runs.append(Run(case_name(-35, "tt", "3.3g", "candidate"), "step_setting", "tt", {"fin": "3.3g", "pin": -35, "tmax": SETTINGS["candidate"]}))
-    runs += [Run(case_name(pin, corner, fin, "ci"), "step_setting", corner, {"fin": fin, "pin": pin, "tmax": SETTINGS["ci"]})
-             for pin, corner, fin in CONVERGENCE_CASES]
+        return [setting_run(-35, "tt", "3.3g", setting, tstop="0.6u") for setting in ("ci", "reference")]
+    runs = [setting_run(pin, corner, fin, "reference") for pin, corner, fin in CONVERGENCE_CASES]
+    runs += [setting_run(-35, "tt", "3.3g", setting) for setting in TT_ONLY]
+    runs += [setting_run(pin, corner, fin, "ci") for pin, corner, fin in CONVERGENCE_CASES]
     return runs
 
 
@@ -127,44 +137,59 @@ def convergence_table(results, meta):
                      cell(reference, 4, gap(results, case_name(pin, corner, fin, "reference"))),
                      "n/a" if error is None else f"{error:+.2f}", "n/a" if factor is None else f"{factor:.4f}"])
     text = [title("Transient convergence of the RF benches"), "", provenance(meta), "",
-            "The CI benches integrate the RF transients with Gear at a 15 ps maximum step and reltol 1e-4, "
-            "which damps the balun's resonance. Each case below runs benches/records/step_setting.sp, the "
-            "step bench with the maximum step as a parameter, once at CI's setting and once at Gear 2 ps, "
-            "taken as converged. The step is the settled output at the end of a 5 us burst against the "
-            "baseline before it, into 2 pF. The correction multiplies CI's figure to give the converged one.", "",
-            table(["Level (dBm)", "Carrier (GHz)", "Corner", "CI, Gear 15 ps (mV)", "Gear 2 ps (mV)", "CI error (%)", "Correction"], rows), ""]
+            "The CI benches integrate the RF transients with Gear at a 15 ps maximum step and reltol 1e-4. "
+            "Each case below runs benches/records/step_setting.sp, the step bench with the maximum step, "
+            "reltol and the method as parameters, once at CI's setting and once at the reference, Gear at a "
+            "2 ps maximum step with reltol 1e-5; the design failure note 'Newton tolerance of the RF "
+            "transients' says why reltol is tightened and not only the step. The step is the settled output "
+            "at the end of a 5 us burst against the baseline before it, into 2 pF. The correction multiplies "
+            "CI's figure to give the reference's.", "",
+            table(["Level (dBm)", "Carrier (GHz)", "Corner", "CI, Gear 15 ps (mV)", "Reference (mV)", "CI error (%)", "Correction"], rows), ""]
 
-    # CANDIDATE
-    candidate = None if meta["short"] else figure(results, case_name(-35, "tt", "3.3g", "candidate"), "step_mv")
+    # SETTINGS AT TT, 3.3 GHZ
     reference = figure(results, case_name(-35, "tt", "3.3g", "reference"), "step_mv")
-    seconds = {setting: results.get(case_name(-35, "tt", "3.3g", setting), {}).get("seconds") for setting in SETTINGS}
-    if not meta["short"]:
-        candidate_rows = []
-        for setting in ("ci", "candidate", "reference"):
-            value = figure(results, case_name(-35, "tt", "3.3g", setting), "step_mv")
-            error = error_pct(value, reference) if value is not None and reference is not None else None
-            wall = seconds.get(setting)
-            candidate_rows.append([SETTING_NAMES[setting], cell(value, 4, gap(results, case_name(-35, "tt", "3.3g", setting))),
-                                   "n/a" if error is None else f"{error:+.2f}",
-                                   "n/a" if not wall else f"{wall / 60:.1f}"])
-        text += ["The cheaper candidate at tt, 3.3 GHz and -35 dBm, with the wall time of each run on one core:", "",
-                 table(["Setting", "Step (mV)", "Error (%)", "Wall time (min)"], candidate_rows), ""]
+    shown = ("ci", "reference") if meta["short"] else ("ci", "candidate", "reference", "trapezoidal")
+    setting_rows = []
+    for setting in shown:
+        name = case_name(-35, "tt", "3.3g", setting)
+        value = figure(results, name, "step_mv")
+        error = error_pct(value, reference) if value is not None and reference is not None else None
+        wall = results.get(name, {}).get("seconds")
+        setting_rows.append([SETTING_NAMES[setting], cell(value, 4, gap(results, name)),
+                             "n/a" if error is None else f"{error:+.2f}", "n/a" if not wall else f"{wall / 60:.1f}"])
+    text += ["Each setting at tt, 3.3 GHz and -35 dBm, with the wall time of its run on one core:", "",
+             table(["Setting", "Step (mV)", "Against reference (%)", "Wall time (min)"], setting_rows), ""]
 
     # VERDICT
+    check = None if meta["short"] else figure(results, case_name(-35, "tt", "3.3g", "trapezoidal"), "step_mv")
+    if check is not None and reference is not None:
+        error = error_pct(check, reference)
+        within = "within" if abs(error) <= REFERENCE_CHECK_PCT else "outside"
+        text += [f"Trapezoidal integration at the reference's step and reltol reads {error:+.2f}% from it, {within} "
+                 f"{REFERENCE_CHECK_PCT:g}%, so the reference is {'taken as converged' if within == 'within' else 'not shown converged'}.", ""]
     compared = len(low) + len(high)
     if compared:
         sentence = f"CI's setting reads low (conservative) in {len(low)} of the {compared} cases compared."
         if high:
             sentence += " It reads high in these, where its figure is not conservative:"
         text += [sentence, ""] + ([bullet_list(high)] if high else [])
+    candidate = None if meta["short"] else figure(results, case_name(-35, "tt", "3.3g", "candidate"), "step_mv")
     if candidate is not None and reference is not None:
         error = error_pct(candidate, reference)
-        where = "Gear 10 ps, run at tt, 3.3 GHz and -35 dBm only,"
-        if abs(error) <= 3:
-            text += [f"{where} reads {error:+.2f}% from converged, within 3%, so CI may take it in place of Gear 15 ps "
-                     "once it holds at the other carriers and corners too.", ""]
+        ci_wall = results.get(case_name(-35, "tt", "3.3g", "ci"), {}).get("seconds")
+        candidate_wall = results.get(case_name(-35, "tt", "3.3g", "candidate"), {}).get("seconds")
+        within = abs(error) <= CANDIDATE_PCT
+        sentence = (f"{SETTING_NAMES['candidate']}, run at tt, 3.3 GHz and -35 dBm only, reads {error:+.2f}% from the "
+                    f"reference, {'within' if within else 'outside'} {CANDIDATE_PCT:g}%")
+        if not (ci_wall and candidate_wall):
+            sentence += "; its run time against CI's is not known, so CI keeps its setting until it is."
+        elif within and candidate_wall < ci_wall:
+            sentence += f", in {candidate_wall / ci_wall:.1f} times CI's run time, so CI should take it."
         else:
-            text += [f"{where} reads {error:+.2f}% from converged, outside 3%, so CI keeps Gear 15 ps where it reads low.", ""]
+            sentence += (f", in {candidate_wall / ci_wall:.1f} times CI's run time. It is not cheaper than CI's "
+                         "setting, so CI keeps Gear 15 ps with reltol 1e-4 where that reads low, and the correction "
+                         "above takes its figures to the reference's.")
+        text += [sentence, ""]
     text += failure_section(results)
     return "\n".join(text)
 
@@ -603,10 +628,10 @@ CHEAP = {"headroom", "loop", "power", "supply_steps", "power_up", "balun_srf", "
 
 
 def cost(run):
-    """Order of a combined run: seconds-long runs first, then the 2 ps references, then the other RF runs."""
+    """Order of a combined run: seconds-long runs first, then the runs at a reltol below CI's (the longest), then the other RF runs."""
     if run.bench in CHEAP:
         return 0
-    return 1 if run.at.get("tmax") == SETTINGS["reference"] else 2
+    return 1 if run.at.get("rtol") else 2
 
 
 def run_all(short):

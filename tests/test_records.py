@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from measure import MeasureError
-from measure.records import CONVERGENCE_CASES, case_name, convergence_table, crossings_table, srf_losses, srf_rows
+from measure.records import CONVERGENCE_CASES, case_name, convergence_plan, convergence_table, crossings_table, srf_losses, srf_rows
 
 CASES = Path(__file__).resolve().parent / "cases"
 META = {"target": "convergence", "short": False, "commit": "abc1234", "subject": "Repairs", "changed": [], "started": "2026-01-01 00:00 UTC"}
@@ -13,13 +13,15 @@ def ok(name, figures, seconds=100.0):
     return {"name": name, "status": "ok", "message": "", "figures": figures, "seconds": seconds, "at": {}}
 
 
-def convergence_results(ci_value, reference_value, candidate_value):
+def convergence_results(ci_value, reference_value, candidate_value, trapezoidal_value=None, candidate_seconds=250.0):
     results = {}
     for pin, corner, fin in CONVERGENCE_CASES:
         results[case_name(pin, corner, fin, "ci")] = ok(case_name(pin, corner, fin, "ci"), {"step_mv": ci_value})
         results[case_name(pin, corner, fin, "reference")] = ok(case_name(pin, corner, fin, "reference"), {"step_mv": reference_value})
     name = case_name(-35, "tt", "3.3g", "candidate")
-    results[name] = ok(name, {"step_mv": candidate_value})
+    results[name] = ok(name, {"step_mv": candidate_value}, seconds=candidate_seconds)
+    name = case_name(-35, "tt", "3.3g", "trapezoidal")
+    results[name] = ok(name, {"step_mv": reference_value if trapezoidal_value is None else trapezoidal_value})
     return results
 
 
@@ -33,7 +35,32 @@ def test_convergence_gives_error_and_correction():
 def test_convergence_flags_a_setting_that_reads_high():
     text = convergence_table(convergence_results(330.0, 322.5, 320.0), META)
     assert "reads high" in text
-    assert "within 3%" in text
+    assert "within 3%, in 2.5 times CI's run time. It is not cheaper" in text
+
+
+def test_convergence_takes_a_cheaper_candidate_within_3_percent():
+    text = convergence_table(convergence_results(300.0, 322.5, 320.0, candidate_seconds=50.0), META)
+    assert "within 3%, in 0.5 times CI's run time, so CI should take it" in text
+    text = convergence_table(convergence_results(300.0, 322.5, 300.0, candidate_seconds=50.0), META)
+    assert "outside 3%" in text and "should take it" not in text
+
+
+def test_convergence_checks_the_reference_by_the_trapezoidal_run():
+    assert "reads +0.00% from it, within 1%, so the reference is taken as converged" in convergence_table(convergence_results(300.0, 322.5, 310.0), META)
+    text = convergence_table(convergence_results(300.0, 322.5, 310.0, trapezoidal_value=329.0), META)
+    assert "reads +2.02% from it, outside 1%, so the reference is not shown converged" in text
+    text = convergence_table(convergence_results(300.0, 322.5, 310.0, trapezoidal_value=316.0), META)
+    assert "reads -2.02% from it, outside 1%" in text
+
+
+def test_convergence_plan_sets_step_reltol_and_method():
+    runs = {run.name: run for run in convergence_plan(False)}
+    ci, reference = runs[case_name(-35, "ff_hot", "2.7g", "ci")], runs[case_name(-35, "ff_hot", "2.7g", "reference")]
+    assert ci.at == {"fin": "2.7g", "pin": -35, "tmax": "15p"} and ci.corner == "ff_hot"
+    assert reference.at == {"fin": "2.7g", "pin": -35, "tmax": "2p", "rtol": "1e-5"}
+    assert runs[case_name(-35, "tt", "3.3g", "trapezoidal")].at["trap"] == 1
+    assert case_name(-35, "ff_hot", "2.7g", "trapezoidal") not in runs
+    assert len(runs) == 2 * len(CONVERGENCE_CASES) + 2
 
 
 def test_convergence_lists_a_failed_run():

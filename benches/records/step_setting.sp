@@ -1,11 +1,14 @@
 step_setting: output step of an RF burst under a chosen transient setting
 .include $ROOT/spice/envelope_detector.spice
 .include $ROOT/benches/stimulus.spice
-* The integration method is the CI benches' own; only the maximum step and the stop time vary.
+* CI's own setting by default (Gear, reltol 1e-4); the maximum step, the Newton and truncation
+* tolerance reltol (rtol), the method (trap = 1 for trapezoidal) and the stop time are parameters.
 .option method=gear reltol=1e-4
-.param pin=-35 tmax=15p tstop=5u
+.param pin=-35 tmax=15p tstop=5u rtol=1e-4 trap=0
 .csparam tmax={tmax}
 .csparam tstop={tstop}
+.csparam rtol={rtol}
+.csparam trap={trap}
 
 * SUPPLY AND REFERENCE
 vsupply vdd_source 0 {vdd}
@@ -25,6 +28,10 @@ cadc out 0 2p
 cnext vref 0 20f
 
 .control
+option reltol=$&rtol
+if trap > 0
+  option method=trapezoidal
+end
 save v(out)
 set wr_singlescale
 set wr_vecnames
