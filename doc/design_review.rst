@@ -77,7 +77,9 @@ R2) came later from another reading of the plan.
        shows.
      - margin on rise_time and fall_time
      - Typical target of 1.9 us including the C2 pole.
-     - crossings run (not built yet, on the pending list)
+     - ``make crossings`` (ss and ff with opposite passives, sf and fs
+       cold at 1.62 V, ff hot at 1.62 V, each at the IREF end that hurts
+       it most)
    * - 8
      - A replica node slower than A turns a 10 mV supply dip into a 40 to
        100 mV output excursion, and a late IREF leaves the output railed for
@@ -85,7 +87,7 @@ R2) came later from another reading of the plan.
      - margin, false wake-ups
      - Main and replica paths are built and filtered alike, CL and CL'
        return to RL's rail, and bias lines are RC-filtered.
-     - supply and IREF step runs (not built yet, on the pending list)
+     - ``make supply-steps``
    * - 9
      - ngspice keeps its maximum step through idle bits, so the CPU budget
        grows with simulated time, and extraction adds devices.
@@ -169,8 +171,9 @@ named below. The figures are in the README's results table and in
      - figures of record
      - CI keeps its setting where it reads low; the correction is recorded
        per frequency and corner.
-     - ``make convergence``, which found CI's setting reading 6 to 10% high
-       at 3.3 GHz, -35 dBm; listed in ``signoff/pending``
+     - ``make convergence`` against Gear 2 ps at reltol 1e-5: CI reads low
+       at tt and at 3.3 GHz, 5.0 and 5.8% high at ff_hot at 2.7 and
+       3.9 GHz; the README's correction table
    * - C4
      - The op-amp input pair sat at the edge of triode at ss_cold and in
        triode at sf, -20 C, 1.62 V.
@@ -240,7 +243,9 @@ named below. The figures are in the README's results table and in
      - Gear's damping depends on frequency and corner, so one correction
        over-corrects the band edges.
      - model and datasheet
-     - Convergence recorded at 2.7, 3.3 and 3.9 GHz at tt and ff_hot.
+     - Convergence recorded at 2.7, 3.3 and 3.9 GHz at tt and ff_hot, with
+       one correction for each in the README; the corrections run from
+       0.945 to 1.079 at -35 dBm.
      - ``make convergence``
 
 Review of the repairs

@@ -143,6 +143,13 @@ Output step at ff_hot on the extracted core
    65.6 nA, for about 11% less offset. Neither helps the step over the
    offset, so the pairs stay 5/1 and the tails 30 kOhm.
 
+   The design's targets of 220 mV at ff_hot and of 50 mV for the offset
+   pooled over four seeds stay missed after these attempts. The best
+   figures are 215.0 mV in the CI run of commit 2a7c27c (217.6 mV at the
+   converged setting of ``make convergence``, commit e50a4d5) and
+   50.42 mV (``make offset-seeds``, commit d234e68), both extracted. The
+   rows themselves, 200 mV and 60 mV, are met.
+
 Supply power against the 24 uW aim
    Halving the pfet reference branch (MN1 1/4, MP0 2/4) cut the supply to
    18.7 uW at tt, because the narrow MN1 carried well under half of IREF,
@@ -234,6 +241,32 @@ Time step of the RF transients
    -42 dBm step by only 0.6%, but a 5 ps maximum step raised it by 17%,
    because Gear damps the balun's resonance. CI keeps 15 ps and reltol
    1e-4 for its run time, so its RF figures are conservative.
+
+Newton tolerance of the RF transients
+   On the extracted core the -35 dBm step at tt, 3.3 GHz did not settle
+   with a finer step at reltol 1e-4: the 5 us runs of
+   benches/records/step_setting.sp read 289.5 mV at Gear 15 ps, 391.4 at
+   5 ps, 456.2 at 2 ps and 380.4 at 1 ps, and trapezoidal 400.4, 507.1 and
+   406.1 mV at 5, 2 and 1 ps (commits d234e68 and cede050). The gate drive
+   was the same in the runs at 5 ps and below (inp 79.7 to 80.1 mV peak to
+   peak), so their spread is not the balun's damping. Copies of that deck that also saved
+   the bias nodes, run for 1 us on cede050, showed vg rising by 0.4, 3.1,
+   5.1 and 6.7 mV during the burst at Gear 15, 5 and 2 ps and trapezoidal
+   2 ps, and the tail bias ibt by 0.1 to 2.2 mV, against 0.03 mV in the
+   rectifier block run (ideal bias sources, 300 ns), which converged. The
+   drift grows with the number of time points, as an error left by each
+   Newton solve and summed on the microsecond bias filters would. With
+   reltol 1e-5 the same 1 us runs read 217.5, 216.9, 218.9 and 218.9 mV
+   (Gear 15, 5, 2 ps, trapezoidal 2 ps) and vg moved by 0.1 mV. Tightening
+   abstol, vntol or chgtol alone at reltol 1e-4 gave 207.7, 201.3 and
+   225.3 mV; reltol 3e-5 alone gave 215.5 mV. The convergence record
+   therefore takes Gear 2 ps at reltol 1e-5 as its reference, checked by
+   trapezoidal integration at the same setting. The drift under
+   trapezoidal integration in the first cut's decks (above) fits the same
+   cause. Against that reference (``make convergence`` on commit e50a4d5)
+   CI's setting reads the step high at ff_hot at 2.7 and 3.9 GHz, so the
+   note above holds that CI's figures are conservative only at tt and at
+   3.3 GHz.
 
 Baseline window of the burst benches
    The post took a tenth of the on-time as its baseline window, longer
