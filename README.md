@@ -86,16 +86,28 @@ the extracted device order draws the mismatch on other devices. The step and
 the offset share the network gain (6), so only their ratio can grow. The
 attempts are in `doc/failures.rst`.
 
-The RF transients use Gear integration with a 15 ps maximum step. On the
-extracted core this setting reads the -35 dBm step lower than every finer
-setting tried at 3.3 and 3.9 GHz (25 to 41% under Gear 2 ps) and 5% under it
-at tt, 2.7 GHz, but 5% over it at ff_hot, 2.7 GHz, which moves that
-sensitivity by about 0.2 dB. Gear 2 ps itself is not converged: at tt,
-3.3 GHz it reads 456.2 mV, and one Gear 1 ps run of the same record deck
-(`signoff sim records/records.toml step_setting --corner tt --at fin=3.3g
---at pin=-35 --at tmax=1p` on commit d234e68, extracted) reads 380.4 mV. The figures at 3.3 and
-3.9 GHz are therefore conservative, but no correction can be stated yet, and
-this stands in `signoff/pending`.
+The RF transients use Gear integration with a 15 ps maximum step and reltol
+1e-4. `make convergence` (commit e50a4d5, extracted, table in
+`doc/records/convergence.rst`) compares the -35 dBm step with Gear at 2 ps
+and reltol 1e-5, which trapezoidal integration at the same setting matches
+to 0.51%. At reltol 1e-4 a finer step alone does not converge: the bias
+nodes drift during the burst by an amount that grows with the number of time
+points (design failure note "Newton tolerance of the RF transients"). The
+correction multiplies CI's step to give the converged one:
+
+| Carrier | tt | ff_hot |
+|---|---|---|
+| 2.7 GHz | 1.055 | 0.952 |
+| 3.3 GHz | 1.079 (1.171 at -42 dBm) | 1.012 |
+| 3.9 GHz | 1.037 | 0.945 |
+
+CI reads low (conservative) at tt and at 3.3 GHz, and 5.0 and 5.8% high at
+ff_hot at 2.7 and 3.9 GHz. Were the -42 dBm step there as high, those two
+sensitivities would read 0.25 dB better than converged; every sensitivity is
+at least 4.4 dB inside its limit. At the converged setting the step at
+ff_hot, 3.3 GHz is 217.6 mV. Gear 15 ps at reltol 3e-5 reads 3.7% low at tt, 3.3 GHz in 1.8 times CI's
+run time, so CI keeps its setting. The model bench takes its drive
+correction from this table.
 
 ![-42 dBm OOK at 3.3 GHz](doc/ook_tt.png)
 
@@ -105,13 +117,14 @@ run (extracted blocks): the pattern 0-1-0-1 with 4 us bits at -42 dBm.
 ## Records
 
 Runs too long for CI are make targets whose tables are committed in
-`doc/records`, failures included. They ran at commit d234e68 with the drawn
-blocks extracted, as in CI; the offset budget and the op-amp headroom
+`doc/records`, failures included. They ran with the drawn blocks extracted,
+as in CI, the convergence record at commit e50a4d5 and the others at
+d234e68, with the same circuit; the offset budget and the op-amp headroom
 operating points use the schematic, whose instance names they probe.
 
 | Target | What it records | Outcome |
 |---|---|---|
-| `make convergence` | the -35 and -42 dBm steps at CI's setting (Gear, 15 ps) against Gear at 2 ps | CI reads 25 to 41% lower than 2 ps at 3.3 and 3.9 GHz and 5% lower at 2.7 GHz at tt, but 5% higher at ff_hot, 2.7 GHz; a further 1 ps run at tt, 3.3 GHz read 380.4 mV against 456.2 at 2 ps, so the reference is not converged (pending as ci-timestep) |
+| `make convergence` | the -35 and -42 dBm steps at CI's setting (Gear, 15 ps, reltol 1e-4) against Gear at 2 ps and reltol 1e-5 | CI reads 1.2 to 14.6% low at tt and at 3.3 GHz, and 5.0 and 5.8% high at ff_hot, 2.7 and 3.9 GHz; corrections above |
 | `make crossings` | every binding row at ss with low R and C, ff with high R and C, sf and fs at -20 C and 1.62 V, and ff at 1.62 V and 85 C | every row met; the op-amp pair keeps at least 341 mV of vds - vdsat |
 | `make supply-steps` | 20 mV supply and 5% IREF steps at ss_cold and ff_hot, power-up at ss_cold | steps within 1.8 mV; power-up settles in 17.1 us against the 20 us target |
 | `make offset-seeds` | the offset run on four seeds | pooled 50.4 mV against the 50 mV target |
