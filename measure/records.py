@@ -183,12 +183,14 @@ def convergence_table(results, meta):
                     f"reference, {'within' if within else 'outside'} {CANDIDATE_PCT:g}%")
         if not (ci_wall and candidate_wall):
             sentence += "; its run time against CI's is not known, so CI keeps its setting until it is."
-        elif within and candidate_wall < ci_wall:
-            sentence += f", in {candidate_wall / ci_wall:.1f} times CI's run time, so CI should take it."
         else:
-            sentence += (f", in {candidate_wall / ci_wall:.1f} times CI's run time. It is not cheaper than CI's "
-                         "setting, so CI keeps Gear 15 ps with reltol 1e-4 where that reads low, and the correction "
-                         "above takes its figures to the reference's.")
+            sentence += f", in {candidate_wall / ci_wall:.1f} times CI's run time"
+            if within and candidate_wall < ci_wall:
+                sentence += ", so CI should take it."
+            else:
+                sentence += (". It is " + ("not cheaper than CI's setting" if within else "no closer than 3%") +
+                             ", so CI keeps Gear 15 ps with reltol 1e-4 where that reads low, and the correction "
+                             "above takes its figures to the reference's.")
         text += [sentence, ""]
     text += failure_section(results)
     return "\n".join(text)

@@ -42,7 +42,8 @@ def test_convergence_takes_a_cheaper_candidate_within_3_percent():
     text = convergence_table(convergence_results(300.0, 322.5, 320.0, candidate_seconds=50.0), META)
     assert "within 3%, in 0.5 times CI's run time, so CI should take it" in text
     text = convergence_table(convergence_results(300.0, 322.5, 300.0, candidate_seconds=50.0), META)
-    assert "outside 3%" in text and "should take it" not in text
+    assert "outside 3%, in 0.5 times CI's run time. It is no closer than 3%, so CI keeps" in text
+    assert "should take it" not in text and "not cheaper" not in text
 
 
 def test_convergence_checks_the_reference_by_the_trapezoidal_run():
