@@ -249,11 +249,13 @@ Newton tolerance of the RF transients
    5 ps, 456.2 at 2 ps and 380.4 at 1 ps, and trapezoidal 400.4, 507.1 and
    406.1 mV at 5, 2 and 1 ps (commits d234e68 and cede050). The gate drive
    was the same in the runs at 5 ps and below (inp 79.7 to 80.1 mV peak to
-   peak), so their spread is not the balun's damping. Copies of that deck that also saved
-   the bias nodes, run for 1 us on cede050, showed vg rising by 0.4, 3.1,
-   5.1 and 6.7 mV during the burst at Gear 15, 5 and 2 ps and trapezoidal
-   2 ps, and the tail bias ibt by 0.1 to 2.2 mV, against 0.03 mV in the
-   rectifier block run (ideal bias sources, 300 ns), which converged. The
+   peak), so their spread is not the balun's damping. Copies of that deck
+   that also saved the bias nodes, run for 1 us on cede050, showed vg
+   rising by 0.4, 3.1, 5.1 and 6.7 mV during the burst at Gear 15, 5 and
+   2 ps and trapezoidal 2 ps, and the tail bias ibt by 0.1 to 2.2 mV,
+   against 0.03 mV in a copy of the rectifier block run (ideal bias
+   sources, 300 ns), whose rectified step moved by only 2.5% from 5 ps
+   down to 0.5 ps. The
    drift grows with the number of time points, as an error left by each
    Newton solve and summed on the microsecond bias filters would. With
    reltol 1e-5 the same 1 us runs read 217.5, 216.9, 218.9 and 218.9 mV
