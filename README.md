@@ -52,9 +52,10 @@ The self-resonance comes from `make inductor-srf` (table in
 ## Results
 
 Every figure below comes from the CI run (`bash .ci/run` on a clean clone of
-commit 2a7c27c, 8 cores), with the rectifier core, the op-amp and the
-difference network simulated from their extracted layouts (capacitance only)
-and the balun, tail_inject and bias from their schematics, at the corners tt
+commit 2a7c27c, 8 cores); the CI run of commit b89e94f, with the same
+circuit, gave the same figures. The rectifier core, the op-amp and the
+difference network are simulated from their extracted layouts (capacitance
+only) and the balun, tail_inject and bias from their schematics, at the corners tt
 (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C, IREF +10%) and ff_hot
 (1.98 V, 85 C, low R and C, IREF -10%). The worst corner is given.
 Sensitivity is an estimate: the transient step at -42 dBm scaled as a square
@@ -164,7 +165,9 @@ wall time. The run behind the results table took 3557 s on 8 cores, of
 which the detector's specification benches took 2258 s and its planted fault,
 which reruns the tail injection row, 1272 s. That is past the 30 minute aim,
 and the detector's configuration doubles signoff's time-outs. The longest
-single run is an ook run of 1218 s.
+single run is an ook run of 1218 s. The CI run of b89e94f took 4609 s
+(specification 2830 s, fault 1740 s), its first quarter hour sharing the
+cores with the last runs of `make convergence`.
 
 ## Repository
 
