@@ -172,8 +172,8 @@ named below. The figures are in the README's results table and in
      - CI keeps its setting where it reads low; the correction is recorded
        per frequency and corner.
      - ``make convergence`` against Gear 2 ps at reltol 1e-5: CI reads low
-       at tt and at 3.3 GHz, 5.0 and 5.8% high at ff_hot at 2.7 and
-       3.9 GHz; the README's correction table
+       except at ff_hot at the band edges; figures and corrections in the
+       README
    * - C4
      - The op-amp input pair sat at the edge of triode at ss_cold and in
        triode at sf, -20 C, 1.62 V.
@@ -244,8 +244,7 @@ named below. The figures are in the README's results table and in
        over-corrects the band edges.
      - model and datasheet
      - Convergence recorded at 2.7, 3.3 and 3.9 GHz at tt and ff_hot, with
-       one correction for each in the README; the corrections run from
-       0.945 to 1.079 at -35 dBm.
+       one correction for each in the README.
      - ``make convergence``
 
 Review of the repairs

@@ -148,13 +148,14 @@ def convergence_table(results, meta):
 
     # SETTINGS AT TT, 3.3 GHZ
     reference = figure(results, case_name(-35, "tt", "3.3g", "reference"), "step_mv")
+    seconds = {setting: results.get(case_name(-35, "tt", "3.3g", setting), {}).get("seconds") for setting in SETTINGS}
     shown = ("ci", "reference") if meta["short"] else ("ci", "candidate", "reference", "trapezoidal")
     setting_rows = []
     for setting in shown:
         name = case_name(-35, "tt", "3.3g", setting)
         value = figure(results, name, "step_mv")
         error = error_pct(value, reference) if value is not None and reference is not None else None
-        wall = results.get(name, {}).get("seconds")
+        wall = seconds[setting]
         setting_rows.append([SETTING_NAMES[setting], cell(value, 4, gap(results, name)),
                              "n/a" if error is None else f"{error:+.2f}", "n/a" if not wall else f"{wall / 60:.1f}"])
     text += ["Each setting at tt, 3.3 GHz and -35 dBm, with the wall time of its run on one core:", "",
@@ -164,9 +165,10 @@ def convergence_table(results, meta):
     check = None if meta["short"] else figure(results, case_name(-35, "tt", "3.3g", "trapezoidal"), "step_mv")
     if check is not None and reference is not None:
         error = error_pct(check, reference)
-        within = "within" if abs(error) <= REFERENCE_CHECK_PCT else "outside"
-        text += [f"Trapezoidal integration at the reference's step and reltol reads {error:+.2f}% from it, {within} "
-                 f"{REFERENCE_CHECK_PCT:g}%, so the reference is {'taken as converged' if within == 'within' else 'not shown converged'}.", ""]
+        within = abs(error) <= REFERENCE_CHECK_PCT
+        text += [f"Trapezoidal integration at the reference's step and reltol reads {error:+.2f}% from it, "
+                 f"{'within' if within else 'outside'} {REFERENCE_CHECK_PCT:g}%, so the reference is "
+                 f"{'taken as converged' if within else 'not shown converged'}.", ""]
     compared = len(low) + len(high)
     if compared:
         sentence = f"CI's setting reads low (conservative) in {len(low)} of the {compared} cases compared."
@@ -176,8 +178,7 @@ def convergence_table(results, meta):
     candidate = None if meta["short"] else figure(results, case_name(-35, "tt", "3.3g", "candidate"), "step_mv")
     if candidate is not None and reference is not None:
         error = error_pct(candidate, reference)
-        ci_wall = results.get(case_name(-35, "tt", "3.3g", "ci"), {}).get("seconds")
-        candidate_wall = results.get(case_name(-35, "tt", "3.3g", "candidate"), {}).get("seconds")
+        ci_wall, candidate_wall = seconds["ci"], seconds["candidate"]
         within = abs(error) <= CANDIDATE_PCT
         sentence = (f"{SETTING_NAMES['candidate']}, run at tt, 3.3 GHz and -35 dBm only, reads {error:+.2f}% from the "
                     f"reference, {'within' if within else 'outside'} {CANDIDATE_PCT:g}%")
