@@ -106,8 +106,8 @@ CI reads low (conservative) at tt and at 3.3 GHz, and 5.0 and 5.8% high at
 ff_hot at 2.7 and 3.9 GHz. Were the -42 dBm step there as high, those two
 sensitivities would read 0.25 dB better than converged; every sensitivity is
 at least 4.4 dB inside its limit. At the converged setting the step at
-ff_hot, 3.3 GHz is 217.6 mV. Gear 15 ps at reltol 3e-5 reads 3.7% low at tt, 3.3 GHz in 1.8 times CI's
-run time, so CI keeps its setting. The model bench takes its drive
+ff_hot, 3.3 GHz is 217.6 mV. Gear 15 ps at reltol 3e-5 reads 3.7% low at
+tt, 3.3 GHz in 1.8 times CI's run time, so CI keeps its setting. The model bench takes its drive
 correction from this table.
 
 ![-42 dBm OOK at 3.3 GHz](doc/ook_tt.png)
@@ -125,7 +125,7 @@ operating points use the schematic, whose instance names they probe.
 
 | Target | What it records | Outcome |
 |---|---|---|
-| `make convergence` | the -35 and -42 dBm steps at CI's setting (Gear, 15 ps, reltol 1e-4) against Gear at 2 ps and reltol 1e-5 | CI reads 1.2 to 14.6% low at tt and at 3.3 GHz, and 5.0 and 5.8% high at ff_hot, 2.7 and 3.9 GHz; corrections above |
+| `make convergence` | the -35 and -42 dBm steps at CI's setting (Gear, 15 ps, reltol 1e-4) against Gear at 2 ps and reltol 1e-5 | CI reads low except at ff_hot at the band edges; figures and corrections above |
 | `make crossings` | every binding row at ss with low R and C, ff with high R and C, sf and fs at -20 C and 1.62 V, and ff at 1.62 V and 85 C | every row met; the op-amp pair keeps at least 341 mV of vds - vdsat |
 | `make supply-steps` | 20 mV supply and 5% IREF steps at ss_cold and ff_hot, power-up at ss_cold | steps within 1.8 mV; power-up settles in 17.1 us against the 20 us target |
 | `make offset-seeds` | the offset run on four seeds | pooled 50.4 mV against the 50 mV target |
