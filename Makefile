@@ -135,17 +135,67 @@ opamp-png: build/layout/opamp.gds
 	klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=doc/opamp_layout.png
 
 # RECORDS OUTSIDE CI
-# Each target runs its benches through signoff sim (measure/records.py) and writes its table in
-# doc/records/; records runs them all from one queue. RECORDS_JOBS runs go at once, one ngspice
-# each; RECORDS_FLAGS=--short checks a record with a few short runs and leaves its table in build/records.
+# Each target runs its benches with signoff sim, one folder a setting under build/records, and
+# writes its table in doc/records from their spec/values.csv. RECORD_JOBS runs go at once.
+RECORD_JOBS ?= $(shell nproc)
+RECORD_SIM = signoff sim -j $(RECORD_JOBS)
+RECORD_TABLE = $(PYTHON) -m measure.record_table
 RECORDS := convergence crossings supply-steps offset-seeds offset-budget inductor-srf
-RECORDS_FLAGS ?=
 .PHONY: $(RECORDS) records
-$(RECORDS): netlist layout
-	$(PYTHON) -m measure.records $@ $(RECORDS_FLAGS)
+records: $(RECORDS)
+$(RECORDS): netlist layout build/python.stamp
 
-records: netlist layout
-	$(PYTHON) -m measure.records all $(RECORDS_FLAGS)
+CONVERGENCE := build/records/convergence
+REFERENCE := --at tmax=2p --at rtol=1e-5
+convergence:
+	$(RECORD_SIM) records/records.toml step_setting --corner tt,ff_hot --at fin=2.7g,3.3g,3.9g --at pin=-35 --out $(CONVERGENCE)/ci
+	$(RECORD_SIM) records/records.toml step_setting --corner tt --at fin=3.3g --at pin=-42 --out $(CONVERGENCE)/ci_42
+	$(RECORD_SIM) records/records.toml step_setting --corner tt,ff_hot --at fin=2.7g,3.3g,3.9g --at pin=-35 $(REFERENCE) --out $(CONVERGENCE)/reference
+	$(RECORD_SIM) records/records.toml step_setting --corner tt --at fin=3.3g --at pin=-42 $(REFERENCE) --out $(CONVERGENCE)/reference_42
+	$(RECORD_SIM) records/records.toml step_setting --corner tt --at fin=3.3g --at pin=-35 $(REFERENCE) --at trap=1 --out $(CONVERGENCE)/trapezoidal
+	$(RECORD_SIM) records/records.toml step_setting --corner tt --at fin=3.3g --at pin=-35 --at rtol=3e-5 --out $(CONVERGENCE)/candidate
+	$(RECORD_TABLE) records/records.toml ci=$(CONVERGENCE)/ci ci=$(CONVERGENCE)/ci_42 reference=$(CONVERGENCE)/reference \
+		reference=$(CONVERGENCE)/reference_42 trapezoidal=$(CONVERGENCE)/trapezoidal candidate=$(CONVERGENCE)/candidate \
+		--drop tmax,rtol,trap --compare ci:reference --compare trapezoidal:reference --compare candidate:reference \
+		--title "Transient convergence of the RF benches" --intro records/intro/convergence.rst \
+		--command "make convergence" --output doc/records/convergence.rst
+
+CROSSINGS := ss_cold_low_rc,ff_hot_high_rc,sf_cold,fs_cold,ff_hot_low_supply
+crossings:
+	$(RECORD_SIM) records/records.toml sensitivity step burst loop power --corner $(CROSSINGS) --out build/records/crossings/rows
+	$(RECORD_SIM) records/records.toml headroom --schematic --corner $(CROSSINGS),tt,ss_cold,ff_hot --out build/records/crossings/headroom
+	$(RECORD_TABLE) records/records.toml value=build/records/crossings/rows value=build/records/crossings/headroom \
+		--title "Crossings of the corners" --intro records/intro/crossings.rst --command "make crossings" --output doc/records/crossings.rst
+
+supply-steps:
+	$(RECORD_SIM) records/records.toml supply_steps --corner ss_cold,ff_hot --out build/records/supply_steps/steps
+	$(RECORD_SIM) records/records.toml power_up --corner ss_cold --out build/records/supply_steps/power_up
+	$(RECORD_TABLE) records/records.toml value=build/records/supply_steps/steps value=build/records/supply_steps/power_up \
+		--title "Supply and IREF steps, and power-up" --intro records/intro/supply_steps.rst --command "make supply-steps" --output doc/records/supply_steps.rst
+
+OFFSET_SEEDS := 0 1 2 3
+offset-seeds:
+	for seed in $(OFFSET_SEEDS); do \
+		$(RECORD_SIM) signoff/detector.toml offset --corner tt --seed $$seed --out build/records/offset_seeds/seed_$$seed || exit 1; \
+	done
+	$(RECORD_TABLE) signoff/detector.toml $(foreach seed,$(OFFSET_SEEDS),seed_$(seed)=build/records/offset_seeds/seed_$(seed)) --pooled \
+		--title "Offset over four seeds" --intro records/intro/offset_seeds.rst --command "make offset-seeds" --output doc/records/offset_seeds.rst
+
+# The device steps name their devices by schematic instance, so both runs take the schematic.
+offset-budget:
+	$(RECORD_SIM) records/records.toml offset_budget --corner tt --schematic --out build/records/offset_budget/budget
+	$(RECORD_SIM) signoff/detector.toml offset --corner tt --schematic --out build/records/offset_budget/mismatch
+	$(RECORD_TABLE) records/records.toml value=build/records/offset_budget/budget value=build/records/offset_budget/mismatch \
+		--title "Offset budget from device steps" --intro records/intro/offset_budget.rst --command "make offset-budget" --output doc/records/offset_budget.rst
+
+# The transient check runs at the worst carrier's 1 dB point, which the sweep prints.
+inductor-srf:
+	$(RECORD_SIM) records/records.toml balun_srf --corner tt --out build/records/inductor_srf/sweep
+	srf=$$(awk -F, '$$1 == "inductor_srf" { print $$3 }' build/records/inductor_srf/sweep/spec/values.csv); \
+	test -n "$$srf" || { echo "inductor-srf: the sweep gave no self-resonance"; exit 1; }; \
+	$(RECORD_SIM) records/records.toml sensitivity_cpar --corner tt --at fin=3.9g --at srf=1e30,$${srf}e9 --out build/records/inductor_srf/transient
+	$(RECORD_TABLE) records/records.toml value=build/records/inductor_srf/sweep value=build/records/inductor_srf/transient \
+		--title "Self-resonance of the balun's inductors" --intro records/intro/inductor_srf.rst --command "make inductor-srf" --output doc/records/inductor_srf.rst
 
 # RECTIFIER CORE LAYOUT
 # layout/rectifier_core.tcl places the kit's generated devices and wires them; `make layout` builds both drawn blocks.

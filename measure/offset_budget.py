@@ -11,7 +11,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import MeasureError, exit_status
-from .runs import parse_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_CONSTANTS = "sky130A/libs.tech/combined/continuous/models_global.spice"
@@ -19,6 +18,7 @@ MOS_STEP = 1e-3      # V of delvto
 RESISTOR_STEP = 0.01  # share of the resistance
 LINEARITY = 0.2      # largest allowed mismatch between the two signs of a step, as a share
 FLOOR = 1e-6         # V; smaller shifts are the operating point's own noise and are not checked
+FIGURE = re.compile(r"^\s*([A-Za-z][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
 
 
 @dataclass
@@ -38,6 +38,25 @@ class Device:
     @property
     def parameter(self):
         return f"@{self.path}[resistance]" if self.is_resistor else f"@{self.path}[delvto]"
+
+
+# STEP OUTPUT
+def parse_figures(text, source):
+    """Every "name = number" line of a log; a number that is not finite is refused."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            continue
+        if not math.isfinite(number):
+            raise MeasureError(f"{source}: {name} = {value} is not a finite number")
+        figures[name] = number
+    return figures
 
 
 # KIT MISMATCH

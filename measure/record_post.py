@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 
 from . import MeasureError, exit_status
@@ -57,6 +58,53 @@ def power_up(args):
         report(f"{name}_settle_us", settled * 1e6)
 
 
+def loss_db(drive, reference):
+    """Loss of sensitivity in dB when the gate drive falls from reference to drive (square law)."""
+    if not (drive > 0 and reference > 0):
+        raise MeasureError("loss: drive must be positive")
+    return 20 * math.log10(reference / drive)
+
+
+def resonance_for_loss(resonances, losses, limit=1.0):
+    """Highest self-resonance at which the loss reaches limit, interpolated in log frequency.
+
+    The sweep may come in any order; it is read from the highest resonance down. None means
+    that the loss stays below the limit over the whole sweep. A sweep that starts at or
+    above the limit cannot place the point and is refused.
+    """
+    pairs = sorted(zip(resonances, losses), key=lambda pair: -pair[0])
+    if len(pairs) < 2:
+        raise MeasureError("resonance sweep: fewer than two points")
+    if pairs[0][1] >= limit:
+        raise MeasureError(f"resonance sweep: already {pairs[0][1]:.3g} dB lost at the highest resonance {pairs[0][0]:g} Hz")
+    for (high, high_loss), (low, low_loss) in zip(pairs, pairs[1:]):
+        if low_loss >= limit:
+            fraction = (limit - high_loss) / (low_loss - high_loss)
+            return float(math.exp(math.log(high) + fraction * (math.log(low) - math.log(high))))
+    return None
+
+
+def balun_srf(args):
+    carriers = ("2p7", "3p3", "3p9")
+    table = read_real(run_dir() / args.sweep, tuple(f"drive_{carrier}" for carrier in carriers), scale="srf")
+    resonance = table["srf"]
+    if len(resonance) < 3 or resonance[-1] < 1e20:
+        raise MeasureError("balun srf: the sweep must end with no self-capacitance and hold at least three points")
+    needs = []
+    for carrier in carriers:
+        drive = table[f"drive_{carrier}"]
+        losses = [loss_db(value, drive[-1]) for value in drive[:-1]]
+        point = resonance_for_loss(list(resonance[:-1]), losses, args.loss)
+        if point is None:
+            print(f"note: {carrier.replace('p', '.')} GHz loses less than {args.loss:g} dB down to {min(resonance) / 1e9:g} GHz")
+        else:
+            report(f"srf_1db_ghz_{carrier}", point / 1e9)
+            needs.append(point)
+    if not needs:
+        raise MeasureError(f"balun srf: no carrier loses {args.loss:g} dB within the sweep, so the need is below it")
+    report("srf_needed_ghz", max(needs) / 1e9)
+
+
 # COMMAND LINE
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m measure.record_post", description="Figures of the record decks, from SIGNOFF_DIR.")
@@ -75,6 +123,10 @@ def parser():
     command.add_argument("--tolerance", type=float, default=1e-3, help="V")
     command.add_argument("--final", type=float, default=5e-6, help="width of the final window, s")
     command.add_argument("--tran", default="tran.txt")
+    command = benches.add_parser("balun_srf", help="self-resonance at which each carrier's gate drive has lost a given loss")
+    command.set_defaults(function=balun_srf)
+    command.add_argument("--loss", type=float, default=1.0, help="dB")
+    command.add_argument("--sweep", default="sweep.txt")
     return top
 
 

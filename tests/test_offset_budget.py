@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from measure import MeasureError
-from measure.offset_budget import Device, budget, check_signs, control, deck, devices, kit_constants, mismatch_sigma, shifts, subcircuits, unbudgeted
+from measure.offset_budget import Device, budget, check_signs, control, deck, devices, kit_constants, mismatch_sigma, parse_figures, shifts, subcircuits, unbudgeted
 
 CASES = Path(__file__).resolve().parent / "cases"
 CONSTANTS = {"sw_mm_vth0_sky130_fd_pr__nfet_01v8": 3.356e-3, "sw_mm_vth0_sky130_fd_pr__pfet_01v8": 5.856e-3,
@@ -137,3 +137,13 @@ def test_sign_check_in_both_directions():
         check_signs(config, found, [9e-3, 9e-3])
     with pytest.raises(MeasureError, match="should rise"):
         check_signs(config, found, [-9e-3, -9e-3])
+
+
+def test_figures_are_read_from_name_equals_number_lines():
+    text = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nstep_mv = 290.86\n  noise_uv = 1.5e2\nvsupply#branch  -1e-5\n"
+    assert parse_figures(text, "log") == {"step_mv": 290.86, "noise_uv": 150.0}
+
+
+def test_non_finite_figure_fails():
+    with pytest.raises(MeasureError, match="not a finite"):
+        parse_figures("step_mv = nan\n", "log")

@@ -23,8 +23,9 @@ set l1 = "$&l1"
 set l2 = "$&l2"
 echo "l1_h = $&l1"
 echo "l2_h = $&l2"
-* Each inductor gets the self-capacitance that puts its own resonance at srf; 1e30 is none.
-foreach srf 1e30 100e9 60e9 40e9 30e9 25e9 22e9 20e9 18e9 17e9 16e9 15e9 14e9 13e9 12e9 11e9 10e9 9e9 8e9 7e9 6e9
+echo "srf c1 c2 drive_2p7 drive_3p3 drive_3p9" > sweep.txt
+* Each inductor gets the self-capacitance that puts its own resonance at srf; the last, 1e30, is none.
+foreach srf 6e9 7e9 8e9 9e9 10e9 11e9 12e9 13e9 14e9 15e9 16e9 17e9 18e9 20e9 22e9 25e9 30e9 40e9 60e9 100e9 1e30
   let c1 = 1/((2*pi*$srf)^2*$l1)
   let c2 = 1/((2*pi*$srf)^2*$l2)
   set c1 = "$&c1"
@@ -37,7 +38,7 @@ foreach srf 1e30 100e9 60e9 40e9 30e9 25e9 22e9 20e9 18e9 17e9 16e9 15e9 14e9 13
   let d0 = drive[0]
   let d1 = drive[1]
   let d2 = drive[2]
-  echo "srf_row $srf $c1 $c2 $&d0 $&d1 $&d2"
+  echo "$srf $c1 $c2 $&d0 $&d1 $&d2" >> sweep.txt
 end
 .endc
 .end

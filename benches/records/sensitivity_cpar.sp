@@ -1,9 +1,9 @@
-sensitivity_cpar: the sensitivity bench with the inductors' self-capacitance as parameters
+sensitivity_cpar: the sensitivity bench with the inductors' self-resonance as a parameter
 .include $ROOT/spice/envelope_detector.spice
 .include $ROOT/benches/stimulus.spice
-* These follow the top level's own zero values, so that a run with no parameter is the sensitivity bench.
-.param cpar1=0 cpar2=0
-.param inductor_cpar1={cpar1} inductor_cpar2={cpar2}
+* Each inductor gets the self-capacitance that puts its own resonance at srf; 1e30 is none.
+.param srf=1e30
+.csparam srf={srf}
 * Gear with a tight reltol: trapezoidal integration drifts the megohm bias and load nodes at 3.3 GHz.
 .option method=gear reltol=1e-4
 .option sparse
@@ -26,6 +26,15 @@ cadc out 0 2p
 cnext vref 0 20f
 
 .control
+let l1 = @l.xdut.xbody.xbalun.l1[inductance]
+let l2 = @l.xdut.xbody.xbalun.l2[inductance]
+let c1 = 1/((2*pi*srf)^2*l1)
+let c2 = 1/((2*pi*srf)^2*l2)
+alterparam inductor_cpar1 = $&c1
+alterparam inductor_cpar2 = $&c2
+reset
+let cpar1_ff = c1*1e15
+echo "cpar1_ff = $&cpar1_ff"
 save v(out)
 set wr_singlescale
 set wr_vecnames
