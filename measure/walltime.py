@@ -16,32 +16,38 @@ def run_seconds(run):
     return seconds
 
 
-def bench_times(spec):
-    """Runs, total and longest wall time of each bench folder under a sign-off spec folder."""
-    if not Path(spec).is_dir():
-        raise MeasureError(f"{spec} is not a folder")
+def bench_times(root):
+    """Runs, total and longest wall time of each bench under a sign-off output folder.
+
+    A run is a folder that holds run.log.cmd or run.log, and its bench is the folder above it,
+    so the runs of planted faults count under their own bench too.
+    """
+    root = Path(root)
+    if not root.is_dir():
+        raise MeasureError(f"{root} is not a folder")
     benches = {}
-    for bench in sorted(path for path in Path(spec).iterdir() if path.is_dir()):
-        runs = [run_seconds(run) for run in sorted(bench.iterdir()) if run.is_dir()]
-        if not runs:
-            raise MeasureError(f"{bench}: no run folders")
-        benches[bench.name] = (len(runs), sum(runs), max(runs))
+    runs = {path.parent for name in ("run.log.cmd", "run.log") for path in root.rglob(name)}
+    for run in sorted(runs):
+        benches.setdefault(run.parent.name, []).append(run_seconds(run))
     if not benches:
-        raise MeasureError(f"{spec}: no bench folders")
-    return benches
+        raise MeasureError(f"{root}: no run folders")
+    return {name: (len(runs), sum(runs), max(runs)) for name, runs in benches.items()}
 
 
 def main(argv=None):
     folders = sys.argv[1:] if argv is None else argv
     if not folders:
-        print("walltime: give the spec folders of sign-off runs", file=sys.stderr)
+        print("walltime: give the output folders of sign-off runs", file=sys.stderr)
         return 1
 
     def report():
-        for spec in folders:
-            print(f"bench wall time in {spec}")
-            for name, (count, total, longest) in bench_times(spec).items():
-                print(f"  {name:16s} {count:3d} runs  {total:8.0f} s in all  {longest:6.0f} s longest")
+        total = 0.0
+        print("ngspice run time per bench; each run is one single-threaded ngspice, and signoff runs no more at once than there are cores")
+        for root in folders:
+            for name, (count, seconds, longest) in bench_times(root).items():
+                print(f"  {root:28s} {name:16s} {count:3d} runs  {seconds:8.0f} s in all  {longest:6.0f} s longest")
+                total += seconds
+        print(f"ngspice run time in all: {total:.0f} s")
 
     return exit_status("walltime", report)
 

@@ -46,6 +46,15 @@ def test_reversed_stamps_fail(tmp_path):
         bench_times(tmp_path)
 
 
+def test_fault_runs_count_under_their_bench(tmp_path, capsys):
+    make_run(tmp_path / "spec" / "tail_injection" / "tt", 1000, 100)
+    make_run(tmp_path / "faults" / "wrong_tails" / "spec" / "tail_injection" / "tt", 3000, 40)
+    make_run(tmp_path / "spec" / "loop" / "tt", 1000, 5)
+    assert bench_times(tmp_path)["tail_injection"] == (2, 140, 100)
+    assert main([str(tmp_path)]) == 0
+    assert "ngspice run time in all: 145 s" in capsys.readouterr().out
+
+
 def test_empty_folders_fail(tmp_path, capsys):
     (tmp_path / "step").mkdir()
     assert main([str(tmp_path)]) == 1
