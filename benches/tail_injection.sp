@@ -1,4 +1,4 @@
-tail_injection: the detector with and without its injection capacitors at -42 dBm
+tail_injection: the detector with and without its injection capacitors at -42 dBm, each against a probe current out of A
 .include $ROOT/spice/envelope_detector.spice
 .include $ROOT/benches/stimulus.spice
 * Gear with a tight reltol: trapezoidal integration drifts the megohm bias and load nodes at 3.3 GHz.
@@ -12,7 +12,7 @@ xiref_with iref_with vdd iref_source scale={iref_scale}
 xiref_without iref_without vdd iref_source scale={iref_scale}
 
 * TWO 50 OHM SOURCES
-venv env 0 pwl(0 0 100n 0 120n 1)
+venv env 0 pwl(0 0 20n 0 40n 1)
 xgen_with emf_with env 0 rf_generator fin={fin} pin=-42
 vac_with emf_with emf_ac_with dc 0 ac 1
 rsource_with emf_ac_with rfin_with 50
@@ -31,19 +31,44 @@ xwithout rfin_without out_without out_without vref_without inp_without inn_witho
 cadc_without out_without 0 2p
 cnext_without vref_without 0 20f
 
+* CALIBRATION PROBES OUT OF A
+* Off in the RF run. Each draws 20 nA, about the rectified current at -42 dBm, in the same direction.
+iprobe_with xwith.xbody.a 0 pwl(0 0 1 0)
+iprobe_without xwithout.a 0 pwl(0 0 1 0)
+
 .control
-save v(out_with) v(out_without) v(xwith.inp) v(xwith.inn) v(inp_without) v(inn_without)
+save v(out_with) v(vref_with) v(xwith.xbody.a) v(xwith.xbody.b) v(xwith.inp) v(xwith.inn)
+save v(out_without) v(vref_without) v(xwithout.a) v(xwithout.b) v(inp_without) v(inn_without)
 set wr_singlescale
 set wr_vecnames
-tran 15p 5u 0 15p
-wrdata tran_with.txt v(out_with) v(xwith.inp) v(xwith.inn)
-wrdata tran_without.txt v(out_without) v(inp_without) v(inn_without)
+
+* RF RUN
+* Only until the read window at 0.5 to 0.6 us: the chain from A on is linear, so the probe
+* run below carries the response to its settled output.
+tran 15p 0.6u 0 15p
+wrdata rf_with.txt v(xwith.xbody.a) v(xwith.xbody.b) v(xwith.inp) v(xwith.inn)
+wrdata rf_without.txt v(xwithout.a) v(xwithout.b) v(inp_without) v(inn_without)
+destroy all
+
+* PROBE RUN WITHOUT RF
+alter @venv[pwl] = [ 0 0 1 0 ]
+alter @iprobe_with[pwl] = [ 0 0 20n 0 40n 20n ]
+alter @iprobe_without[pwl] = [ 0 0 20n 0 40n 20n ]
+tran 10n 8u 0 10n
+wrdata probe_with.txt v(out_with) v(vref_with) v(xwith.xbody.a) v(xwith.xbody.b)
+wrdata probe_without.txt v(out_without) v(vref_without) v(xwithout.a) v(xwithout.b)
 delete all
+destroy all
+
+* OUTPUT NOISE
+alter @iprobe_with[pwl] = [ 0 0 1 0 ]
+alter @iprobe_without[pwl] = [ 0 0 1 0 ]
 noise v(out_with) vac_with dec 20 100 10meg
 setplot previous
 wrdata noise_with.txt onoise_spectrum
 noise v(out_without) vac_without dec 20 100 10meg
 setplot previous
 wrdata noise_without.txt onoise_spectrum
+rusage time
 .endc
 .end

@@ -8,7 +8,7 @@ from . import MeasureError, exit_status
 from .envelope import burst_edges, ook_steps, output_offset, step_levels
 from .loop import phase_margin, tian_loop_gain
 from .noise import BAND, integrated_noise
-from .sensitivity import detuning_db, sensitivity_dbm, snr_db
+from .sensitivity import detuning_db, probe_scaled_step, sensitivity_dbm, snr_db
 from .waveform import tone_amplitude
 from .wrdata import read_complex, read_real
 
@@ -16,6 +16,9 @@ OUT = "v(out)"
 VBASE = "v(vbase)"
 INP = "v(inp)"
 INN = "v(inn)"
+VREF = "v(vref)"
+NODE_A = "v(xdut.xbody.a)"
+NODE_B = "v(xdut.xbody.b)"
 NOISE = "onoise_spectrum"
 LOOP_VECTORS = ("v1", "i1", "v2", "i2")
 
@@ -123,6 +126,61 @@ def tail_injection(args):
     report("detuning_db", detuning)
 
 
+def probe_estimate(args, rf_file, probe_file, nodes):
+    out, vref, a, b = nodes
+    rf = read_real(run_dir() / rf_file, (a, b))
+    probe = read_real(run_dir() / probe_file, (out, vref, a, b))
+    return probe_scaled_step(
+        (rf["time"], rf[a] - rf[b]),
+        (probe["time"], probe[a] - probe[b], probe[out] - probe[vref]),
+        args.on, args.read_from, args.read_to, args.settle_width,
+    )
+
+
+def estimate_text(args):
+    return (f"estimate: change of A - B from {args.read_from * 1e6:g} to {args.read_to * 1e6:g} us of a {args.pin:g} dBm RF run, "
+            f"over the change of a probe current's own in a run without RF, times that probe's settled out - vref; "
+            f"scaled as square law to 10 dB SNR over {BAND[0]:g} Hz to {BAND[1]:g} Hz")
+
+
+def probe_sensitivity(args):
+    estimate = probe_estimate(args, args.rf, args.probe, (args.out, args.vref, args.a, args.b))
+    rms = noise_rms(args.noise)
+    report("rectified_mv", estimate.rectified * 1e3)
+    report("probe_mv", estimate.probe * 1e3)
+    report("probe_out_mv", estimate.probe_output * 1e3)
+    report("step_mv", estimate.step * 1e3)
+    report("noise_uv", rms * 1e6)
+    print(estimate_text(args))
+    report("sensitivity_dbm", sensitivity_dbm(args.pin, estimate.step, rms))
+
+
+def probe_tail_injection(args):
+    results = {}
+    for case in ("with", "without"):
+        nodes = tuple(getattr(args, f"{node}_{case}") for node in ("out", "vref", "a", "b"))
+        rf_file = getattr(args, f"rf_{case}")
+        estimate = probe_estimate(args, rf_file, getattr(args, f"probe_{case}"), nodes)
+        rms = noise_rms(getattr(args, f"noise_{case}"))
+        inp, inn = getattr(args, f"inp_{case}"), getattr(args, f"inn_{case}")
+        table = read_real(run_dir() / rf_file, (inp, inn))
+        drive = tone_amplitude(table["time"], table[inp] - table[inn], args.fin, args.drive_from, args.drive_to, f"drive {case}")
+        results[case] = (estimate, rms, sensitivity_dbm(args.pin, estimate.step, rms), drive)
+
+    print(estimate_text(args) + ", with and without injection")
+    for case in ("with", "without"):
+        estimate, rms, power, drive = results[case]
+        report(f"rectified_mv_{case}", estimate.rectified * 1e3)
+        report(f"probe_mv_{case}", estimate.probe * 1e3)
+        report(f"probe_out_mv_{case}", estimate.probe_output * 1e3)
+        report(f"step_mv_{case}", estimate.step * 1e3)
+        report(f"noise_uv_{case}", rms * 1e6)
+        report(f"sensitivity_dbm_{case}", power)
+        report(f"drive_mv_{case}", drive * 1e3)
+    report("gain_db", results["without"][2] - results["with"][2])
+    report("detuning_db", detuning_db(results["with"][3], results["without"][3]))
+
+
 def offset(args):
     vdd = supply()
     t, table = read_out(args.tran, (args.vbase,))
@@ -169,13 +227,40 @@ def parser():
     command.add_argument("--tran", default="tran.txt")
     command.add_argument("--noise", default="noise.txt")
 
-    command = bench("sensitivity", sensitivity, "input power for 10 dB output SNR")
+    def probe_timing(command):
+        command.add_argument("--on", type=float, required=True, help="start of the RF and of the probe current, s")
+        command.add_argument("--read-from", type=float, required=True, help="start of the read window, s")
+        command.add_argument("--read-to", type=float, required=True, help="end of the read window, s")
+        command.add_argument("--settle-width", type=float, required=True, help="window of the probe's settled output at the end of its run, s")
+        command.add_argument("--pin", type=float, required=True, help="input power of the RF run, dBm")
+
+    command = bench("probe_sensitivity", probe_sensitivity, "input power for 10 dB output SNR, from a short RF run and a probe current")
+    probe_timing(command)
+    command.add_argument("--rf", default="rf.txt")
+    command.add_argument("--probe", default="probe.txt")
+    command.add_argument("--noise", default="noise.txt")
+    for node, default in (("out", OUT), ("vref", VREF), ("a", NODE_A), ("b", NODE_B)):
+        command.add_argument(f"--{node}", default=default, help=f"column of {node}")
+
+    command = bench("probe_tail_injection", probe_tail_injection, "sensitivity gain from tail injection, from short RF runs and probe currents")
+    probe_timing(command)
+    command.add_argument("--fin", type=float, required=True, help="carrier frequency, Hz")
+    command.add_argument("--drive-from", type=float, required=True, help="start of the gate drive window, s")
+    command.add_argument("--drive-to", type=float, required=True, help="end of the gate drive window, s")
+    for case in ("with", "without"):
+        command.add_argument(f"--rf-{case}", default=f"rf_{case}.txt")
+        command.add_argument(f"--probe-{case}", default=f"probe_{case}.txt")
+        command.add_argument(f"--noise-{case}", default=f"noise_{case}.txt")
+        for node, default in (("out", OUT), ("vref", VREF), ("a", NODE_A), ("b", NODE_B), ("inp", INP), ("inn", INN)):
+            command.add_argument(f"--{node}-{case}", default=default, help=f"column of {node}")
+
+    command = bench("sensitivity", sensitivity, "input power for 10 dB output SNR, from a settled RF run")
     burst_timing(command, False)
     command.add_argument("--pin", type=float, required=True, help="input power of the burst, dBm")
     command.add_argument("--tran", default="tran.txt")
     command.add_argument("--noise", default="noise.txt")
 
-    command = bench("tail_injection", tail_injection, "sensitivity gain from tail injection")
+    command = bench("tail_injection", tail_injection, "sensitivity gain from tail injection, from settled RF runs")
     burst_timing(command, False)
     command.add_argument("--pin", type=float, required=True, help="input power of the burst, dBm")
     command.add_argument("--fin", type=float, required=True, help="carrier frequency, Hz")

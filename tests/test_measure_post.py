@@ -59,6 +59,40 @@ def injection_tran(path, step, drive):
     write_table(path, "time", t, {"v(out)": out, "v(inp)": 0.6 + carrier, "v(inn)": 0.6 - carrier})
 
 
+PROBE_ON = 20e-9
+PROBE_OUTPUT = 60e-3  # settled out - vref under the probe
+
+
+def probe_chain(t, share, tau_out):
+    """A, B, out and vref of a linear chain for a current step at PROBE_ON, share of the probe's.
+
+    Every node also carries the same slow common move, which A - B and out - vref must cancel.
+    """
+    late = np.clip(t - PROBE_ON, 0, None)
+    common = 4e-3 * late / 1e-6
+    a = 0.9 + 12e-3 * share * (1 - np.exp(-late / 150e-9)) + common
+    out = 0.45 + PROBE_OUTPUT * share * (1 - np.exp(-late / tau_out)) + common
+    return {"v(a)": a, "v(b)": 0.9 + common, "v(out)": out, "v(vref)": 0.45 + common}
+
+
+def rf_run(path, share, drive):
+    t = np.arange(0, 0.6e-6 + 1e-12, 1e-9)
+    carrier = 0.5 * drive * np.sin(2 * np.pi * CARRIER * t)
+    columns = probe_chain(t, share, 0.6e-6)
+    columns.update({"v(inp)": 0.6 + carrier, "v(inn)": 0.6 - carrier})
+    write_table(path, "time", t, columns)
+
+
+def probe_run(path):
+    t = np.arange(0, 8e-6 + 1e-12, 10e-9)
+    write_table(path, "time", t, probe_chain(t, 1.0, 0.8e-6))
+
+
+PROBE_TIMING = ["--on", "20e-9", "--read-from", "0.5e-6", "--read-to", "0.6e-6", "--settle-width", "0.2e-6", "--pin", "-42"]
+PROBE_NODES = ["--a", "v(a)", "--b", "v(b)"]
+PROBE_CASE_NODES = [f"--{node}-{case}" + "=v(" + node + ")" for case in ("with", "without") for node in ("a", "b")]
+
+
 def offset_tran(path):
     t = np.linspace(0, 10e-6, 201)
     write_table(path, "time", t, {"v(out)": np.full_like(t, 0.403), "v(vbase)": np.full_like(t, 0.4)})
@@ -101,6 +135,21 @@ BENCHES = {
         {
             "tran_with.txt": lambda path: injection_tran(path, 2e-3, 0.02),
             "tran_without.txt": lambda path: injection_tran(path, 1e-3, 0.01),
+            "noise_with.txt": flat_noise,
+            "noise_without.txt": flat_noise,
+        },
+    ),
+    "probe_sensitivity": (
+        PROBE_TIMING + PROBE_NODES,
+        {"rf.txt": lambda path: rf_run(path, 1.5, 0.01), "probe.txt": probe_run, "noise.txt": flat_noise},
+    ),
+    "probe_tail_injection": (
+        PROBE_TIMING + PROBE_CASE_NODES + ["--fin", "100e6", "--drive-from", "0.5e-6", "--drive-to", "0.6e-6"],
+        {
+            "rf_with.txt": lambda path: rf_run(path, 3.0, 0.02),
+            "rf_without.txt": lambda path: rf_run(path, 1.5, 0.01),
+            "probe_with.txt": probe_run,
+            "probe_without.txt": probe_run,
             "noise_with.txt": flat_noise,
             "noise_without.txt": flat_noise,
         },
@@ -188,6 +237,46 @@ def test_tail_injection_hurts(run_folder, capsys):
     assert code == 0
     assert figures["gain_db"] == pytest.approx(-10 * math.log10(2), abs=1e-3)
     assert figures["detuning_db"] == pytest.approx(-20 * math.log10(2), abs=1e-2)
+
+
+def test_probe_sensitivity(run_folder, capsys):
+    code, figures, captured = post(run_folder, "probe_sensitivity", capsys=capsys)
+    assert code == 0
+    assert figures["rectified_mv"] / figures["probe_mv"] == pytest.approx(1.5, rel=1e-4)
+    assert figures["probe_out_mv"] == pytest.approx(PROBE_OUTPUT * 1e3, rel=1e-4)
+    assert figures["step_mv"] == pytest.approx(1.5 * PROBE_OUTPUT * 1e3, rel=1e-4)
+    assert figures["sensitivity_dbm"] == pytest.approx(-42 + 10 * math.log10(math.sqrt(10) * NOISE_RMS / (1.5 * PROBE_OUTPUT)), abs=1e-3)
+    lines = captured.out.splitlines()
+    before = lines[[line.startswith("sensitivity_dbm") for line in lines].index(True) - 1]
+    assert before.startswith("estimate: ") and " = " not in before
+
+
+def test_probe_sensitivity_swapped_sign(run_folder, capsys):
+    rf_run(run_folder / "rf.txt", -1.5, 0.01)
+    code, figures, captured = post(run_folder, "probe_sensitivity", capsys=capsys)
+    assert code == 1 and not figures and "against" in captured.err
+
+
+def test_probe_sensitivity_reads_a_minus_b(run_folder, capsys):
+    post(run_folder, "probe_sensitivity", capsys=capsys)
+    swapped = ["--a", "v(b)", "--b", "v(a)"]
+    code, figures, captured = post(run_folder, "probe_sensitivity", PROBE_TIMING + swapped, capsys=capsys)
+    assert code == 0 and figures["step_mv"] == pytest.approx(1.5 * PROBE_OUTPUT * 1e3, rel=1e-4)
+    code, figures, captured = post(run_folder, "probe_sensitivity", PROBE_TIMING + ["--a", "v(a)", "--b", "v(out)"], capsys=capsys)
+    assert code == 0 and figures["step_mv"] != pytest.approx(1.5 * PROBE_OUTPUT * 1e3, rel=1e-2)
+
+
+@pytest.mark.parametrize("shares, gain", [((3.0, 1.5), 10 * math.log10(2)), ((1.5, 3.0), -10 * math.log10(2))])
+def test_probe_tail_injection(run_folder, capsys, shares, gain):
+    drives = {3.0: 0.02, 1.5: 0.01}
+    for case, share in zip(("with", "without"), shares):
+        rf_run(run_folder / f"rf_{case}.txt", share, drives[share])
+    code, figures, _ = post(run_folder, "probe_tail_injection", capsys=capsys)
+    assert code == 0
+    assert figures["step_mv_with"] == pytest.approx(shares[0] * PROBE_OUTPUT * 1e3, rel=1e-4)
+    assert figures["step_mv_without"] == pytest.approx(shares[1] * PROBE_OUTPUT * 1e3, rel=1e-4)
+    assert figures["gain_db"] == pytest.approx(gain, abs=1e-3)
+    assert figures["detuning_db"] == pytest.approx(2 * gain, abs=1e-2)
 
 
 def test_offset(run_folder, capsys):
