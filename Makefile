@@ -162,3 +162,42 @@ layout: build/layout/difference_network.gds
 
 difference-network-png: build/layout/difference_network.gds
 	klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=doc/difference_network_layout.png -rd window=-3.5,-11.5,30.5,10
+
+# AGREEMENT OF THE SHORT SENSITIVITY BENCHES
+# Short and long runs at CI's setting and at reltol 1e-5, on the design and on a patched copy that
+# holds the tail injection fault, one folder each. The runs go one after another, and each
+# two-detector run at reltol 1e-5 takes about an hour.
+.PHONY: agreement
+AGREEMENT := $(CURDIR)/build/records/agreement
+AGREEMENT_COPY := build/agreement_fault
+REFERENCE_SETTING := --at tmax=15p --at rtol=1e-5
+agreement_run = signoff sim records/agreement.toml $(1) --corner $(2) --at fin=$(3) $(4) -j 1 --out $(AGREEMENT)/$(5)
+agreement: netlist layout build/python.stamp
+	$(call agreement_run,sensitivity_probe_setting,tt,3.3g,,sens_short_ci_tt)
+	$(call agreement_run,sensitivity_probe_setting,ss_cold,3.9g,,sens_short_ci_ss_cold)
+	$(call agreement_run,sensitivity_probe_setting,tt,3.3g,$(REFERENCE_SETTING),sens_short_ref_tt)
+	$(call agreement_run,sensitivity_probe_setting,ss_cold,3.9g,$(REFERENCE_SETTING),sens_short_ref_ss_cold)
+	$(call agreement_run,sensitivity_setting,tt,3.3g,,sens_long_ci_tt)
+	$(call agreement_run,sensitivity_setting,ss_cold,3.9g,,sens_long_ci_ss_cold)
+	$(call agreement_run,sensitivity_setting,tt,3.3g,$(REFERENCE_SETTING),sens_long_ref_tt)
+	$(call agreement_run,sensitivity_setting,ss_cold,3.9g,$(REFERENCE_SETTING),sens_long_ref_ss_cold)
+	$(call agreement_run,tail_injection_probe_setting,tt,3.3g,,tail_short_ci_tt)
+	$(call agreement_run,tail_injection_probe_setting,tt,3.3g,$(REFERENCE_SETTING),tail_short_ref_tt)
+	$(call agreement_run,tail_injection_setting,tt,3.3g,,tail_long_ci_tt)
+	$(call agreement_run,tail_injection_setting,tt,3.3g,$(REFERENCE_SETTING),tail_long_ref_tt)
+	rm -rf $(AGREEMENT_COPY) && mkdir -p $(AGREEMENT_COPY)/build
+	git archive HEAD | tar -x -C $(AGREEMENT_COPY)
+	cp -a build/layout build/models $(AGREEMENT_COPY)/build/
+	cd $(AGREEMENT_COPY) && patch -p1 < tests/faults/injection_to_wrong_tails.patch && $(MAKE) -B netlist
+	cd $(AGREEMENT_COPY) && $(call agreement_run,tail_injection_probe_setting,tt,3.3g,,fault_tail_short_ci_tt)
+	cd $(AGREEMENT_COPY) && $(call agreement_run,tail_injection_probe_setting,tt,3.3g,$(REFERENCE_SETTING),fault_tail_short_ref_tt)
+	cd $(AGREEMENT_COPY) && $(call agreement_run,tail_injection_setting,tt,3.3g,,fault_tail_long_ci_tt)
+	cd $(AGREEMENT_COPY) && $(call agreement_run,tail_injection_setting,tt,3.3g,$(REFERENCE_SETTING),fault_tail_long_ref_tt)
+	$(PYTHON) -m measure.record_table records/agreement.toml \
+		$(foreach run,sens_short_ci_tt sens_short_ci_ss_cold sens_long_ci_tt sens_long_ci_ss_cold tail_short_ci_tt tail_long_ci_tt,ci=$(AGREEMENT)/$(run)) \
+		$(foreach run,sens_short_ref_tt sens_short_ref_ss_cold sens_long_ref_tt sens_long_ref_ss_cold tail_short_ref_tt tail_long_ref_tt,reference=$(AGREEMENT)/$(run)) \
+		$(foreach run,fault_tail_short_ci_tt fault_tail_long_ci_tt,fault_ci=$(AGREEMENT)/$(run)) \
+		$(foreach run,fault_tail_short_ref_tt fault_tail_long_ref_tt,fault_reference=$(AGREEMENT)/$(run)) \
+		--drop tmax,rtol --difference ci:reference --difference fault_ci:fault_reference \
+		--title "Agreement of the short sensitivity benches" --intro records/intro/agreement.rst \
+		--command "make agreement" --output doc/records/agreement.rst

@@ -1,0 +1,80 @@
+tail_injection_probe_setting: the tail injection bench under a chosen transient setting for its RF run
+.include $ROOT/spice/envelope_detector.spice
+.include $ROOT/benches/stimulus.spice
+* CI's own setting by default (Gear, 15 ps, reltol 1e-4). The maximum step and reltol (rtol) of
+* the RF run are parameters. The probe run and the noise keep reltol 1e-4.
+.option method=gear reltol=1e-4
+.option sparse
+.param tmax=15p rtol=1e-4
+.csparam tmax={tmax}
+.csparam rtol={rtol}
+
+* SUPPLY AND REFERENCES
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 1
+xiref_with iref_with vdd iref_source scale={iref_scale}
+xiref_without iref_without vdd iref_source scale={iref_scale}
+
+* TWO 50 OHM SOURCES
+venv env 0 pwl(0 0 20n 0 40n 1)
+xgen_with emf_with env 0 rf_generator fin={fin} pin=-42
+vac_with emf_with emf_ac_with dc 0 ac 1
+rsource_with emf_ac_with rfin_with 50
+crouting_with rfin_with 0 50f
+xgen_without emf_without env 0 rf_generator fin={fin} pin=-42
+vac_without emf_without emf_ac_without dc 0 ac 1
+rsource_without emf_ac_without rfin_without 50
+crouting_without rfin_without 0 50f
+
+* DETECTORS
+xwith rfin_with out_with vref_with iref_with vdd 0 envelope_detector
+cadc_with out_with 0 2p
+cnext_with vref_with 0 20f
+* tail_inject left out, so the tail gates see only their bias feed
+xwithout rfin_without out_without out_without vref_without inp_without inn_without tga_without tgb_without iref_without vdd 0 detector_body
+cadc_without out_without 0 2p
+cnext_without vref_without 0 20f
+
+* CALIBRATION PROBES OUT OF A
+* Off in the RF run. Each draws 20 nA, about the rectified current at -42 dBm, in the same direction.
+iprobe_with xwith.xbody.a 0 pwl(0 0 1 0)
+iprobe_without xwithout.a 0 pwl(0 0 1 0)
+
+.control
+save v(out_with) v(vref_with) v(xwith.xbody.a) v(xwith.xbody.b) v(xwith.inp) v(xwith.inn)
+save v(out_without) v(vref_without) v(xwithout.a) v(xwithout.b) v(inp_without) v(inn_without)
+set wr_singlescale
+set wr_vecnames
+
+* RF RUN
+* Only until the read window at 0.5 to 0.6 us: the chain from A on is linear, so the probe
+* run below carries the response to its settled output.
+option reltol=$&rtol
+tran $&tmax 0.6u 0 $&tmax
+wrdata rf_with.txt v(xwith.xbody.a) v(xwith.xbody.b) v(xwith.inp) v(xwith.inn)
+wrdata rf_without.txt v(xwithout.a) v(xwithout.b) v(inp_without) v(inn_without)
+destroy all
+
+* PROBE RUN WITHOUT RF
+option reltol=1e-4
+alter @venv[pwl] = [ 0 0 1 0 ]
+alter @iprobe_with[pwl] = [ 0 0 20n 0 40n 20n ]
+alter @iprobe_without[pwl] = [ 0 0 20n 0 40n 20n ]
+tran 10n 8u 0 10n
+wrdata probe_with.txt v(out_with) v(vref_with) v(xwith.xbody.a) v(xwith.xbody.b)
+wrdata probe_without.txt v(out_without) v(vref_without) v(xwithout.a) v(xwithout.b)
+delete all
+destroy all
+
+* OUTPUT NOISE
+alter @iprobe_with[pwl] = [ 0 0 1 0 ]
+alter @iprobe_without[pwl] = [ 0 0 1 0 ]
+noise v(out_with) vac_with dec 20 100 10meg
+setplot previous
+wrdata noise_with.txt onoise_spectrum
+noise v(out_without) vac_without dec 20 100 10meg
+setplot previous
+wrdata noise_without.txt onoise_spectrum
+rusage time
+.endc
+.end
