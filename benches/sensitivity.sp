@@ -1,8 +1,8 @@
 sensitivity: -42 dBm rectified signal of the whole detector against a probe current out of A, and its output noise
 .include $ROOT/spice/envelope_detector.spice
 .include $ROOT/benches/stimulus.spice
-* Gear with a tight reltol: trapezoidal integration drifts the megohm bias and load nodes at 3.3 GHz.
-.option method=gear reltol=1e-4
+* Gear with reltol 1e-5: at 1e-4 the short RF run reads A - B up to 10% high at ss_cold.
+.option method=gear reltol=1e-5
 .option sparse
 
 * SUPPLY AND REFERENCE
@@ -32,9 +32,9 @@ set wr_singlescale
 set wr_vecnames
 
 * RF RUN
-* Only until the read window at 0.5 to 0.6 us: the chain from A on is linear, so the probe
+* Only until the read window at 0.25 to 0.3 us: the chain from A on is linear, so the probe
 * run below carries the response to its settled output.
-tran 15p 0.6u 0 15p
+tran 15p 0.3u 0 15p
 wrdata rf.txt v(xdut.xbody.a) v(xdut.xbody.b)
 destroy all
 

@@ -1,8 +1,8 @@
-sensitivity_probe_setting: the sensitivity bench under a chosen transient setting for its RF run
+sensitivity_probe_setting: the sensitivity bench under a chosen transient setting
 .include $ROOT/spice/envelope_detector.spice
 .include $ROOT/benches/stimulus.spice
-* CI's own setting by default (Gear, 15 ps, reltol 1e-4). The maximum step and reltol (rtol) of
-* the RF run are parameters. The probe run and the noise keep reltol 1e-4.
+* Gear, 15 ps and reltol 1e-4 by default, the setting of the long RF benches. The maximum step
+* of the RF run and reltol (rtol) are parameters.
 .option method=gear reltol=1e-4
 .option sparse
 .param tmax=15p rtol=1e-4
@@ -31,20 +31,19 @@ cnext vref 0 20f
 iprobe xdut.xbody.a 0 pwl(0 0 1 0)
 
 .control
+option reltol=$&rtol
 save v(out) v(vref) v(xdut.xbody.a) v(xdut.xbody.b)
 set wr_singlescale
 set wr_vecnames
 
 * RF RUN
-* Only until the read window at 0.5 to 0.6 us: the chain from A on is linear, so the probe
+* Only until the read window at 0.25 to 0.3 us: the chain from A on is linear, so the probe
 * run below carries the response to its settled output.
-option reltol=$&rtol
-tran $&tmax 0.6u 0 $&tmax
+tran $&tmax 0.3u 0 $&tmax
 wrdata rf.txt v(xdut.xbody.a) v(xdut.xbody.b)
 destroy all
 
 * PROBE RUN WITHOUT RF
-option reltol=1e-4
 alter @venv[pwl] = [ 0 0 1 0 ]
 alter @iprobe[pwl] = [ 0 0 20n 0 40n 20n ]
 tran 10n 8u 0 10n

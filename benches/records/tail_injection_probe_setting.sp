@@ -1,8 +1,8 @@
-tail_injection_probe_setting: the tail injection bench under a chosen transient setting for its RF run
+tail_injection_probe_setting: the tail injection bench under a chosen transient setting
 .include $ROOT/spice/envelope_detector.spice
 .include $ROOT/benches/stimulus.spice
-* CI's own setting by default (Gear, 15 ps, reltol 1e-4). The maximum step and reltol (rtol) of
-* the RF run are parameters. The probe run and the noise keep reltol 1e-4.
+* Gear, 15 ps and reltol 1e-4 by default, the setting of the long RF benches. The maximum step
+* of the RF run and reltol (rtol) are parameters.
 .option method=gear reltol=1e-4
 .option sparse
 .param tmax=15p rtol=1e-4
@@ -41,22 +41,21 @@ iprobe_with xwith.xbody.a 0 pwl(0 0 1 0)
 iprobe_without xwithout.a 0 pwl(0 0 1 0)
 
 .control
+option reltol=$&rtol
 save v(out_with) v(vref_with) v(xwith.xbody.a) v(xwith.xbody.b) v(xwith.inp) v(xwith.inn)
 save v(out_without) v(vref_without) v(xwithout.a) v(xwithout.b) v(inp_without) v(inn_without)
 set wr_singlescale
 set wr_vecnames
 
 * RF RUN
-* Only until the read window at 0.5 to 0.6 us: the chain from A on is linear, so the probe
+* Only until the read window at 0.25 to 0.3 us: the chain from A on is linear, so the probe
 * run below carries the response to its settled output.
-option reltol=$&rtol
-tran $&tmax 0.6u 0 $&tmax
+tran $&tmax 0.3u 0 $&tmax
 wrdata rf_with.txt v(xwith.xbody.a) v(xwith.xbody.b) v(xwith.inp) v(xwith.inn)
 wrdata rf_without.txt v(xwithout.a) v(xwithout.b) v(inp_without) v(inn_without)
 destroy all
 
 * PROBE RUN WITHOUT RF
-option reltol=1e-4
 alter @venv[pwl] = [ 0 0 1 0 ]
 alter @iprobe_with[pwl] = [ 0 0 20n 0 40n 20n ]
 alter @iprobe_without[pwl] = [ 0 0 20n 0 40n 20n ]
