@@ -32,9 +32,9 @@ set wr_singlescale
 set wr_vecnames
 
 * RF RUN
-* Only until the read window at 0.25 to 0.3 us: the chain from A on is linear, so the probe
+* Only until the read window at 0.2 to 0.25 us: the chain from A on is linear, so the probe
 * run below carries the response to its settled output.
-tran 15p 0.3u 0 15p
+tran 15p 0.25u 0 15p
 wrdata rf.txt v(xdut.xbody.a) v(xdut.xbody.b)
 destroy all
 
