@@ -164,9 +164,10 @@ difference-network-png: build/layout/difference_network.gds
 	klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=doc/difference_network_layout.png -rd window=-3.5,-11.5,30.5,10
 
 # AGREEMENT OF THE SHORT SENSITIVITY BENCHES
-# Short and long runs at CI's setting and at reltol 1e-5, on the design and on a patched copy that
-# holds the tail injection fault, one folder each. The runs go one after another, and each
-# two-detector run at reltol 1e-5 takes about an hour.
+# Short and long runs at the long benches' setting (reltol 1e-4) and at reltol 1e-5, on the design
+# and on a patched copy that holds the tail injection fault, one folder each, and the short
+# sensitivity at tt under finer settings. The runs go one after another, and each two-detector
+# run at reltol 1e-5 takes about an hour.
 .PHONY: agreement
 AGREEMENT := $(CURDIR)/build/records/agreement
 AGREEMENT_COPY := build/agreement_fault
@@ -181,6 +182,12 @@ agreement: netlist layout build/python.stamp
 	$(call agreement_run,sensitivity_setting,ss_cold,3.9g,,sens_long_ci_ss_cold)
 	$(call agreement_run,sensitivity_setting,tt,3.3g,$(REFERENCE_SETTING),sens_long_ref_tt)
 	$(call agreement_run,sensitivity_setting,ss_cold,3.9g,$(REFERENCE_SETTING),sens_long_ref_ss_cold)
+	$(call agreement_run,sensitivity_probe_setting,ff_hot,2.7g,$(REFERENCE_SETTING),sens_short_ref_ff_hot)
+	$(call agreement_run,sensitivity_setting,ff_hot,2.7g,$(REFERENCE_SETTING),sens_long_ref_ff_hot)
+	$(call agreement_run,sensitivity_probe_setting,tt,3.3g,--at tmax=5p --at rtol=1e-5,check_sens_short_1e-5_5p_tt)
+	$(call agreement_run,sensitivity_probe_setting,tt,3.3g,--at tmax=2p --at rtol=1e-5,check_sens_short_1e-5_2p_tt)
+	$(call agreement_run,sensitivity_probe_setting,tt,3.3g,--at tmax=15p --at rtol=1e-6,check_sens_short_1e-6_15p_tt)
+	$(call agreement_run,sensitivity_probe_setting,tt,3.3g,--at tmax=2p --at rtol=1e-6,check_sens_short_1e-6_2p_tt)
 	$(call agreement_run,tail_injection_probe_setting,tt,3.3g,,tail_short_ci_tt)
 	$(call agreement_run,tail_injection_probe_setting,tt,3.3g,$(REFERENCE_SETTING),tail_short_ref_tt)
 	$(call agreement_run,tail_injection_setting,tt,3.3g,,tail_long_ci_tt)
@@ -195,9 +202,12 @@ agreement: netlist layout build/python.stamp
 	cd $(AGREEMENT_COPY) && $(call agreement_run,tail_injection_setting,tt,3.3g,$(REFERENCE_SETTING),fault_tail_long_ref_tt)
 	$(PYTHON) -m measure.record_table records/agreement.toml \
 		$(foreach run,sens_short_ci_tt sens_short_ci_ss_cold sens_long_ci_tt sens_long_ci_ss_cold tail_short_ci_tt tail_long_ci_tt,ci=$(AGREEMENT)/$(run)) \
-		$(foreach run,sens_short_ref_tt sens_short_ref_ss_cold sens_long_ref_tt sens_long_ref_ss_cold tail_short_ref_tt tail_long_ref_tt,reference=$(AGREEMENT)/$(run)) \
+		$(foreach run,sens_short_ref_tt sens_short_ref_ss_cold sens_short_ref_ff_hot sens_long_ref_tt sens_long_ref_ss_cold sens_long_ref_ff_hot \
+			tail_short_ref_tt tail_long_ref_tt,reference=$(AGREEMENT)/$(run)) \
 		$(foreach run,fault_tail_short_ci_tt fault_tail_long_ci_tt,fault_ci=$(AGREEMENT)/$(run)) \
 		$(foreach run,fault_tail_short_ref_tt fault_tail_long_ref_tt,fault_reference=$(AGREEMENT)/$(run)) \
+		gear_5ps=$(AGREEMENT)/check_sens_short_1e-5_5p_tt gear_2ps=$(AGREEMENT)/check_sens_short_1e-5_2p_tt \
+		reltol_1e-6=$(AGREEMENT)/check_sens_short_1e-6_15p_tt gear_2ps_reltol_1e-6=$(AGREEMENT)/check_sens_short_1e-6_2p_tt \
 		--drop tmax,rtol --difference ci:reference --difference fault_ci:fault_reference \
 		--title "Agreement of the short sensitivity benches" --intro records/intro/agreement.rst \
 		--command "make agreement" --output doc/records/agreement.rst

@@ -384,3 +384,43 @@ The configuration changed under a running record
    when that tree gained a layout key for rectifier_core. The records now
    always simulate the schematic, and ``--retry`` runs the failed runs
    again, refusing a tree that is no longer at the run's commit.
+
+Short sensitivity benches
+-------------------------
+
+The sensitivity and tail injection benches read the change of A - B in a short RF run and
+scale it by a probe current out of A in a run without RF. The figures below are on the
+extracted core, with the balun, tail_inject and bias from their schematics, as in CI.
+
+The short RF run at reltol 1e-4
+   The first short benches ran their RF transient at the long benches' setting (Gear, 15 ps,
+   reltol 1e-4). Read from 0.5 to 0.6 us, the sensitivity at ss_cold, 3.9 GHz was -46.43 dBm
+   (19.51 mV) against -46.01 dBm (17.71 mV) from the 5 us run at reltol 1e-5, and at tt,
+   3.3 GHz -52.04 dBm (66.82 mV) against -51.67 dBm (61.40 mV), 0.42 and 0.37 dB better than
+   the reference (``signoff sim signoff/detector.toml sensitivity`` on commit 99da358, and
+   ``signoff sim records/agreement.toml sensitivity_setting --at tmax=15p --at rtol=1e-5`` on
+   ec7b016). Read from 0.2 to 0.25 us, the tail injection gain was 1.90 dB against 2.78 dB
+   (``make agreement`` runs tail_short_ci_tt and tail_long_ref_tt, commit 17890a1). The
+   method itself held: the A - B of the 5 us reference runs, scaled by the same probe, gave
+   17.78 mV at 0.58 us and 17.75 mV at 4.9 us after the burst's start at ss_cold, and 61.45
+   and 61.46 mV at tt, so no slow part of the rectified current had to be carried. The error
+   is the Newton tolerance of the short run itself. The short benches now run at reltol 1e-5
+   and stop at 0.25 us, which costs less than 0.6 us at reltol 1e-4.
+
+Tail injection over its CPU budget at 0.3 us
+   With the RF run at reltol 1e-5 to 0.3 us and the read window at 0.25 to 0.3 us, the tail
+   injection bench took 209.7 s of ngspice analysis on the design and 216.0 s on the fault,
+   426 s against 400 (commit 4054e33). The 5 us reference runs scaled by the probe move by
+   less than 0.01 dB of gain between windows ending at 0.25 and 0.3 us, so the RF run now
+   stops at 0.25 us and reads from 0.2 us.
+
+The Gear 2 ps reference at -42 dBm
+   The convergence record's reference (Gear 2 ps, reltol 1e-5) reads the -42 dBm step at tt,
+   3.3 GHz as 77.85 mV. The short sensitivity bench at that setting read 78.42 mV, but
+   60.92 mV at Gear 5 ps, 61.43 mV at 15 ps, and 60.66 and 60.51 mV at 15 and 2 ps with
+   reltol 1e-6 (``signoff sim records/agreement.toml sensitivity_probe_setting --corner tt
+   --at fin=3.3g --at rtol=R --at tmax=T`` on commit 17890a1). Gear 2 ps at reltol 1e-5 is
+   therefore not converged at -42 dBm, and the correction of 1.171 taken from it reads the
+   step about 28% high. The agreement record takes Gear 15 ps at reltol 1e-5 as its
+   reference, within 1.5% of both runs at reltol 1e-6. The -35 dBm corrections of the
+   convergence record come from the same setting and should be checked at reltol 1e-6.
