@@ -1,7 +1,7 @@
 sensitivity: -42 dBm rectified signal of the whole detector against a probe current out of A, and its output noise
 .include $ROOT/spice/envelope_detector.spice
 .include $ROOT/benches/stimulus.spice
-* Gear with reltol 1e-5: at 1e-4 the short RF run reads A - B up to 10% high at ss_cold.
+* Gear with reltol 1e-5, because at 1e-4 the short RF run reads A - B up to 10% high at ss_cold.
 .option method=gear reltol=1e-5
 .option sparse
 
@@ -32,8 +32,8 @@ set wr_singlescale
 set wr_vecnames
 
 * RF RUN
-* Only until the read window at 0.2 to 0.25 us: the chain from A on is linear, so the probe
-* run below carries the response to its settled output.
+* It stops at the end of the read window (0.2 to 0.25 us). The chain from A on is linear, so
+* the probe run below carries the response to its settled output.
 tran 15p 0.25u 0 15p
 wrdata rf.txt v(xdut.xbody.a) v(xdut.xbody.b)
 destroy all

@@ -1,7 +1,7 @@
 tail_injection: the detector with and without its injection capacitors at -42 dBm, each against a probe current out of A
 .include $ROOT/spice/envelope_detector.spice
 .include $ROOT/benches/stimulus.spice
-* Gear with reltol 1e-5: at 1e-4 the short RF run reads A - B up to 10% high at ss_cold.
+* Gear with reltol 1e-5, because at 1e-4 the short RF run reads A - B up to 10% high at ss_cold.
 .option method=gear reltol=1e-5
 .option sparse
 
@@ -43,8 +43,8 @@ set wr_singlescale
 set wr_vecnames
 
 * RF RUN
-* Only until the read window at 0.2 to 0.25 us: the chain from A on is linear, so the probe
-* run below carries the response to its settled output.
+* It stops at the end of the read window (0.2 to 0.25 us). The chain from A on is linear, so
+* the probe run below carries the response to its settled output.
 tran 15p 0.25u 0 15p
 wrdata rf_with.txt v(xwith.xbody.a) v(xwith.xbody.b) v(xwith.inp) v(xwith.inn)
 wrdata rf_without.txt v(xwithout.a) v(xwithout.b) v(inp_without) v(inn_without)

@@ -138,8 +138,8 @@ def probe_estimate(args, rf_file, probe_file, nodes):
 
 
 def estimate_text(args):
-    return (f"estimate: change of A - B from {args.read_from * 1e6:g} to {args.read_to * 1e6:g} us of a {args.pin:g} dBm RF run, "
-            f"over the change of a probe current's own in a run without RF, times that probe's settled out - vref; "
+    return (f"estimate: the change of A - B from {args.read_from * 1e6:g} to {args.read_to * 1e6:g} us of a {args.pin:g} dBm RF run "
+            f"over that of a probe current in a run without RF, times the probe's settled out - vref, "
             f"scaled as square law to 10 dB SNR over {BAND[0]:g} Hz to {BAND[1]:g} Hz")
 
 

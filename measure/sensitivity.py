@@ -73,7 +73,7 @@ def settled_change(t, y, on, width, what):
     if not abs(last - previous) <= SETTLED_SHARE * abs(last):
         raise MeasureError(
             f"{what}: moved {abs(last - previous) * 1e3:.3g} mV between its last two {width:g} s windows, "
-            f"more than {SETTLED_SHARE:.0%} of its {last * 1e3:.4g} mV change; the run is too short"
+            f"more than {SETTLED_SHARE:.1%} of its {last * 1e3:.4g} mV change; the run is too short"
         )
     return last
 
@@ -81,7 +81,7 @@ def settled_change(t, y, on, width, what):
 def probe_scaled_step(rf, probe, on, read_from, read_to, settle_width):
     """Output step that the rectified current would settle to, from a short RF run.
 
-    rf holds (time, A - B) of the RF run; probe holds (time, A - B, out - vref) of the run
+    rf holds (time, A - B) of the RF run, and probe holds (time, A - B, out - vref) of the run
     with the probe current and no RF. Both start at on. The chain from A to out is linear,
     so the RF run's change of A - B over the read window, divided by the probe's over the
     same window, scales the probe's settled output.

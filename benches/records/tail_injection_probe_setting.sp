@@ -48,8 +48,8 @@ set wr_singlescale
 set wr_vecnames
 
 * RF RUN
-* Only until the read window at 0.2 to 0.25 us: the chain from A on is linear, so the probe
-* run below carries the response to its settled output.
+* It stops at the end of the read window (0.2 to 0.25 us). The chain from A on is linear, so
+* the probe run below carries the response to its settled output.
 tran $&tmax 0.25u 0 $&tmax
 wrdata rf_with.txt v(xwith.xbody.a) v(xwith.xbody.b) v(xwith.inp) v(xwith.inn)
 wrdata rf_without.txt v(xwithout.a) v(xwithout.b) v(inp_without) v(inn_without)
