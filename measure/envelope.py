@@ -70,17 +70,33 @@ def burst_edges(t, out, on, off, base_width=None):
     return Edges(rise_high - rise_low, fall_low - fall_high)
 
 
-def bit_levels(t, out, start, bit_time, count=4):
-    """Settled level at the end of each of count bits, in volts."""
+OOK_PATTERN = (1, 0, 1)  # bits after the idle lead
+
+
+def bit_levels(t, out, lead, bit_time, count=len(OOK_PATTERN)):
+    """Settled level at the end of the idle lead and at the end of each of count bits, in volts.
+
+    Every window is the last tenth of a bit time, the lead's included.
+    """
     if not bit_time > 0:
         raise MeasureError("ook: bit time must be positive")
-    ends = start + bit_time * np.arange(1, count + 1)
+    if not lead >= SETTLED_SHARE * bit_time:
+        raise MeasureError(f"ook: lead {lead:g} s is shorter than the settled window of a {bit_time:g} s bit")
+    ends = lead + bit_time * np.arange(count + 1)
     return np.array([window_mean(t, out, end - SETTLED_SHARE * bit_time, end, f"bit {k}") for k, end in enumerate(ends)])
 
 
-def ook_steps(t, out, start, bit_time, count=4):
-    """Absolute level changes between consecutive bit ends, in volts."""
-    return np.abs(np.diff(bit_levels(t, out, start, bit_time, count)))
+def ook_steps(t, out, lead, bit_time, pattern=OOK_PATTERN):
+    """Level change at each bit end in the direction the pattern expects, in volts.
+
+    A change against the pattern's direction comes out negative.
+    """
+    levels = bit_levels(t, out, lead, bit_time, len(pattern))
+    bits = np.array((0, *pattern))
+    expected = np.diff(bits)
+    if np.any(expected == 0):
+        raise MeasureError("ook: the pattern must change at every bit")
+    return np.diff(levels) * expected
 
 
 RAIL_MARGIN = 0.05

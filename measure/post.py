@@ -84,7 +84,7 @@ def noise(args):
 
 def ook(args):
     t, table = read_out(args.tran)
-    smallest = float(ook_steps(t, table[OUT], args.t0, args.bit).min())
+    smallest = float(ook_steps(t, table[OUT], args.lead, args.bit).min())
     rms = noise_rms(args.noise)
     report("step_mv", smallest * 1e3)
     report("noise_uv", rms * 1e6)
@@ -163,8 +163,8 @@ def parser():
     command = bench("noise", noise, "output noise from 1 kHz to 1 MHz")
     command.add_argument("--noise", default="noise.txt")
 
-    command = bench("ook", ook, "smallest step of a 0-1-0-1 pattern against the noise")
-    command.add_argument("--t0", type=float, required=True, help="start of the first bit, s")
+    command = bench("ook", ook, "smallest step of an idle lead and the bits 1-0-1 against the noise")
+    command.add_argument("--lead", type=float, required=True, help="end of the idle lead, s")
     command.add_argument("--bit", type=float, required=True, help="bit time, s")
     command.add_argument("--tran", default="tran.txt")
     command.add_argument("--noise", default="noise.txt")
