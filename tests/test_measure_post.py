@@ -91,7 +91,7 @@ BENCHES = {
     "burst": (["--on", "5e-6", "--off", "15e-6"], {"tran.txt": burst_tran}),
     "step": (["--on", "5e-6", "--off", "15e-6"], {"tran.txt": burst_tran}),
     "noise": ([], {"noise.txt": flat_noise}),
-    "ook": (["--t0", "2e-6", "--bit", "10e-6"], {"tran.txt": ook_tran, "noise.txt": flat_noise}),
+    "ook": (["--lead", "12e-6", "--bit", "10e-6"], {"tran.txt": ook_tran, "noise.txt": flat_noise}),
     "sensitivity": (
         ["--on", "2e-6", "--off", "12e-6", "--pin", "-42"],
         {"tran.txt": lambda path: injection_tran(path, 1e-3, 0.01), "noise.txt": flat_noise},
@@ -159,6 +159,13 @@ def test_ook(run_folder, capsys, levels):
     assert figures["step_mv"] == pytest.approx(30, rel=1e-4)
     assert figures["noise_uv"] == pytest.approx(NOISE_RMS * 1e6, rel=1e-5)
     assert figures["snr_db"] == pytest.approx(20 * math.log10(30e-3 / NOISE_RMS), abs=1e-3)
+
+
+def test_ook_falling_on_a_burst_fails(run_folder, capsys):
+    ook_tran(run_folder / "tran.txt", (0.44, 0.40, 0.45, 0.41))
+    code, figures, _ = post(run_folder, "ook", capsys=capsys)
+    assert code != 0
+    assert "snr_db" not in figures
 
 
 def test_sensitivity(run_folder, capsys):
