@@ -25,7 +25,9 @@ cnext vref 0 20f
 save v(out)
 set wr_singlescale
 set wr_vecnames
-tran 15p 5u 0 15p
+* The run ends once the overshoot after the edge has decayed to 2% of the step at ss_cold.
+tran 15p 3.5u 0 15p
+rusage all
 wrdata tran.txt v(out)
 .endc
 .end
