@@ -140,7 +140,7 @@ opamp-png: build/layout/opamp.gds
 RECORD_JOBS ?= $(shell nproc)
 RECORD_SIM = signoff sim -j $(RECORD_JOBS)
 RECORD_TABLE = $(PYTHON) -m measure.record_table
-RECORDS := convergence crossings supply-steps offset-seeds offset-budget inductor-srf
+RECORDS := convergence crossings supply-steps offset-seeds offset-budget inductor-srf lengths
 .PHONY: $(RECORDS) records
 records: $(RECORDS)
 $(RECORDS): netlist layout build/python.stamp
@@ -196,6 +196,15 @@ inductor-srf:
 	$(RECORD_SIM) records/records.toml sensitivity_cpar --corner tt --at fin=3.9g --at srf=1e30,$${srf}e9 --out build/records/inductor_srf/transient
 	$(RECORD_TABLE) records/records.toml value=build/records/inductor_srf/sweep value=build/records/inductor_srf/transient \
 		--title "Self-resonance of the balun's inductors" --intro records/intro/inductor_srf.rst --command "make inductor-srf" --output doc/records/inductor_srf.rst
+
+# The shortened ook, step and burst benches beside the runs of the lengths they replaced.
+LENGTHS := build/records/lengths
+lengths:
+	$(RECORD_SIM) records/lengths.toml ook_old ook --corner tt --at fin=3.3g --out $(LENGTHS)/ook_typical
+	$(RECORD_SIM) records/lengths.toml ook_old ook --corner tt,ss_cold,ff_hot --at fin=2.7g,3.9g --out $(LENGTHS)/ook_edges
+	$(RECORD_SIM) records/lengths.toml step_long step burst_long burst --corner tt,ss_cold,ff_hot --at fin=3.3g --out $(LENGTHS)/step_burst
+	$(RECORD_TABLE) records/lengths.toml value=$(LENGTHS)/ook_typical value=$(LENGTHS)/ook_edges value=$(LENGTHS)/step_burst \
+		--title "Lengths of the RF transients" --intro records/intro/lengths.rst --command "make lengths" --output doc/records/lengths.rst
 
 # RECTIFIER CORE LAYOUT
 # layout/rectifier_core.tcl places the kit's generated devices and wires them; `make layout` builds both drawn blocks.
