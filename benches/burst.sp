@@ -25,7 +25,7 @@ cnext vref 0 20f
 save v(out)
 set wr_singlescale
 set wr_vecnames
-* The fall's 10% crossing comes at most 1.35 us after the burst (ss_cold), so the run ends 2 us after it.
+* The fall's 10% crossing comes at most 1.35 us after the burst (ss_cold), so the run ends 2 us after the burst.
 tran 15p 6u 0 15p
 rusage all
 wrdata tran.txt v(out)
