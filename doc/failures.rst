@@ -384,3 +384,44 @@ The configuration changed under a running record
    when that tree gained a layout key for rectifier_core. The records now
    always simulate the schematic, and ``--retry`` runs the failed runs
    again, refusing a tree that is no longer at the run's commit.
+
+Run lengths and simulation cost
+-------------------------------
+
+Met while cutting the ook, step and burst benches to CI's CPU budget, on the
+extracted core (rectifier_core, opamp and difference_network from their
+layouts), one ngspice run a core. CPU is ngspice's ``rusage`` analysis time,
+which matched the process's CPU within 1%.
+
+Cheaper options for the extracted transients
+   A 0.5 us copy of the step bench at tt, 3.3 GHz cost 38.9 s extracted
+   against 14.3 s on the schematic, with the same 55,400 time points and
+   137,000 Newton iterations. The extracted netlist lists every finger as
+   an instance (102 MOS against 50, 727 equations against 389), so the
+   matrix load takes 2.4 times and the factorization 4.1 times as long.
+   ``.option bypass=1`` moved the output at 0.5 us by -5.4% with no fewer
+   points, and ``trtol=10`` saved 12% of the points but moved it by -4.0%.
+   Neither is kept. KLU saves only about 2% against Sparse 1.3, and a deck
+   that switches to ``option sparse`` with ``reset`` after its transient
+   still runs ``.noise`` under KLU, which refuses it. Merging parallel
+   fingers at extraction would cut the load time, and is not a setting of
+   the decks.
+
+OOK bits shorter than the overshoot
+   Every -42 dBm edge overshoots by 4.0 to 5.9%, about 2 us after the edge,
+   and is back within 2% of its settled step 2.4 us (ff_hot) to 3.1 us
+   (ss_cold) after it. The undershoot of one edge adds to the next step, so
+   bits of 2 us would read the steps up to 10.3% high at ss_cold and bits of
+   3.5 us 2.3% high, by superposition of the step response of the 16 us
+   run. The bench takes 3.7 us bits (1.3% high at ss_cold). Its 11.5 us run
+   still costs far more than the budget allows, because with the RF on the
+   step is held near a thirtieth of a carrier period, so each run costs
+   about its carrier frequency times its RF-on time. The bits can only
+   shorten once the overshoot is designed out of the chain, or the cost per
+   time point falls.
+
+Step bench read before the overshoot has decayed
+   The -35 dBm step peaks 3.1% (ff_hot) to 5.4% (ss_cold) above its
+   settled value about 2 us after the edge. A 3.0 us run reads it 3.6% high at
+   ss_cold, so the bench runs 3.5 us (1.6% high at ss_cold, 0.07% at
+   ff_hot, where the row's margin is smallest).
