@@ -391,7 +391,9 @@ Run lengths and simulation cost
 Met while cutting the ook, step and burst benches to CI's CPU budget, on the
 extracted core (rectifier_core, opamp and difference_network from their
 layouts), one ngspice run a core. CPU is ngspice's ``rusage`` analysis time,
-which matched the process's CPU within 1%.
+which matched the process's CPU within 1%. The runs are those of the lengths
+record (doc/records/lengths.rst, commits d3ad05e to 4fe8d55) and of scratch
+copies of the step bench cut to 0.5 us at tt, 3.3 GHz (commit d3ad05e).
 
 Cheaper options for the extracted transients
    A 0.5 us copy of the step bench at tt, 3.3 GHz cost 38.9 s extracted
@@ -413,8 +415,9 @@ OOK bits shorter than the overshoot
    (ss_cold) after it. The undershoot of one edge adds to the next step, so
    bits of 2 us would read the steps up to 10.3% high at ss_cold and bits of
    3.5 us 2.3% high, by superposition of the step response of the 16 us
-   run. The bench takes 3.7 us bits (1.3% high at ss_cold). Its 11.5 us run
-   still costs far more than the budget allows, because with the RF on the
+   run, and the 11.5 us runs read exactly what that predicted. The bench
+   takes 3.7 us bits (1.3% high at ss_cold). Its seven runs took 6,264
+   CPU-seconds against a budget of 3,000 (16 us runs 7,536), because with the RF on the
    step is held near a thirtieth of a carrier period, so each run costs
    about its carrier frequency times its RF-on time. The bits can only
    shorten once the overshoot is designed out of the chain, or the cost per
@@ -424,4 +427,8 @@ Step bench read before the overshoot has decayed
    The -35 dBm step peaks 3.1% (ff_hot) to 5.4% (ss_cold) above its
    settled value about 2 us after the edge. A 3.0 us run reads it 3.6% high at
    ss_cold, so the bench runs 3.5 us (1.6% high at ss_cold, 0.07% at
-   ff_hot, where the row's margin is smallest).
+   ff_hot, where the row's margin is smallest). Its three runs took 1,053
+   CPU-seconds against 1,000, and 942 at the cost per time point of the
+   5 us runs, made while the machine was less loaded. The burst bench ends
+   2 us after its burst (1,530 CPU-seconds against 1,500, or 1,395 at the
+   8 us runs' cost per point), with the same rise and fall.
