@@ -46,7 +46,7 @@ test: build/python.stamp
 OOK_RUN := build/signoff/detector.sim.ook/spec/ook/tt_fin_3.3g
 demo: build/python.stamp netlist layout
 	signoff sim signoff/detector.toml ook --corner tt --at fin=3.3g
-	$(PYTHON) -m measure.plot $(OOK_RUN)/tran.txt build/ook_tt.png --bit 4e-6 \
+	$(PYTHON) -m measure.plot $(OOK_RUN)/tran.txt build/ook_tt.png --lead 4e-7 --bit 3.7e-6 \
 		--title "-42 dBm OOK at 3.3 GHz, typical corner, extracted core"
 	@echo "plot: build/ook_tt.png"
 

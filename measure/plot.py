@@ -10,7 +10,7 @@ from . import exit_status
 from .wrdata import read_real
 
 
-def envelope_plot(tran, png, title, bit_time=None):
+def envelope_plot(tran, png, title, bit_time=None, lead=0.0):
     table = read_real(tran, ("v(out)",))
     time_us = table["time"] * 1e6
     figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
@@ -18,7 +18,7 @@ def envelope_plot(tran, png, title, bit_time=None):
 
     # bit boundaries of the keyed pattern
     if bit_time:
-        edge = bit_time * 1e6
+        edge = lead * 1e6
         while edge < time_us[-1]:
             axes.axvline(edge, color="0.8", linewidth=0.8)
             edge += bit_time * 1e6
@@ -38,8 +38,9 @@ def main(argv=None):
     command.add_argument("png")
     command.add_argument("--title", default="")
     command.add_argument("--bit", type=float, default=None, help="bit time of a keyed pattern, s")
+    command.add_argument("--lead", type=float, default=0.0, help="idle time before the first bit, s")
     args = command.parse_args(argv)
-    return exit_status("plot", lambda: envelope_plot(args.tran, args.png, args.title, args.bit))
+    return exit_status("plot", lambda: envelope_plot(args.tran, args.png, args.title, args.bit, args.lead))
 
 
 if __name__ == "__main__":
