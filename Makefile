@@ -182,6 +182,8 @@ agreement: netlist layout build/python.stamp
 	$(call agreement_run,sensitivity_setting,ss_cold,3.9g,,sens_long_ci_ss_cold)
 	$(call agreement_run,sensitivity_setting,tt,3.3g,$(REFERENCE_SETTING),sens_long_ref_tt)
 	$(call agreement_run,sensitivity_setting,ss_cold,3.9g,$(REFERENCE_SETTING),sens_long_ref_ss_cold)
+	$(call agreement_run,sensitivity_probe_setting,ff_hot,2.7g,,sens_short_ci_ff_hot)
+	$(call agreement_run,sensitivity_setting,ff_hot,2.7g,,sens_long_ci_ff_hot)
 	$(call agreement_run,sensitivity_probe_setting,ff_hot,2.7g,$(REFERENCE_SETTING),sens_short_ref_ff_hot)
 	$(call agreement_run,sensitivity_setting,ff_hot,2.7g,$(REFERENCE_SETTING),sens_long_ref_ff_hot)
 	$(call agreement_run,sensitivity_probe_setting,tt,3.3g,--at tmax=5p --at rtol=1e-5,check_sens_short_1e-5_5p_tt)
@@ -201,7 +203,8 @@ agreement: netlist layout build/python.stamp
 	cd $(AGREEMENT_COPY) && $(call agreement_run,tail_injection_setting,tt,3.3g,,fault_tail_long_ci_tt)
 	cd $(AGREEMENT_COPY) && $(call agreement_run,tail_injection_setting,tt,3.3g,$(REFERENCE_SETTING),fault_tail_long_ref_tt)
 	$(PYTHON) -m measure.record_table records/agreement.toml \
-		$(foreach run,sens_short_ci_tt sens_short_ci_ss_cold sens_long_ci_tt sens_long_ci_ss_cold tail_short_ci_tt tail_long_ci_tt,ci=$(AGREEMENT)/$(run)) \
+		$(foreach run,sens_short_ci_tt sens_short_ci_ss_cold sens_short_ci_ff_hot sens_long_ci_tt sens_long_ci_ss_cold sens_long_ci_ff_hot \
+			tail_short_ci_tt tail_long_ci_tt,ci=$(AGREEMENT)/$(run)) \
 		$(foreach run,sens_short_ref_tt sens_short_ref_ss_cold sens_short_ref_ff_hot sens_long_ref_tt sens_long_ref_ss_cold sens_long_ref_ff_hot \
 			tail_short_ref_tt tail_long_ref_tt,reference=$(AGREEMENT)/$(run)) \
 		$(foreach run,fault_tail_short_ci_tt fault_tail_long_ci_tt,fault_ci=$(AGREEMENT)/$(run)) \
