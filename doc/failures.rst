@@ -404,7 +404,7 @@ The short RF run at reltol 1e-4
    ff_hot, 2.7 GHz, the worst point at reltol 1e-5, the short run at reltol 1e-4 read
    -49.72 dBm and the 5 us run at reltol 1e-4 -49.64 dBm, against -45.38 dBm from the 5 us
    run at reltol 1e-5 (runs sens_short_ci_ff_hot, sens_long_ci_ff_hot and
-   sens_long_ref_ff_hot of ``make agreement``, commit 1f7ae6a). The method itself held: the A - B of the 5 us reference runs, scaled by the same probe, gave
+   sens_long_ref_ff_hot of ``make agreement``, commits 17890a1 to 65fdd84 with the same decks). The method itself held: the A - B of the 5 us reference runs, scaled by the same probe, gave
    17.78 mV at 0.58 us and 17.75 mV at 4.9 us after the burst's start at ss_cold, and 61.45
    and 61.46 mV at tt, so no slow part of the rectified current had to be carried. The error
    is the Newton tolerance of the short run itself. The short benches now run at reltol 1e-5
