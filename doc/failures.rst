@@ -395,20 +395,21 @@ extracted core, with the balun, tail_inject and bias from their schematics, as i
 The short RF run at reltol 1e-4
    The first short benches ran their RF transient at the long benches' setting (Gear, 15 ps,
    reltol 1e-4). Read from 0.5 to 0.6 us, the sensitivity at ss_cold, 3.9 GHz was -46.43 dBm
-   (19.51 mV) against -46.01 dBm (17.71 mV) from the 5 us run at reltol 1e-5, and at tt,
-   3.3 GHz -52.04 dBm (66.82 mV) against -51.67 dBm (61.40 mV), 0.42 and 0.37 dB better than
-   the reference (``signoff sim signoff/detector.toml sensitivity`` on commit 99da358, and
-   ``signoff sim records/agreement.toml sensitivity_setting --at tmax=15p --at rtol=1e-5`` on
-   ec7b016). Read from 0.2 to 0.25 us, the tail injection gain was 1.90 dB against 2.78 dB
-   (``make agreement`` runs tail_short_ci_tt and tail_long_ref_tt, commit 17890a1). At
-   ff_hot, 2.7 GHz, the worst point at reltol 1e-5, the short run at reltol 1e-4 read
-   -49.72 dBm and the 5 us run at reltol 1e-4 -49.64 dBm, against -45.38 dBm from the 5 us
-   run at reltol 1e-5 (runs sens_short_ci_ff_hot, sens_long_ci_ff_hot and
-   sens_long_ref_ff_hot of ``make agreement``, commits 17890a1 to 65fdd84 with the same decks). The method itself held: the A - B of the 5 us reference runs, scaled by the same probe, gave
-   17.78 mV at 0.58 us and 17.75 mV at 4.9 us after the burst's start at ss_cold, and 61.45
-   and 61.46 mV at tt, so no slow part of the rectified current had to be carried. The error
-   is the Newton tolerance of the short run itself. The short benches now run at reltol 1e-5
-   and stop at 0.25 us, which costs less than 0.6 us at reltol 1e-4.
+   (19.51 mV) against -46.01 dBm (17.71 mV) from the 5 us run at reltol 1e-5, and at tt, 3.3
+   GHz -52.04 dBm (66.82 mV) against -51.67 dBm (61.40 mV), 0.42 and 0.37 dB better than the
+   reference (``signoff sim signoff/detector.toml sensitivity`` on commit 99da358, and
+   ``signoff sim records/agreement.toml sensitivity_setting --at tmax=15p --at rtol=1e-5``
+   on ec7b016). Read from 0.2 to 0.25 us, the tail injection gain was 1.90 dB against 2.78
+   dB (``make agreement`` runs tail_short_ci_tt and tail_long_ref_tt, commit 17890a1). At
+   ff_hot, 2.7 GHz, the worst point at reltol 1e-5, the short run at reltol 1e-4 read -49.72
+   dBm and the 5 us run at reltol 1e-4 -49.64 dBm, against -45.38 dBm from the 5 us run at
+   reltol 1e-5 (runs sens_short_ci_ff_hot, sens_long_ci_ff_hot and sens_long_ref_ff_hot of
+   ``make agreement``, commits 17890a1 to 65fdd84 with the same decks). The method itself
+   held: the A - B of the 5 us reference runs, scaled by the same probe, gave 17.78 mV at
+   0.58 us and 17.75 mV at 4.9 us after the burst's start at ss_cold, and 61.45 and 61.46 mV
+   at tt, so no slow part of the rectified current had to be carried. The error is the
+   Newton tolerance of the short run itself. The short benches now run at reltol 1e-5 and
+   stop at 0.25 us, which costs less than 0.6 us at reltol 1e-4.
 
 Tail injection over its CPU budget at 0.3 us
    With the RF run at reltol 1e-5 to 0.3 us and the read window at 0.25 to 0.3 us, the tail
