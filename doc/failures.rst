@@ -409,7 +409,8 @@ The short RF run at reltol 1e-4
    0.58 us and 17.75 mV at 4.9 us after the burst's start at ss_cold, and 61.45 and 61.46 mV
    at tt, so no slow part of the rectified current had to be carried. The error is the
    Newton tolerance of the short run itself. The short benches now run at reltol 1e-5 and
-   stop at 0.25 us, which costs less than 0.6 us at reltol 1e-4.
+   stop at 0.25 us, which costs about as much as 0.6 us at reltol 1e-4 (60.4 against 53.6 s
+   of analysis at tt, 3.3 GHz).
 
 Tail injection over its CPU budget at 0.3 us
    With the RF run at reltol 1e-5 to 0.3 us and the read window at 0.25 to 0.3 us, the tail
