@@ -191,6 +191,8 @@ agreement: netlist layout build/python.stamp
 	$(call agreement_run,sensitivity_probe_setting,tt,3.3g,--at tmax=15p --at rtol=1e-6,check_sens_short_1e-6_15p_tt)
 	$(call agreement_run,sensitivity_probe_setting,tt,3.3g,--at tmax=2p --at rtol=1e-6,check_sens_short_1e-6_2p_tt)
 	$(call agreement_run,sensitivity_probe_setting,ff_hot,2.7g,--at tmax=15p --at rtol=1e-6,check_sens_short_1e-6_15p_ff_hot)
+	$(call agreement_run,sensitivity_probe_setting,ff_hot,2.7g,--at tmax=15p --at rtol=1e-7,check_sens_short_1e-7_15p_ff_hot)
+	$(call agreement_run,sensitivity_probe_setting,ss_cold,3.9g,--at tmax=15p --at rtol=1e-6,check_sens_short_1e-6_15p_ss_cold)
 	$(call agreement_run,tail_injection_probe_setting,tt,3.3g,,tail_short_ci_tt)
 	$(call agreement_run,tail_injection_probe_setting,tt,3.3g,$(REFERENCE_SETTING),tail_short_ref_tt)
 	$(call agreement_run,tail_injection_setting,tt,3.3g,,tail_long_ci_tt)
@@ -212,6 +214,7 @@ agreement: netlist layout build/python.stamp
 		$(foreach run,fault_tail_short_ref_tt fault_tail_long_ref_tt,fault_reference=$(AGREEMENT)/$(run)) \
 		gear_5ps=$(AGREEMENT)/check_sens_short_1e-5_5p_tt gear_2ps=$(AGREEMENT)/check_sens_short_1e-5_2p_tt \
 		reltol_1e-6=$(AGREEMENT)/check_sens_short_1e-6_15p_tt reltol_1e-6=$(AGREEMENT)/check_sens_short_1e-6_15p_ff_hot \
+		reltol_1e-6=$(AGREEMENT)/check_sens_short_1e-6_15p_ss_cold reltol_1e-7=$(AGREEMENT)/check_sens_short_1e-7_15p_ff_hot \
 		gear_2ps_reltol_1e-6=$(AGREEMENT)/check_sens_short_1e-6_2p_tt \
 		--drop tmax,rtol --difference ci:reference --difference fault_ci:fault_reference \
 		--title "Agreement of the short sensitivity benches" --intro records/intro/agreement.rst \

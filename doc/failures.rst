@@ -429,3 +429,13 @@ The Gear 2 ps reference at -42 dBm
    step about 28% high. The agreement record takes Gear 15 ps at reltol 1e-5 as its
    reference, within 1.5% of both runs at reltol 1e-6. The -35 dBm corrections of the
    convergence record come from the same setting and should be checked at reltol 1e-6.
+
+Reltol 1e-5 at ff_hot, 2.7 GHz
+   Reltol 1e-5 is not converged at every point. At ff_hot, 2.7 GHz the short sensitivity
+   bench read a 13.23 mV step (-45.40 dBm) at reltol 1e-5, 10.77 mV (-44.50 dBm) at 1e-6 and
+   10.56 mV (-44.42 dBm) at 1e-7, so the CI bench and the 5 us reference (-45.38 dBm) both
+   read 0.98 dB better than converged there. At ss_cold, 3.9 GHz reltol 1e-6 moved the
+   figure by 0.02 dB and at tt, 3.3 GHz by 0.06 dB (runs check_sens_short_* of ``make
+   agreement``, commit 7eda124). The row stays met (-44.42 dBm against -42). A short bench at
+   reltol 1e-6 costs about 2.3 times as much at ff_hot, which does not fit 1,000 CPU-seconds
+   for nine runs at 0.25 us, so this is open.
