@@ -241,12 +241,17 @@ agreement: netlist layout build/python.stamp
 	$(call agreement_run,sensitivity_setting,ss_cold,3.9g,,sens_long_ci_ss_cold)
 	$(call agreement_run,sensitivity_setting,tt,3.3g,$(REFERENCE_SETTING),sens_long_ref_tt)
 	$(call agreement_run,sensitivity_setting,ss_cold,3.9g,$(REFERENCE_SETTING),sens_long_ref_ss_cold)
+	$(call agreement_run,sensitivity_probe_setting,ff_hot,2.7g,,sens_short_ci_ff_hot)
+	$(call agreement_run,sensitivity_setting,ff_hot,2.7g,,sens_long_ci_ff_hot)
 	$(call agreement_run,sensitivity_probe_setting,ff_hot,2.7g,$(REFERENCE_SETTING),sens_short_ref_ff_hot)
 	$(call agreement_run,sensitivity_setting,ff_hot,2.7g,$(REFERENCE_SETTING),sens_long_ref_ff_hot)
 	$(call agreement_run,sensitivity_probe_setting,tt,3.3g,--at tmax=5p --at rtol=1e-5,check_sens_short_1e-5_5p_tt)
 	$(call agreement_run,sensitivity_probe_setting,tt,3.3g,--at tmax=2p --at rtol=1e-5,check_sens_short_1e-5_2p_tt)
 	$(call agreement_run,sensitivity_probe_setting,tt,3.3g,--at tmax=15p --at rtol=1e-6,check_sens_short_1e-6_15p_tt)
 	$(call agreement_run,sensitivity_probe_setting,tt,3.3g,--at tmax=2p --at rtol=1e-6,check_sens_short_1e-6_2p_tt)
+	$(call agreement_run,sensitivity_probe_setting,ff_hot,2.7g,--at tmax=15p --at rtol=1e-6,check_sens_short_1e-6_15p_ff_hot)
+	$(call agreement_run,sensitivity_probe_setting,ff_hot,2.7g,--at tmax=15p --at rtol=1e-7,check_sens_short_1e-7_15p_ff_hot)
+	$(call agreement_run,sensitivity_probe_setting,ss_cold,3.9g,--at tmax=15p --at rtol=1e-6,check_sens_short_1e-6_15p_ss_cold)
 	$(call agreement_run,tail_injection_probe_setting,tt,3.3g,,tail_short_ci_tt)
 	$(call agreement_run,tail_injection_probe_setting,tt,3.3g,$(REFERENCE_SETTING),tail_short_ref_tt)
 	$(call agreement_run,tail_injection_setting,tt,3.3g,,tail_long_ci_tt)
@@ -260,13 +265,16 @@ agreement: netlist layout build/python.stamp
 	cd $(AGREEMENT_COPY) && $(call agreement_run,tail_injection_setting,tt,3.3g,,fault_tail_long_ci_tt)
 	cd $(AGREEMENT_COPY) && $(call agreement_run,tail_injection_setting,tt,3.3g,$(REFERENCE_SETTING),fault_tail_long_ref_tt)
 	$(PYTHON) -m measure.record_table records/agreement.toml \
-		$(foreach run,sens_short_ci_tt sens_short_ci_ss_cold sens_long_ci_tt sens_long_ci_ss_cold tail_short_ci_tt tail_long_ci_tt,ci=$(AGREEMENT)/$(run)) \
+		$(foreach run,sens_short_ci_tt sens_short_ci_ss_cold sens_short_ci_ff_hot sens_long_ci_tt sens_long_ci_ss_cold sens_long_ci_ff_hot \
+			tail_short_ci_tt tail_long_ci_tt,ci=$(AGREEMENT)/$(run)) \
 		$(foreach run,sens_short_ref_tt sens_short_ref_ss_cold sens_short_ref_ff_hot sens_long_ref_tt sens_long_ref_ss_cold sens_long_ref_ff_hot \
 			tail_short_ref_tt tail_long_ref_tt,reference=$(AGREEMENT)/$(run)) \
 		$(foreach run,fault_tail_short_ci_tt fault_tail_long_ci_tt,fault_ci=$(AGREEMENT)/$(run)) \
 		$(foreach run,fault_tail_short_ref_tt fault_tail_long_ref_tt,fault_reference=$(AGREEMENT)/$(run)) \
 		gear_5ps=$(AGREEMENT)/check_sens_short_1e-5_5p_tt gear_2ps=$(AGREEMENT)/check_sens_short_1e-5_2p_tt \
-		reltol_1e-6=$(AGREEMENT)/check_sens_short_1e-6_15p_tt gear_2ps_reltol_1e-6=$(AGREEMENT)/check_sens_short_1e-6_2p_tt \
+		reltol_1e-6=$(AGREEMENT)/check_sens_short_1e-6_15p_tt reltol_1e-6=$(AGREEMENT)/check_sens_short_1e-6_15p_ff_hot \
+		reltol_1e-6=$(AGREEMENT)/check_sens_short_1e-6_15p_ss_cold reltol_1e-7=$(AGREEMENT)/check_sens_short_1e-7_15p_ff_hot \
+		gear_2ps_reltol_1e-6=$(AGREEMENT)/check_sens_short_1e-6_2p_tt \
 		--drop tmax,rtol --difference ci:reference --difference fault_ci:fault_reference \
 		--title "Agreement of the short sensitivity benches" --intro records/intro/agreement.rst \
 		--command "make agreement" --output doc/records/agreement.rst
