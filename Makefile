@@ -162,3 +162,16 @@ layout: build/layout/difference_network.gds
 
 difference-network-png: build/layout/difference_network.gds
 	klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=doc/difference_network_layout.png -rd window=-3.5,-11.5,30.5,10
+
+# RECOVERY RECORD
+# Undershoot and settling of out - vref after 4 us bursts at -30 and -20 dBm. Each corner is one
+# signoff sim call whose two runs (one per power, set by the rows) go at once.
+RECOVERY_CORNERS := tt ss_cold ff_hot
+RECOVERY_RUNS := $(RECOVERY_CORNERS:%=build/records/recovery/%/spec/values.csv)
+.PHONY: recovery
+recovery: $(RECOVERY_RUNS)
+	$(PYTHON) -m measure.record_table records/recovery.toml $(foreach run,$(RECOVERY_RUNS),extracted=$(run:%/spec/values.csv=%)) \
+		--title "Recovery after a strong burst" --command "make recovery" --drop fin --output doc/records/recovery.rst
+
+build/records/recovery/%/spec/values.csv: records/recovery.toml benches/records/recovery.sp measure/recovery.py | netlist layout
+	signoff sim records/recovery.toml recovery --corner $* -j 2 --out build/records/recovery/$*
