@@ -285,9 +285,9 @@ foreach {net ys_list} [list \
 # COMPENSATION CAPACITOR: above the NMOS rows, left of the lanes; top plate (m4) to out,
 # bottom plate (m3) to y
 # The cap keeps its upper right corner where the 22 um cap had it, so its two contacts stay put.
-box 45.5um 20.5um 45.5um 20.5um
+box 47.0um 22.0um 47.0um 22.0um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CC {*}[dict merge \
-    [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 15.5 l 15.5}]
+    [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 14 l 14}]
 # The generator ties the bottom plate to an m4 column along the cap's right side, so the
 # top plate is reached over the top of the cap.
 lane [at out] [expr {$ys + 1.2}] 38.5
