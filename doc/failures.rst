@@ -384,3 +384,75 @@ The configuration changed under a running record
    when that tree gained a layout key for rectifier_core. The records now
    always simulate the schematic, and ``--retry`` runs the failed runs
    again, refusing a tree that is no longer at the run's commit.
+
+Recovery after strong bursts
+----------------------------
+
+Figures from the recovery record (``records/recovery.toml``, deck
+``benches/records/recovery.sp``, a 4 us burst at 3.3 GHz) on the extracted
+rectifier core, op-amp and network, at tt unless named. Diagnostic copies
+of the deck or of the extracted op-amp were run through ``signoff sim`` with
+scratch configurations that were not committed.
+
+Undershoot after the burst (commit a256bad)
+   After -30 dBm, out - vref fell 59.1 mV below its baseline and stayed
+   within 7 mV only 3.10 us after the burst (66.9 mV and 3.49 us at
+   ss_cold). After -20 dBm it read 122.1 mV and 4.45 us (105.5 mV and
+   4.39 us at ss_cold). While the output fell, the op-amp's inputs stood up
+   to 78 mV apart for about 1.5 us, and A rose 44 mV with the summing node
+   through R1. Every node of the rectifier (s1, s2, ta, tb, tga, tgb,
+   tline, vg, inp, inn) and the bias lines were back within 0.2 us of the
+   burst's end. With both op-amp inputs held by 1 uF in a copy of the deck,
+   A - B stayed at -148.6 mV through the burst and returned to its baseline
+   within 0.2 us, with no undershoot at all. The memory is the charge that
+   the unheld summing node leaves on C2, not the rectifier.
+
+Sag during the burst
+   The output also slews on the way up, at about 0.5 V/us, because MY's
+   0.5 uA must take Cc's current while MC is off. The summing node sat
+   31 mV low 1 us into the burst and 16 mV low at 2 us, which pulled A down
+   through R1, so A - B read -164.9 mV at 1 us and -149.2 mV at 3 us. In the
+   held copy it was -148.6 mV throughout. At -20 dBm the output stops at the
+   supply, the summing node falls 590 mV and A 922 mV, and the fully
+   steered input pair pulls the op-amp's positive input, and B with it, by
+   up to 73 mV. That is the replica's movement at -20 dBm, not a shared
+   bias line.
+
+More sink current alone
+   A copy of the extracted op-amp with 25 sink units (12.5 uA at M7) fell
+   barely faster and undershot by 41.0 mV (settling 2.98 us). The fall is
+   also limited inside the op-amp: Cc's current reaches x1 only through MC,
+   at most twice the tail current less MY's current, about 1.3 uA into
+   0.99 pF.
+
+Attempt 1: Cc of 0.49 pF, MY doubled, six M7 units
+   63.1 mV at -30 dBm. M4 gives x1 only the current of M2 and MY together,
+   so the extra 0.5 uA of MY shifted the baseline of out - vref to 110 mV.
+
+Attempt 2: Cc of 0.49 pF, one M8 unit, eight M7 units
+   The op-amp's reference was halved (bias pfet MP3 of 2/4) into one M8
+   unit, which pays for part of the larger sink. 46.7 mV and 2.38 us at
+   -30 dBm, with the fall still at about 1 V/us.
+
+Attempt 3: the same with C2 and C2' of 7.3 um
+   The envelope pole moves from 0.5 to 0.6 us, so the output no longer
+   has to fall faster than the op-amp can. 8.4 mV and 2.38 us at -30 dBm
+   in the scratch run. Built as commit 9e625cc, the record at tt read 7.4 mV
+   and 2.28 us after -30 dBm and 17.4 mV and 3.35 us after -20 dBm, and
+   the phase margin 84.8 deg at worst (ss_cold). The 2/4 pfet gave 0.63 uA,
+   not 0.5, so the supply read 31.6 uW at tt against the 30 uW limit.
+
+Built: reference from a 4/7.5 pfet and Cc of 0.40 pF (commit 45e69d3)
+   The reference is now 0.50 uA and the supply 28.9 uW at tt. The smaller
+   Cc makes up for part of the lower currents. After -30 dBm the record at
+   tt reads 7.9 mV and 2.33 us. After -20 dBm it reads 34.4 mV and 3.46 us,
+   so the undershoot target is missed there. The output stays at the supply
+   for 0.9 us after the burst while C2 loses the charge of the saturation,
+   then falls 1.38 V at about 1.4 V/us, and the summing node again stands
+   120 mV off. The figures at the other corners are in the record.
+   Sizing alone does not reach the target after -20 dBm within the 30 uW
+   row: the op-amp would need a fall of about 3 V/us from the supply rail,
+   which a class A sink of 2 pF does not give at the currents the row
+   allows. The next step is an output stage whose sink current follows the
+   first stage (class AB), which changes the architecture and goes to
+   review first.
