@@ -161,7 +161,7 @@ rectifier-core-png: build/layout/rectifier_core.gds
 layout: build/layout/difference_network.gds
 
 difference-network-png: build/layout/difference_network.gds
-	klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=doc/difference_network_layout.png -rd window=-3.5,-12.5,30.5,10
+	klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=doc/difference_network_layout.png -rd window=-3.5,-11.5,30.5,10
 
 # RECOVERY RECORD
 # Undershoot and settling of out - vref after 4 us bursts at -30 and -20 dBm. Each corner is one

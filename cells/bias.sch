@@ -85,11 +85,11 @@ C {lab_pin.sym} 720 -420 0 0 {name=l35 lab=ibg}
 C {lab_pin.sym} 680 -450 0 0 {name=l36 lab=pgate}
 C {lab_pin.sym} 720 -480 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 720 -450 0 0 {name=l38 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -450 0 0 {name=MP3 L=7.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 900 -450 0 0 {name=MP3 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {MP0 at 7.5 um length: 0.5 uA op-amp reference} 830 -400 0 0 0.2 0.2 {}
+T {unit of MP0: op-amp reference} 830 -400 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -420 0 0 {name=l39 lab=ibo}
 C {lab_pin.sym} 880 -450 0 0 {name=l40 lab=pgate}
 C {lab_pin.sym} 920 -480 0 0 {name=l41 lab=vdd}

@@ -82,8 +82,8 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -220 0 1 {name=l7 lab=vdd}
-T {five times M3, 50 um fingers; at the 4 uA of M7
-Vsg6 is a little above Vsg3, so x1 sits just below d1} 840 -280 0 0 0.2 0.2 {}
+T {five times M3 at the same density, 2.5 uA,
+so Vsg6 = Vsg3 and x1 sits at d1; 50 um fingers} 840 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 L=2 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -105,14 +105,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 330 160 0 0 {name=l12 lab=ib}
 C {lab_pin.sym} 370 160 0 1 {name=l13 lab=vss}
-T {two sink units: 1 uA tail} 390 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 160 0 0 {name=M8 L=4 W=4 nf=1 mult=1
+T {copy of M8: 1 uA tail} 390 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 160 0 0 {name=M8 L=4 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 160 0 1 {name=l14 lab=vss}
-T {one 4/4 finger, the sink unit:
-0.5 uA from ib} -240 200 0 0 0.2 0.2 {}
+T {two 4/4 fingers, the sink unit:
+1 uA from ib, 0.6 mV sigma} -240 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 650 0 0 0 {name=MC L=0.5 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -131,16 +131,16 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 630 160 0 0 {name=l17 lab=ib}
 C {lab_pin.sym} 670 160 0 1 {name=l18 lab=vss}
 T {one sink unit: 0.5 uA} 540 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 160 0 0 {name=M7 L=4 W=32 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 160 0 0 {name=M7 L=4 W=20 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 160 0 0 {name=l19 lab=ib}
 C {lab_pin.sym} 820 160 0 1 {name=l20 lab=vss}
-T {eight sink units: 4 uA, so that out
-falls at 1.4 V/us into 2 pF} 840 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 745 40 0 0 {name=CC model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-T {0.40 pF, top plate on out:
+T {five sink units: 2.5 uA,
+slew 0.9 V/us into 2 pF} 840 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 745 40 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {0.99 pF, top plate on out:
 crossover near 1 MHz, no nulling
 resistor needed with the common gate} 880 -20 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=inp}

@@ -442,17 +442,47 @@ Attempt 3: the same with C2 and C2' of 7.3 um
    the phase margin 84.8 deg at worst (ss_cold). The 2/4 pfet gave 0.63 uA,
    not 0.5, so the supply read 31.6 uW at tt against the 30 uW limit.
 
-Built: reference from a 4/7.5 pfet and Cc of 0.40 pF (commit 45e69d3)
-   The reference is now 0.50 uA and the supply 28.9 uW at tt. The smaller
-   Cc makes up for part of the lower currents. After -30 dBm the record at
-   tt reads 7.9 mV and 2.33 us. After -20 dBm it reads 34.4 mV and 3.46 us,
-   so the undershoot target is missed there. The output stays at the supply
-   for 0.9 us after the burst while C2 loses the charge of the saturation,
-   then falls 1.38 V at about 1.4 V/us, and the summing node again stands
-   120 mV off. The figures at the other corners are in the record.
-   Sizing alone does not reach the target after -20 dBm within the 30 uW
-   row: the op-amp would need a fall of about 3 V/us from the supply rail,
-   which a class A sink of 2 pF does not give at the currents the row
-   allows. The next step is an output stage whose sink current follows the
-   first stage (class AB), which changes the architecture and goes to
-   review first.
+Attempt 4: reference from a 4/7.5 pfet and Cc of 0.40 pF (commit 45e69d3)
+   The reference read 0.50 uA and the supply 28.9 uW at tt, the phase
+   margin 75.2 deg at worst (ss_cold) and the output step 215.6 mV at
+   ff_hot. The recovery record read, for -30 and -20 dBm:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Undershoot, -30 dBm
+        - Settling, -30 dBm
+        - Undershoot, -20 dBm
+        - Settling, -20 dBm
+      * - tt
+        - 7.9 mV
+        - 2.33 us
+        - 34.4 mV
+        - 3.46 us
+      * - ss_cold
+        - 10.3 mV
+        - 2.96 us
+        - 14.2 mV
+        - 3.81 us
+      * - ff_hot
+        - 4.7 mV
+        - 1.35 us
+        - 117.2 mV
+        - 3.41 us
+
+   After -20 dBm the output stays at the supply for about 0.9 us while C2
+   loses the charge of the saturation, then falls 1.4 to 1.6 V at 1.3 to
+   1.4 V/us with the summing node up to 200 mV off. The offset row then
+   read 60.3 mV on its seed (``signoff sim signoff/detector.toml offset
+   --corner tt --samples 50``), over the 60 mV limit, so attempts 3 and 4
+   were taken out again and the design is that of commit a256bad.
+
+Next step
+   Sizing does not reach the targets after -20 dBm within the 30 uW row:
+   the output would have to fall about 3 V/us from the supply, and a class A
+   sink into 2 pF does not give that at the currents the row allows. An
+   output stage whose sink follows the first stage (class AB) changes the
+   architecture and goes to review first. A C2 of 7.3 um with a faster
+   op-amp also needs the offset budget to be recovered elsewhere, since the
+   offset row has no margin left.

@@ -293,13 +293,6 @@ of the 4.4 fF comes with the device and not with the wiring. The MIM model
 has a perimeter term of its own, so this may count part of the same fringe
 twice. It adds 5% to C2 and C2' alike.
 
-Since commit 9e625cc, C2 and C2' are 7.3 x 7.3 um (0.11 pF) for the recovery
-after strong bursts (design failure notes, "Recovery after strong bursts").
-C2 grows to the left and C2' to the right, so the lanes and spacings between
-them are those described above. The table above is of the 6.5 um caps. DRC
-and LVS of the new cell pass in ``signoff run signoff/opamp.toml --only
-drc,lvs`` on commit 45e69d3, where the bounding box is 16 660 um2.
-
 The phase margin of the op-amp loop at each corner of the row, with the
 network's schematic (and its estimated wire loads) and with its extracted
 layout, the op-amp extracted in both:

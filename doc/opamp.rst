@@ -52,40 +52,20 @@ the two. The common gate also makes the nulling resistor unnecessary.
      - M2 and the MC branch
    * - M6
      - 400/0.2, 8 fingers
-     - 4.0 uA
-     - five times M3, so x1 sits just below d1
+     - 2.5 uA
+     - five times M3 at the same density
    * - MC
      - 20/0.5 lvt, 2 fingers
      - 0.5 uA
      - common gate for Cc, y about 100 mV over the vdsat of MY
    * - M8, M5, MY, M7
-     - 4/4 units: 1, 2, 1 and 8
-     - 0.5, 1, 0.5 and 4 uA
+     - 4/4 units: 2, 2, 1 and 5
+     - 1, 1, 0.5 and 2.5 uA
      - bias from ib, tail, MC branch, output sink
    * - CC
-     - 14 x 14 MIM, 0.40 pF
+     - 22 x 22 MIM, 0.99 pF
      -
-     - slew after strong bursts, see below
-
-Slew after strong bursts
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-After a burst of -30 dBm or more the output must fall by about 0.9 V. While
-the op-amp slews, the summing node is not held, and A follows it through R1.
-The charge that this leaves on C2 shows up as an undershoot of out - vref
-once the loop takes over again. The fall is limited in two places: the sink
-M7 discharging 2 pF, Cc and the drain of M6, and the Miller current of Cc,
-which reaches x1 only through MC and is at most twice the tail current less
-the current of MY. The rise is limited by MY alone, which must take Cc's
-current while MC is off.
-
-We therefore run the reference at 0.5 uA into a single M8 unit, which saves
-0.5 uA of bias current, give M7 eight units (4 uA), and halve Cc to 0.40 pF.
-The envelope pole R2 C2 moves from 0.5 to 0.6 us, so that the output no
-longer has to fall faster than about 1.5 V/us after -30 dBm. MY cannot grow
-on its own, because M4 gives x1 exactly the current of M2 and MY together.
-The runs and the attempts that led here are in the design failure notes
-under "Recovery after strong bursts".
+     - crossover near 1 MHz
 
 Results
 -------
@@ -174,9 +154,8 @@ rows on the left and the PMOS row on the right.
 - Pair row: M1 M2 M2 M1 between two dummy gates, MC beside it, p-taps at
   both sides. The dummy gates are poly over field tied to vss, so the outer
   fingers see the same gate pitch as the inner ones without adding a device.
-- Sink row: the twelve 4/4 units on a vss rail over a p-tap strip, with M7 at
-  both ends. M7 needs no matching, so the row has no dummies. M8 sits
-  between the two M5 units, at their centroid.
+- Sink row: the ten 4/4 units on a vss rail over a p-tap strip, with M7 at
+  both ends. M7 needs no matching, so the row has no dummies.
 - Cc above the NMOS rows, left of the lanes, with its bottom plate on y,
   the leftmost lane. The kit's generator ties the bottom plate to an m4
   column along the cap's right side, so the top plate is reached from out

@@ -228,13 +228,13 @@ rect m2 24.87 [expr {$yn + 5.275}] 25.13 [expr {$yn + 6.2}]
 hbar [expr {$yn + 6.2}] 24.87 [at ib]
 hbar [expr {$yn - 4}] 23.4 [at y]
 
-# SINK ROW: 4/4 units, M7 M7 M5 M7 M8 MY M5 M7 M7 M7 M7 M7, gates on one top bar (ib)
+# SINK ROW: 4/4 units, M7 M7 M5 M8 MY M8 M5 M7 M7 M7, gates on one top bar (ib)
 # The outer units are M7, whose current needs no matching, so the row has no dummies.
 # No bottom gate contact, so each source strip runs down to the m1 vss rail.
 # Bars: out +1.2, tail +0.4, ib -0.4, y -1.2.
 set ys -3.0
 set i 1
-foreach unit {M7 M7 M5 M7 M8 MY M5 M7 M7 M7 M7 M7} {
+foreach unit {M7 M7 M5 M8 MY M8 M5 M7 M7 M7} {
     set x [expr {4.0 + $i * 5.2}]
     device S$i nfet_01v8 4 4 1 $x $ys {botc 0}
     rect m1 [expr {$x - 2.26}] [expr {$ys - 2.6}] [expr {$x - 2.03}] [expr {$ys - 1.8}]
@@ -247,7 +247,7 @@ foreach unit {M7 M7 M5 M7 M8 MY M5 M7 M7 M7 M7 M7} {
     incr i
 }
 set sinks_end [expr {4.0 + ($i - 1) * 5.2}]
-rect m1 [expr {9.2 - 1.98}] [expr {$ys + 2.16}] [expr {$sinks_end + 1.98}] [expr {$ys + 2.39}]
+rect m1 [expr {9.2 - 1.98}] [expr {$ys + 2.16}] [expr {56.0 + 1.98}] [expr {$ys + 2.39}]
 via1h 30.0 [expr {$ys + 2.275}]
 rect m2 29.87 [expr {$ys + 2.275}] 30.13 [expr {$ys + 3.2}]
 hbar [expr {$ys + 3.2}] 29.87 [at ib]
@@ -284,10 +284,9 @@ foreach {net ys_list} [list \
 
 # COMPENSATION CAPACITOR: above the NMOS rows, left of the lanes; top plate (m4) to out,
 # bottom plate (m3) to y
-# The cap keeps its upper right corner where the 22 um cap had it, so its two contacts stay put.
-box 47.0um 22.0um 47.0um 22.0um
+box 39.0um 14.0um 39.0um 14.0um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CC {*}[dict merge \
-    [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 14 l 14}]
+    [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 22 l 22}]
 # The generator ties the bottom plate to an m4 column along the cap's right side, so the
 # top plate is reached over the top of the cap.
 lane [at out] [expr {$ys + 1.2}] 38.5
