@@ -140,7 +140,7 @@ opamp-png: build/layout/opamp.gds
 RECORD_JOBS ?= $(shell nproc)
 RECORD_SIM = signoff sim -j $(RECORD_JOBS)
 RECORD_TABLE = $(PYTHON) -m measure.record_table
-RECORDS := convergence crossings supply-steps offset-seeds offset-budget inductor-srf lengths
+RECORDS := convergence crossings supply-steps offset-seeds offset-budget inductor-srf lengths agreement recovery
 .PHONY: $(RECORDS) records
 records: $(RECORDS)
 $(RECORDS): netlist layout build/python.stamp
@@ -278,3 +278,16 @@ agreement: netlist layout build/python.stamp
 		--drop tmax,rtol --difference ci:reference --difference fault_ci:fault_reference \
 		--title "Agreement of the short sensitivity benches" --intro records/intro/agreement.rst \
 		--command "make agreement" --output doc/records/agreement.rst
+
+# RECOVERY RECORD
+# Undershoot and settling of out - vref after 4 us bursts at -30 and -20 dBm. Each corner is one
+# signoff sim call whose two runs (one per power, set by the rows) go at once.
+RECOVERY_CORNERS := tt ss_cold ff_hot
+RECOVERY_RUNS := $(RECOVERY_CORNERS:%=build/records/recovery/%/spec/values.csv)
+.PHONY: recovery
+recovery: $(RECOVERY_RUNS)
+	$(PYTHON) -m measure.record_table records/recovery.toml $(foreach run,$(RECOVERY_RUNS),extracted=$(run:%/spec/values.csv=%)) \
+		--title "Recovery after a strong burst" --command "make recovery" --drop fin --output doc/records/recovery.rst
+
+build/records/recovery/%/spec/values.csv: records/recovery.toml benches/records/recovery.sp measure/recovery.py | netlist layout
+	signoff sim records/recovery.toml recovery --corner $* -j 2 --out build/records/recovery/$*
