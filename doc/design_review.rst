@@ -179,7 +179,7 @@ named below. The figures are in the README's results table and in
        triode at sf, -20 C, 1.62 V.
      - offset and gain at the slow corners
      - Op-amp PMOS load made wide and short, nodes A and B lower through
-       the load sources' smaller share (see E1).
+       the load sources' smaller share (see P1).
      - ``make opamp-headroom``; crossings record
    * - C5
      - Inductors with self-capacitance lose 9 dB of gate drive.
@@ -252,7 +252,56 @@ Review of the repairs
 
 The repairs were reviewed before they were built, by hand and with
 single-device operating points, from the specification and the changed plan
-alone.
+alone. Their rows are numbered P1 to P4, so that E1 to E10 below keep the
+numbers of the review of the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - With A lowered by 135 mV at tt and 165 mV at ss_cold, the op-amp's
+       input common mode is about 1.01 V at ss_cold, and the pair keeps
+       only 81 mV of vds - vdsat there and 12 mV at sf, -20 C, 1.62 V,
+       because the PMOS 4/1 mirror needs 1.14 to 1.17 V of Vsg when cold.
+     - op-amp headroom
+     - The op-amp's PMOS load was widened and shortened (see
+       ``doc/opamp.rst``).
+     - ``make opamp-headroom``; crossings record
+   * - P2
+     - A pfet_01v8 8/8 at 0.25 uA has gm of 3.0 to 4.7 uS, so 0.54 MOhm
+       gives gm R of only 1.5 to 2.8; the diode at 1 uA would need R/4.
+     - wrong stated figure, small offset cost
+     - Every load-source unit, diode units included, has its own 800 um
+       resistor (about 0.75 MOhm, gm R about 2.9 at tt); the diode is four
+       such units.
+     - offset row; ``make offset-budget``
+   * - P3
+     - A 100 fF bypass against the tail's 15.6 fF Cgs lets the source follow
+       the gate by 12%, costing about 0.27 dB of injection.
+     - tail_injection_gain
+     - Cs of 0.5 pF (16 x 16 um). The block run gave 10.95 against
+       11.09 mV for 0.1 and 0.5 pF, a 1.3% difference.
+     - tail_injection row
+   * - P4
+     - vref and out settle with different time constants, so the peak of
+       out - vref during a supply or IREF step is about 12 to 14 mV; 4 mV at
+       the peak would need about 10 uA more in the op-amp.
+     - false wake-ups
+     - C2' sits across R2' as C2 across R2. The record gives both the peak
+       and the value settled 2 us after the step against 4 mV.
+     - ``make supply-steps``
+
+Review of the drawn core and of the plan for its CI
+---------------------------------------------------
+
+The drawn core's CI runs and waveforms were read as at a design review, and one reviewer
+read the plan for cutting CI by hand. The rows keep the review's numbers.
 
 .. list-table::
    :header-rows: 1
@@ -264,34 +313,98 @@ alone.
      - Fix, or reason for none
      - Covered by
    * - E1
-     - With A lowered by 135 mV at tt and 165 mV at ss_cold, the op-amp's
-       input common mode is about 1.01 V at ss_cold, and the pair keeps
-       only 81 mV of vds - vdsat there and 12 mV at sf, -20 C, 1.62 V,
-       because the PMOS 4/1 mirror needs 1.14 to 1.17 V of Vsg when cold.
-     - op-amp headroom
-     - The op-amp's PMOS load was widened and shortened (see
-       ``doc/opamp.rst``).
-     - ``make opamp-headroom``; crossings record
+     - CI took 3,557 to 4,609 s on 8 cores and about 20,000 CPU-seconds
+       of ngspice, and the injection fault reran a 5 us two-detector
+       bench alone.
+     - nothing lands on a 2-core machine
+     - Sensitivity and tail injection read a 0.25 us RF run against a
+       probe current, step runs 3.5 us, burst 6 us and ook 11.5 us. The
+       ook bits are set by a 4 to 6% overshoot that takes 3.1 us to
+       settle at ss_cold, so ook stays about twice its 3,000 CPU-second
+       share and the 8,000 total is missed. Open in signoff/pending (ci-budget).
+     - CI's printed run time per bench and CPU per configuration
+       (.ci/run, measure/walltime.py); ``make lengths``
    * - E2
-     - A pfet_01v8 8/8 at 0.25 uA has gm of 3.0 to 4.7 uS, so 0.54 MOhm
-       gives gm R of only 1.5 to 2.8; the diode at 1 uA would need R/4.
-     - wrong stated figure, small offset cost
-     - Every load-source unit, diode units included, has its own 800 um
-       resistor (about 0.75 MOhm, gm R about 2.9 at tt); the diode is four
-       such units.
-     - offset row; ``make offset-budget``
+     - The record runner (measure/records.py, measure/runs.py) started
+       signoff, scheduled and retried jobs, parsed its logs and judged
+       crossing figures.
+     - a runner and judge beside the sign-off
+     - Deleted with its tests. Each record is a make target of signoff
+       sim calls on records/*.toml, whose stretch rows hold every
+       recorded figure, and measure/record_table.py formats
+       spec/values.csv.
+     - ``make offset-budget``, ``make supply-steps``, ``make agreement``,
+       ``make recovery`` and ``make lengths`` regenerated through
+       signoff; tests/test_record_table.py
    * - E3
-     - A 100 fF bypass against the tail's 15.6 fF Cgs lets the source follow
-       the gate by 12%, costing about 0.27 dB of injection.
-     - tail_injection_gain
-     - Cs of 0.5 pF (16 x 16 um). The block run gave 10.95 against
-       11.09 mV for 0.1 and 0.5 pF, a 1.3% difference.
-     - tail_injection row
+     - After a -30 dBm burst out - vref undershoots by 59 mV at tt and
+       stays outside 7 mV for 3.1 us, 122 mV and 4.5 us after -20 dBm.
+     - the envelope is not clean after a strong burst
+     - The cause is the op-amp's slew: the summing node is not held while
+       the output falls, A follows it through R1, and the charge left on
+       C2 makes the undershoot. The rectifier's nodes and bias lines are
+       back within 0.2 us. At -20 dBm B moves with the op-amp's positive
+       input, not with a shared bias line. Four sizing attempts are in
+       the design failure notes. The best met every row but the offset
+       (60.26 mV on the row's seed) and missed the -20 dBm undershoot, so
+       the design was left as it was. A class AB output stage is proposed
+       and waits for its review. Open in signoff/pending (recovery).
+     - ``make recovery``; design failure notes "Recovery after strong
+       bursts"
    * - E4
-     - vref and out settle with different time constants, so the peak of
-       out - vref during a supply or IREF step is about 12 to 14 mV; 4 mV at
-       the peak would need about 10 uA more in the op-amp.
-     - false wake-ups
-     - C2' sits across R2' as C2 across R2. The record gives both the peak
-       and the value settled 2 us after the step against 4 mV.
-     - ``make supply-steps``
+     - The offset row reads 59.3 mV of 60 on CI's seed and moves with the
+       extracted device order.
+     - offset_sigma margin
+     - No drawn block changed. The recovery attempt that redrew the op-amp
+       read 60.26 mV and was not kept.
+     - offset row; ``make offset-seeds`` after every redraw
+   * - E5
+     - A short transient that reads A alone counts A's unheld load and
+       bias moves.
+     - false pass of sensitivity
+     - The benches read A - B from 0.2 to 0.25 us and divide it by the
+       change of A - B that a 20 nA probe current out of A makes in the
+       same window of a run without RF, times that probe's settled out -
+       vref.
+     - ``make agreement``
+   * - E6
+     - The long runs drift with the number of time points at reltol 1e-4.
+     - a method judged against a wrong reference
+     - At reltol 1e-4 the short benches read 0.37 to 0.41 dB better than
+       the long runs at reltol 1e-5, so the short benches run at reltol
+       1e-5, where they agree with the long runs within 0.02 dB. At
+       ff_hot, 2.7 GHz reltol 1e-5 is itself not converged and reads 0.98
+       dB better than reltol 1e-7 (-44.42 dBm, still met). Open in
+       signoff/pending (sensitivity-reltol). No circuit repair landed, so
+       the agreement runs stand for the circuit in CI.
+     - ``make agreement``
+   * - E7
+     - The budget holds only if every sensitivity point switches and the
+       model keeps 2,500 CPU-seconds.
+     - the model does not fit
+     - Every sensitivity point switched (nine runs about 540 CPU-seconds),
+       but ook keeps the total over budget, see E1.
+     - CI's printed run time per bench
+   * - E8
+     - Tail injection is a difference of two sensitivities, so two 0.3 dB
+       errors can move it 0.6 dB.
+     - false pass or fail of tail_injection_gain and its fault
+     - The short gain agrees with the 5 us runs at reltol 1e-5 within
+       0.015 dB on the design (2.80 dB) and on the planted fault (0.74
+       dB, 0.76 dB below the row).
+     - ``make agreement``
+   * - E9
+     - A record configuration in signoff/ would put its rows into CI, and
+       schematic records need --schematic.
+     - records in CI, or records with no figures
+     - Record configurations stay in records/. The offset budget and the
+       op-amp headroom run with ``signoff sim --schematic``.
+     - the record make targets
+   * - E10
+     - Catalogue inductors of the specified values resonate near 5 to 6
+       GHz, far below the 17.4 GHz that the lattice needs.
+     - the IP cannot be built with real inductors at the specified
+       sensitivity
+     - Not addressed yet. The specification's inductor model stands for
+       the rows, and the lattice for catalogue inductors is later work.
+     - ``make inductor-srf``
