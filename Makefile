@@ -287,7 +287,8 @@ RECOVERY_RUNS := $(RECOVERY_CORNERS:%=build/records/recovery/%/spec/values.csv)
 .PHONY: recovery
 recovery: $(RECOVERY_RUNS)
 	$(PYTHON) -m measure.record_table records/recovery.toml $(foreach run,$(RECOVERY_RUNS),extracted=$(run:%/spec/values.csv=%)) \
-		--title "Recovery after a strong burst" --command "make recovery" --drop fin --output doc/records/recovery.rst
+		--title "Recovery after a strong burst" --intro records/intro/recovery.rst --command "make recovery" --drop fin \
+		--output doc/records/recovery.rst
 
 build/records/recovery/%/spec/values.csv: records/recovery.toml benches/records/recovery.sp measure/recovery.py | netlist layout
 	signoff sim records/recovery.toml recovery --corner $* -j 2 --out build/records/recovery/$*
