@@ -19,15 +19,15 @@ def run_seconds(run):
 def bench_times(root):
     """Runs, total and longest wall time of each bench under a sign-off output folder.
 
-    A run is a folder that holds run.log.cmd or run.log, and its bench is the folder above it,
-    so the runs of planted faults count under their own bench too.
+    A run is a folder that holds its deck, run.sp, and its bench is the folder above it, so the
+    runs of planted faults count under their own bench too. A fault's own run.log, which
+    times the whole signoff run of the fault, is not an ngspice run.
     """
     root = Path(root)
     if not root.is_dir():
         raise MeasureError(f"{root} is not a folder")
     benches = {}
-    runs = {path.parent for name in ("run.log.cmd", "run.log") for path in root.rglob(name)}
-    for run in sorted(runs):
+    for run in sorted(path.parent for path in root.rglob("run.sp")):
         benches.setdefault(run.parent.name, []).append(run_seconds(run))
     if not benches:
         raise MeasureError(f"{root}: no run folders")

@@ -8,6 +8,7 @@ from measure.walltime import bench_times, main
 
 def make_run(folder, start, seconds):
     folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("deck\n")
     for name, stamp in (("run.log.cmd", start), ("run.log", start + seconds)):
         path = folder / name
         path.write_text("x\n")
@@ -48,9 +49,15 @@ def test_reversed_stamps_fail(tmp_path):
 
 def test_fault_runs_count_under_their_bench(tmp_path, capsys):
     make_run(tmp_path / "spec" / "tail_injection" / "tt", 1000, 100)
-    make_run(tmp_path / "faults" / "wrong_tails" / "spec" / "tail_injection" / "tt", 3000, 40)
+    make_run(tmp_path / "faults" / "wrong_tails" / "run" / "spec" / "tail_injection" / "tt", 3000, 40)
+    for name, stamp in (("run.log.cmd", 2990), ("run.log", 3060)):
+        path = tmp_path / "faults" / "wrong_tails" / name
+        path.write_text("signoff run of the fault\n")
+        os.utime(path, (stamp, stamp))
     make_run(tmp_path / "spec" / "loop" / "tt", 1000, 5)
-    assert bench_times(tmp_path)["tail_injection"] == (2, 140, 100)
+    times = bench_times(tmp_path)
+    assert times["tail_injection"] == (2, 140, 100)
+    assert "wrong_tails" not in times
     assert main([str(tmp_path)]) == 0
     assert "ngspice run time in all: 145 s" in capsys.readouterr().out
 
