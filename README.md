@@ -51,21 +51,18 @@ The self-resonance comes from `make inductor-srf` (table in
 
 ## Results
 
-Every figure below comes from the CI run (`bash .ci/run` on a clean clone of
-commit 2a7c27c, 8 cores); the CI run of commit b89e94f, with the same
-circuit, gave the same figures. The rectifier core, the op-amp and the
-difference network are simulated from their extracted layouts (capacitance
-only) and the balun, tail_inject and bias from their schematics, at the corners tt
-(1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C, IREF +10%) and ff_hot
-(1.98 V, 85 C, low R and C, IREF -10%). The worst corner is given.
-Sensitivity is an estimate: the transient step at -42 dBm scaled as a square
-law to 10 dB SNR against the `.noise` output noise from 1 kHz to 1 MHz.
+Every figure below comes from the CI run of commit 83b7806 (`bash .ci/run` on
+a clean clone, 8 cores). The rectifier core, the op-amp and the difference
+network are simulated from their extracted layouts (capacitance only) and the
+balun, tail_inject and bias from their schematics, at the corners tt (1.8 V,
+27 C), ss_cold (1.62 V, -20 C, high R and C, IREF +10%) and ff_hot (1.98 V,
+85 C, low R and C, IREF -10%). The worst corner is given.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| sensitivity | at most -42 dBm | -46.4 dBm | ss_cold, 3.9 GHz | extracted |
-| tail_injection_gain | at least 1.5 dB | 1.87 dB, of which 0.16 dB from the lattice's detuning | tt, 3.3 GHz | extracted |
-| output_step (-35 dBm, 2 pF) | at least 200 mV | 215.0 mV (289.5 at tt, 314.9 at ss_cold) | ff_hot | extracted |
+| sensitivity | at most -42 dBm | -45.4 dBm | ff_hot, 2.7 GHz | extracted, estimate |
+| tail_injection_gain | at least 1.5 dB | 2.80 dB, of which 0.71 dB from the lattice's detuning | tt, 3.3 GHz | extracted, estimate |
+| output_step (-35 dBm, 2 pF) | at least 200 mV | 215.2 mV (290.8 at tt, 320.0 at ss_cold) | ff_hot | extracted |
 | offset_sigma (50 samples) | at most 60 mV | 59.3 mV | tt | extracted, mismatch run |
 | rise_time (-30 dBm) | at most 3 us | 1.12 us | ff_hot | extracted |
 | fall_time (-30 dBm) | at most 3 us | 1.07 us | ss_cold | extracted |
@@ -74,63 +71,111 @@ law to 10 dB SNR against the `.noise` output noise from 1 kHz to 1 MHz.
 | function_typical (OOK SNR) | at least 10 dB | 30.0 dB | tt, 3.3 GHz | extracted |
 | function (OOK SNR) | at least 10 dB | 18.8 dB | ss_cold, 3.9 GHz | extracted |
 | model_agreement | at most 10% | not built | | pending |
-| sensitivity_stretch | at most -48 dBm | -52.0 dBm | tt, 3.3 GHz | extracted |
+| sensitivity_stretch | at most -48 dBm | -51.7 dBm | tt, 3.3 GHz | extracted, estimate |
 | monotonic_stretch | at most 1 mV | not built | | pending |
 | offset_sigma, `signoff/rectifier_core.toml` | at most 60 mV | 58.1 mV | tt | extracted core, other blocks schematic |
 | phase_margin, `signoff/opamp.toml` | at least 55 deg | 87.3 deg | ff_hot | extracted op-amp and network, other blocks schematic |
 
+signoff labels the detector's rows "met on the schematic", because the balun,
+tail_inject and bias are schematics. The drawn blocks in those runs are the
+extracted ones.
+
 The offset row is met on its own seed with little margin. Over four seeds of
 50 samples the offset is 59.3, 44.3, 46.6 and 50.1 mV, pooled 50.4 mV
-(`make offset-seeds`), so the row's seed is the highest of the four. A
-fixed-seed sigma from 50 samples is uncertain by about 10%, and a change of
-the extracted device order draws the mismatch on other devices. The step and
-the offset share the network gain (6), so only their ratio can grow. The
-attempts are in `doc/failures.rst`.
+(`make offset-seeds`, commit d234e68, same circuit), so the row's seed is
+the highest of the four. A fixed-seed sigma from 50 samples is uncertain by
+about 10%, and a change of the extracted device order draws the mismatch on
+other devices. The step and the offset share the network gain (6), so only
+their ratio can grow. The attempts are in `doc/failures.rst`.
 
-The RF transients use Gear integration with a 15 ps maximum step and reltol
-1e-4. `make convergence` (commit e50a4d5, extracted, table in
-`doc/records/convergence.rst`) compares the -35 dBm step with Gear at 2 ps
-and reltol 1e-5, which trapezoidal integration at the same setting matches
-to 0.51%. At reltol 1e-4 a finer step alone does not converge: the bias
-nodes drift during the burst by an amount that grows with the number of time
-points (design failure note "Newton tolerance of the RF transients"). The
-correction multiplies CI's step to give the converged one:
+### How the RF benches run
 
-| Carrier | tt | ff_hot |
-|---|---|---|
-| 2.7 GHz | 1.055 | 0.952 |
-| 3.3 GHz | 1.079 (1.171 at -42 dBm) | 1.012 |
-| 3.9 GHz | 1.037 | 0.945 |
+Sensitivity and tail injection are estimates from short runs. The chain from
+node A to out is linear at the envelope's frequencies, so each bench runs its
+-42 dBm RF transient for 0.25 us only (Gear, 15 ps maximum step, reltol
+1e-5) and reads the change of A - B from 0.2 to 0.25 us. A second transient
+of the same deck, without RF, draws a 20 nA probe current out of A. The RF
+change over the probe's change in the same window, times the probe's settled
+out - vref, is the step that the rectified current settles to. That step is
+scaled as a square law to 10 dB SNR against the `.noise` output noise from
+1 kHz to 1 MHz. Tail injection does the same with and without the injection
+capacitors, and its planted fault reruns this bench (0.74 dB on the patched
+copy). `make agreement` (table in `doc/records/agreement.rst`) compares the
+short benches with the 5 us runs that they replace. At reltol 1e-5 they agree
+within 0.02 dB at tt, 3.3 GHz, ss_cold, 3.9 GHz and ff_hot, 2.7 GHz, and
+within 0.015 dB on the injection gain of the design and of its fault. At
+reltol 1e-4 the short and the long runs alike read 0.35 to 0.41 dB better
+and the injection gain 0.9 dB lower, which is why the former figures (-46.4
+dBm, 1.87 dB) differ. Reltol 1e-5 is not converged at ff_hot, 2.7 GHz, where
+reltol 1e-7 reads -44.42 dBm against the -45.40 dBm above. That point stays
+open in `signoff/pending`.
 
-CI reads low (conservative) at tt and at 3.3 GHz, and 5.0 and 5.8% high at
-ff_hot at 2.7 and 3.9 GHz. Were the -42 dBm step there as high, those two
-sensitivities would read 0.25 dB better than converged; every sensitivity is
-at least 4.4 dB inside its limit. At the converged setting the step at
-ff_hot, 3.3 GHz is 217.6 mV. Gear 15 ps at reltol 3e-5 reads 3.7% low at
-tt, 3.3 GHz in 1.8 times CI's run time, so CI keeps its setting. The model bench takes its drive
-correction from this table.
+The step, burst and ook benches are whole-chain transients at Gear 15 ps and
+reltol 1e-4, each as long as its settling needs (`make lengths`, table in
+`doc/records/lengths.rst`). Every -42 and -35 dBm edge overshoots its settled
+level by 3 to 6% about 2 us after the edge, and that sets the lengths. The ook
+bench runs an idle lead of 0.4 us and then the bits 1-0-1 of 3.7 us, whose
+steps read at most 1.3% above the settled step at ss_cold. Its SNR is within
+0.05 dB of the former 16 us pattern at every corner and carrier. The step
+bench runs 3.5 us and reads 1.6% above a 5 us run at ss_cold (0.07% at
+ff_hot). The burst bench ends 2 us after its burst, with the rise and fall of
+the 8 us run.
+
+`make convergence` (commit e50a4d5, table in `doc/records/convergence.rst`)
+compares the -35 dBm step at Gear 15 ps and reltol 1e-4 with Gear 2 ps at
+reltol 1e-5. Its corrections, 0.945 to 1.079 at -35 dBm, are not yet shown
+converged: at -42 dBm its reference reads about 28% above runs at reltol
+1e-6, so the -42 dBm correction is withdrawn and the others wait for a rerun
+at reltol 1e-6 before the model bench takes them (`signoff/pending`).
 
 ![-42 dBm OOK at 3.3 GHz](doc/ook_tt.png)
 
 The plot is the output of the ook bench at tt and 3.3 GHz from the same CI
-run (extracted blocks): the pattern 0-1-0-1 with 4 us bits at -42 dBm.
+run (extracted blocks): an idle lead of 0.4 us and the bits 1-0-1 of 3.7 us
+at -42 dBm.
+
+### Recovery after a strong burst
+
+After a 4 us burst at -30 or -20 dBm the envelope undershoots its baseline
+before it recovers (`make recovery`, table in `doc/records/recovery.rst`,
+extracted, commit ea96e64). After -30 dBm out - vref dips 59.1 mV at tt and
+stays outside 7 mV for 3.10 us (67.0 mV and 3.49 us at ss_cold). After
+-20 dBm it dips 122.1 mV at tt and takes 4.45 us. The targets are 10 mV and
+3 or 4 us, so a weak burst that follows a strong one within a few
+microseconds is hidden. The cause is the op-amp's slew: while the output
+falls the summing node is not held, A follows it through R1, and the charge
+left on C2 makes the undershoot. The rectifier's own nodes are back within
+0.2 us. Sizing the op-amp and the network met the -30 dBm targets at tt but
+not the -20 dBm ones within the power row, and it put the offset row at
+60.26 mV, so the design is unchanged. The attempts are in `doc/failures.rst`,
+and a class AB output stage is the next step, after its architecture review.
 
 ## Records
 
-Runs too long for CI are make targets whose tables are committed in
-`doc/records`, failures included. They ran with the drawn blocks extracted,
-as in CI, the convergence record at commit e50a4d5 and the others at
-d234e68, with the same circuit; the offset budget and the op-amp headroom
-operating points use the schematic, whose instance names they probe.
+Runs too long for CI are make targets. Each runs its benches with
+`signoff sim` on a configuration in `records/`, whose stretch rows hold every
+recorded figure, and `measure/record_table.py` writes its table in
+`doc/records` from the runs' `spec/values.csv`, naming its run. The drawn
+blocks are extracted, as in CI; the offset budget and the op-amp headroom
+operating points take the schematic, whose instance names they probe. The
+convergence, crossings, offset-seeds and inductor-srf tables were made before
+the records ran through signoff, by the record code of the commits they name
+(e50a4d5 and d234e68), on the circuit of today; running a target again
+writes its table in the new form.
 
 | Target | What it records | Outcome |
 |---|---|---|
-| `make convergence` | the -35 and -42 dBm steps at CI's setting (Gear, 15 ps, reltol 1e-4) against Gear at 2 ps and reltol 1e-5 | CI reads low except at ff_hot at the band edges; figures and corrections above |
+| `make agreement` | the short sensitivity and tail injection benches against the 5 us runs, at reltol 1e-4 and 1e-5 | within 0.02 dB at reltol 1e-5; see above |
+| `make lengths` | the shortened step, burst and ook benches against their former lengths at every corner | see above |
+| `make recovery` | undershoot and recovery after 4 us bursts at -30 and -20 dBm at every corner | every undershoot target missed; see above |
+| `make convergence` | the -35 and -42 dBm steps at Gear 15 ps, reltol 1e-4 against Gear 2 ps, reltol 1e-5 | see above |
 | `make crossings` | every binding row at ss with low R and C, ff with high R and C, sf and fs at -20 C and 1.62 V, and ff at 1.62 V and 85 C | every row met; the op-amp pair keeps at least 341 mV of vds - vdsat |
 | `make supply-steps` | 20 mV supply and 5% IREF steps at ss_cold and ff_hot, power-up at ss_cold | steps within 1.8 mV; power-up settles in 17.1 us against the 20 us target |
 | `make offset-seeds` | the offset run on four seeds | pooled 50.4 mV against the 50 mV target |
-| `make offset-budget` | each device group's share of the offset from threshold steps (schematic) | led by the main pairs and the tails |
+| `make offset-budget` | each device group's share of the offset from threshold steps (schematic) | led by the main pairs and the tails, 50.9 mV in all against the 48.4 mV of the mismatch run |
 | `make inductor-srf` | sensitivity against the inductors' self-resonance | see the interface requirements |
+
+The crossings ran the former 5 us sensitivity bench at reltol 1e-4.
 
 Block runs of the balun, the rectifier at RF and the op-amp are in
 `doc/blocks.rst`, the op-amp's own runs in `doc/opamp.rst`, and the layouts
@@ -160,14 +205,26 @@ make test     # tests of the measurement and record code
 ```
 
 `bash .ci/run` builds everything, runs the tests and then `signoff run` on
-every configuration in `signoff/`, prints the pending list and each bench's
-wall time. The run behind the results table took 3557 s on 8 cores, of
-which the detector's specification benches took 2258 s and its planted fault,
-which reruns the tail injection row, 1272 s. That is past the 30 minute aim,
-and the detector's configuration doubles signoff's time-outs. The longest
-single run is an ook run of 1218 s. The CI run of b89e94f took 4609 s
-(specification 2830 s, fault 1740 s), its first quarter hour sharing the
-cores with the last runs of `make convergence`.
+every configuration in `signoff/`, prints the pending list, the CPU of each
+configuration's processes and the ngspice run time of each bench. The run
+behind the results table took 2058 s on 8 cores, against the 30 minute aim.
+Its ngspice runs took 10,208 s and the detector's configuration 10,187
+CPU-seconds, against a budget of 8,000 for the whole of CI (open in
+`signoff/pending`):
+
+| Bench | Runs | ngspice s | Share of the budget |
+|---|---|---|---|
+| ook | 7 | 6614 | 3000 |
+| burst | 3 | 1498 | 1500 |
+| step | 3 | 1035 | 1000 |
+| sensitivity | 9 | 556 | 1000 |
+| tail_injection with its fault | 2 | 369 | 400 |
+| offset, loop, power and the analog configurations | 110 | 136 | 1100 |
+
+The longest single run is an ook run of 1219 s. The ook bits follow the
+overshoot after each edge, so ook can only shorten once that is designed out
+or the extracted netlist costs less a time point (it lists every finger as
+its own device).
 
 ## Repository
 
@@ -177,8 +234,8 @@ cores with the last runs of `make convergence`.
 | spice | the hand-written top level, `envelope_detector` |
 | layout | Magic scripts of the drawn blocks and the scripts that draw their PNGs |
 | benches | ngspice decks of the specification's rows; block, op-amp, rectifier core and record decks below them |
-| measure | measurement and record code run after each bench, with the plot and wall-time scripts |
-| records | the sign-off configurations of the records, which run outside CI |
+| measure | measurement code run after each bench, the record table formatter, and the plot and run-time scripts |
+| records | the sign-off configurations of the records, which run outside CI, and the introductions of their tables |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | doc | design review, design failures, block, op-amp and layout notes, records |
 | tests | tests of the measurement and record code; inputs in `tests/cases`, planted faults in `tests/faults` |
