@@ -381,9 +381,11 @@ The self-capacitance as a bench parameter
 The configuration changed under a running record
    The full run of the records took the shared configuration from its tree
    at each start, and 12 crossing runs and the self-resonance check failed
-   when that tree gained a layout key for rectifier_core. The records now
-   always simulate the schematic, and ``--retry`` runs the failed runs
-   again, refusing a tree that is no longer at the run's commit.
+   when that tree gained a layout key for rectifier_core. The record runner
+   then gained a retry that refused a tree no longer at the run's commit.
+   That runner has since been replaced: each record is a make target of
+   ``signoff sim`` calls, so a failed run is made again by running the
+   target again on one tree.
 
 Short sensitivity benches
 -------------------------
