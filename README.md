@@ -157,11 +157,11 @@ Runs too long for CI are make targets. Each runs its benches with
 recorded figure, and `measure/record_table.py` writes its table in
 `doc/records` from the runs' `spec/values.csv`, naming its run. The drawn
 blocks are extracted, as in CI; the offset budget and the op-amp headroom
-operating points take the schematic, whose instance names they probe. The
-convergence, crossings, offset-seeds and inductor-srf tables were made before
-the records ran through signoff, by the record code of the commits they name
-(e50a4d5 and d234e68), on the circuit of today; running a target again
-writes its table in the new form.
+operating points take the schematic, whose instance names they probe. Only the
+convergence table was made before the records ran through signoff, by the
+record code of commit e50a4d5, on the circuit of today; running its target
+again writes it in the new form. The other tables name their runs, all on
+the circuit of the CI run above.
 
 | Target | What it records | Outcome |
 |---|---|---|
@@ -169,13 +169,12 @@ writes its table in the new form.
 | `make lengths` | the shortened step, burst and ook benches against their former lengths at every corner | see above |
 | `make recovery` | undershoot and recovery after 4 us bursts at -30 and -20 dBm at every corner | every undershoot target missed; see above |
 | `make convergence` | the -35 and -42 dBm steps at Gear 15 ps, reltol 1e-4 against Gear 2 ps, reltol 1e-5 | see above |
-| `make crossings` | every binding row at ss with low R and C, ff with high R and C, sf and fs at -20 C and 1.62 V, and ff at 1.62 V and 85 C | every row met; the op-amp pair keeps at least 341 mV of vds - vdsat |
+| `make crossings` | every binding row but the OOK rows at ss with low R and C, ff with high R and C, sf and fs at -20 C and 1.62 V, and ff at 1.62 V and 85 C | every row met, sensitivity -45.4 dBm at worst (ff with high R and C, 3.9 GHz); the op-amp pair keeps at least 341 mV of vds - vdsat |
 | `make supply-steps` | 20 mV supply and 5% IREF steps at ss_cold and ff_hot, power-up at ss_cold | steps within 1.8 mV; power-up settles in 17.1 us against the 20 us target |
 | `make offset-seeds` | the offset run on four seeds | pooled 50.4 mV against the 50 mV target |
 | `make offset-budget` | each device group's share of the offset from threshold steps (schematic) | led by the main pairs and the tails, 50.9 mV in all against the 48.4 mV of the mismatch run |
 | `make inductor-srf` | sensitivity against the inductors' self-resonance | see the interface requirements |
 
-The crossings ran the former 5 us sensitivity bench at reltol 1e-4.
 
 Block runs of the balun, the rectifier at RF and the op-amp are in
 `doc/blocks.rst`, the op-amp's own runs in `doc/opamp.rst`, and the layouts
