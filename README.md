@@ -82,7 +82,7 @@ extracted ones.
 
 The offset row is met on its own seed with little margin. Over four seeds of
 50 samples the offset is 59.3, 44.3, 46.6 and 50.1 mV, pooled 50.4 mV
-(`make offset-seeds`, commit d234e68, same circuit), so the row's seed is
+(`make offset-seeds`, table in `doc/records/offset_seeds.rst`), so the row's seed is
 the highest of the four. A fixed-seed sigma from 50 samples is uncertain by
 about 10%, and a change of the extracted device order draws the mismatch on
 other devices. The step and the offset share the network gain (6), so only
