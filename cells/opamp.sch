@@ -139,8 +139,8 @@ C {lab_pin.sym} 780 160 0 0 {name=l19 lab=ib}
 C {lab_pin.sym} 820 160 0 1 {name=l20 lab=vss}
 T {five sink units: 2.5 uA,
 slew 0.9 V/us into 2 pF} 840 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 745 40 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-T {0.99 pF, top plate on out:
+C {sky130_fd_pr/cap_mim_m3_1.sym} 745 40 0 0 {name=CC model=cap_mim_m3_1 W=22 L=16.4 MF=1 spiceprefix=X}
+T {0.72 pF, top plate on out:
 crossover near 1 MHz, no nulling
 resistor needed with the common gate} 880 -20 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=inp}

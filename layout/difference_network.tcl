@@ -6,7 +6,8 @@ cellname rename (UNNAMED) difference_network
 
 # SIZES
 set unit_l 501.6
-set c_side 6.5
+set c_width 6.5
+set c_length 8.65
 set pitch 0.9
 
 proc rect {layer x1 y1 x2 y2} {
@@ -113,13 +114,13 @@ jumper 15 17 bottom 0
 # MIMs
 # C2 under the left half, C2' (C3) under the right; the generator puts the cell's lower left at the
 # box. Top plates (m4) to inm and inp, bottom plates (m3) to out and vbase.
-set y_cap [expr {-4.0 - $c_side - 0.4}]
+set y_cap [expr {-4.0 - $c_length - 0.4}]
 foreach {name x} {C2 5.2 C3 14.8} {
     box [format %.3fum $x] [format %.3fum $y_cap] [format %.3fum $x] [format %.3fum $y_cap]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}[dict merge \
-        [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $c_side l $c_side]]
+        [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $c_width l $c_length]]
 }
-set plate_top [expr {$y_cap + $c_side + 0.4}]
+set plate_top [expr {$y_cap + $c_length + 0.4}]
 
 # TERMINALS
 # inm and inp drop on m3 from their tracks and step onto the top plates in m4. Their lanes end

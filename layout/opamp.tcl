@@ -284,15 +284,16 @@ foreach {net ys_list} [list \
 
 # COMPENSATION CAPACITOR: above the NMOS rows, left of the lanes; top plate (m4) to out,
 # bottom plate (m3) to y
+set cc_length 16.4 ;# 22 x 16.4 um, 0.72 pF
 box 39.0um 14.0um 39.0um 14.0um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CC {*}[dict merge \
-    [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 22 l 22}]
+    [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w 22 l $cc_length]]
 # The generator ties the bottom plate to an m4 column along the cap's right side, so the
 # top plate is reached over the top of the cap.
 lane [at out] [expr {$ys + 1.2}] 38.5
 via3 [at out] 38.5
 rect m4 49.77 38.27 [at out] 38.73
-rect m4 49.77 34.0 50.23 38.73
+rect m4 49.77 [expr {14.0 + $cc_length - 2.0}] 50.23 38.73
 lane [at y] [expr {$yn - 4}] 24.0
 rect m3 60.0 23.81 [at y] 24.19
 
