@@ -197,14 +197,20 @@ inductor-srf:
 	$(RECORD_TABLE) records/records.toml value=build/records/inductor_srf/sweep value=build/records/inductor_srf/transient \
 		--title "Self-resonance of the balun's inductors" --intro records/intro/inductor_srf.rst --command "make inductor-srf" --output doc/records/inductor_srf.rst
 
-# The shortened ook, step and burst benches beside the runs of the lengths they replaced.
+# The shortened ook, step and burst benches beside the runs of the lengths they replaced. The
+# three signoff sim calls are targets of their own, so make -j runs them at once.
 LENGTHS := build/records/lengths
-lengths:
-	$(RECORD_SIM) records/lengths.toml ook_old ook --corner tt --at fin=3.3g --out $(LENGTHS)/ook_typical
-	$(RECORD_SIM) records/lengths.toml ook_old ook --corner tt,ss_cold,ff_hot --at fin=2.7g,3.9g --out $(LENGTHS)/ook_edges
-	$(RECORD_SIM) records/lengths.toml step_long step burst_long burst --corner tt,ss_cold,ff_hot --at fin=3.3g --out $(LENGTHS)/step_burst
-	$(RECORD_TABLE) records/lengths.toml value=$(LENGTHS)/ook_typical value=$(LENGTHS)/ook_edges value=$(LENGTHS)/step_burst \
+LENGTHS_RUNS := $(LENGTHS)/ook_typical $(LENGTHS)/ook_edges $(LENGTHS)/step_burst
+lengths: $(LENGTHS_RUNS:%=%/spec/values.csv)
+	$(RECORD_TABLE) records/lengths.toml $(LENGTHS_RUNS:%=value=%) \
 		--title "Lengths of the RF transients" --intro records/intro/lengths.rst --command "make lengths" --output doc/records/lengths.rst
+
+$(LENGTHS)/ook_typical/spec/values.csv: $(RECORD_INPUTS) | netlist layout
+	$(RECORD_SIM) records/lengths.toml ook_old ook --corner tt --at fin=3.3g --out $(LENGTHS)/ook_typical
+$(LENGTHS)/ook_edges/spec/values.csv: $(RECORD_INPUTS) | netlist layout
+	$(RECORD_SIM) records/lengths.toml ook_old ook --corner tt,ss_cold,ff_hot --at fin=2.7g,3.9g --out $(LENGTHS)/ook_edges
+$(LENGTHS)/step_burst/spec/values.csv: $(RECORD_INPUTS) | netlist layout
+	$(RECORD_SIM) records/lengths.toml step_long step burst_long burst --corner tt,ss_cold,ff_hot --at fin=3.3g --out $(LENGTHS)/step_burst
 
 # RECTIFIER CORE LAYOUT
 # layout/rectifier_core.tcl places the kit's generated devices and wires them; `make layout` builds both drawn blocks.
@@ -220,50 +226,83 @@ rectifier-core-png: build/layout/rectifier_core.gds
 layout: build/layout/difference_network.gds
 
 difference-network-png: build/layout/difference_network.gds
-	klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=doc/difference_network_layout.png -rd window=-3.5,-11.5,30.5,10
+	klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=doc/difference_network_layout.png -rd window=-3.5,-15,30.5,10
 
 # AGREEMENT OF THE SHORT SENSITIVITY BENCHES
 # Short and long runs at the long benches' setting (reltol 1e-4) and at reltol 1e-5, on the design
-# and on a patched copy that holds the tail injection fault, one folder each, and the short
-# sensitivity at tt under finer settings. The runs go one after another, and each two-detector
-# run at reltol 1e-5 takes about an hour.
+# and on a patched copy of HEAD that holds the tail injection fault, one folder each, and the short
+# sensitivity under finer settings. Each run is a target of its own, so make -j runs them at once;
+# a two-detector run at reltol 1e-5 takes about an hour.
 .PHONY: agreement
 AGREEMENT := $(CURDIR)/build/records/agreement
 AGREEMENT_COPY := build/agreement_fault
-REFERENCE_SETTING := --at tmax=15p --at rtol=1e-5
+RECORD_INPUTS := signoff/detector.toml $(wildcard records/*.toml benches/*.sp benches/records/*.sp measure/*.py) \
+	build/layout/rectifier_core.gds build/layout/opamp.gds build/layout/difference_network.gds
 agreement_run = signoff sim records/agreement.toml $(1) --corner $(2) --at fin=$(3) $(4) -j 1 --out $(AGREEMENT)/$(5)
-agreement: netlist layout build/python.stamp
-	$(call agreement_run,sensitivity_probe_setting,tt,3.3g,,sens_short_ci_tt)
-	$(call agreement_run,sensitivity_probe_setting,ss_cold,3.9g,,sens_short_ci_ss_cold)
-	$(call agreement_run,sensitivity_probe_setting,tt,3.3g,$(REFERENCE_SETTING),sens_short_ref_tt)
-	$(call agreement_run,sensitivity_probe_setting,ss_cold,3.9g,$(REFERENCE_SETTING),sens_short_ref_ss_cold)
-	$(call agreement_run,sensitivity_setting,tt,3.3g,,sens_long_ci_tt)
-	$(call agreement_run,sensitivity_setting,ss_cold,3.9g,,sens_long_ci_ss_cold)
-	$(call agreement_run,sensitivity_setting,tt,3.3g,$(REFERENCE_SETTING),sens_long_ref_tt)
-	$(call agreement_run,sensitivity_setting,ss_cold,3.9g,$(REFERENCE_SETTING),sens_long_ref_ss_cold)
-	$(call agreement_run,sensitivity_probe_setting,ff_hot,2.7g,,sens_short_ci_ff_hot)
-	$(call agreement_run,sensitivity_setting,ff_hot,2.7g,,sens_long_ci_ff_hot)
-	$(call agreement_run,sensitivity_probe_setting,ff_hot,2.7g,$(REFERENCE_SETTING),sens_short_ref_ff_hot)
-	$(call agreement_run,sensitivity_setting,ff_hot,2.7g,$(REFERENCE_SETTING),sens_long_ref_ff_hot)
-	$(call agreement_run,sensitivity_probe_setting,tt,3.3g,--at tmax=5p --at rtol=1e-5,check_sens_short_1e-5_5p_tt)
-	$(call agreement_run,sensitivity_probe_setting,tt,3.3g,--at tmax=2p --at rtol=1e-5,check_sens_short_1e-5_2p_tt)
-	$(call agreement_run,sensitivity_probe_setting,tt,3.3g,--at tmax=15p --at rtol=1e-6,check_sens_short_1e-6_15p_tt)
-	$(call agreement_run,sensitivity_probe_setting,tt,3.3g,--at tmax=2p --at rtol=1e-6,check_sens_short_1e-6_2p_tt)
-	$(call agreement_run,sensitivity_probe_setting,ff_hot,2.7g,--at tmax=15p --at rtol=1e-6,check_sens_short_1e-6_15p_ff_hot)
-	$(call agreement_run,sensitivity_probe_setting,ff_hot,2.7g,--at tmax=15p --at rtol=1e-7,check_sens_short_1e-7_15p_ff_hot)
-	$(call agreement_run,sensitivity_probe_setting,ss_cold,3.9g,--at tmax=15p --at rtol=1e-6,check_sens_short_1e-6_15p_ss_cold)
-	$(call agreement_run,tail_injection_probe_setting,tt,3.3g,,tail_short_ci_tt)
-	$(call agreement_run,tail_injection_probe_setting,tt,3.3g,$(REFERENCE_SETTING),tail_short_ref_tt)
-	$(call agreement_run,tail_injection_setting,tt,3.3g,,tail_long_ci_tt)
-	$(call agreement_run,tail_injection_setting,tt,3.3g,$(REFERENCE_SETTING),tail_long_ref_tt)
+
+# Settings by name: CI's long setting (none), the reference, and the finer checks
+SETTING_ci :=
+SETTING_ref := --at tmax=15p --at rtol=1e-5
+SETTING_5p := --at tmax=5p --at rtol=1e-5
+SETTING_2p := --at tmax=2p --at rtol=1e-5
+SETTING_1e-6 := --at tmax=15p --at rtol=1e-6
+SETTING_2p_1e-6 := --at tmax=2p --at rtol=1e-6
+SETTING_1e-7 := --at tmax=15p --at rtol=1e-7
+
+# Runs on the design: folder:bench:corner:carrier:setting
+AGREEMENT_RUNS := \
+	sens_short_ci_tt:sensitivity_probe_setting:tt:3.3g:ci \
+	sens_short_ci_ss_cold:sensitivity_probe_setting:ss_cold:3.9g:ci \
+	sens_short_ci_ff_hot:sensitivity_probe_setting:ff_hot:2.7g:ci \
+	sens_short_ref_tt:sensitivity_probe_setting:tt:3.3g:ref \
+	sens_short_ref_ss_cold:sensitivity_probe_setting:ss_cold:3.9g:ref \
+	sens_short_ref_ff_hot:sensitivity_probe_setting:ff_hot:2.7g:ref \
+	sens_long_ci_tt:sensitivity_setting:tt:3.3g:ci \
+	sens_long_ci_ss_cold:sensitivity_setting:ss_cold:3.9g:ci \
+	sens_long_ci_ff_hot:sensitivity_setting:ff_hot:2.7g:ci \
+	sens_long_ref_tt:sensitivity_setting:tt:3.3g:ref \
+	sens_long_ref_ss_cold:sensitivity_setting:ss_cold:3.9g:ref \
+	sens_long_ref_ff_hot:sensitivity_setting:ff_hot:2.7g:ref \
+	check_sens_short_1e-5_5p_tt:sensitivity_probe_setting:tt:3.3g:5p \
+	check_sens_short_1e-5_2p_tt:sensitivity_probe_setting:tt:3.3g:2p \
+	check_sens_short_1e-6_15p_tt:sensitivity_probe_setting:tt:3.3g:1e-6 \
+	check_sens_short_1e-6_2p_tt:sensitivity_probe_setting:tt:3.3g:2p_1e-6 \
+	check_sens_short_1e-6_15p_ff_hot:sensitivity_probe_setting:ff_hot:2.7g:1e-6 \
+	check_sens_short_1e-7_15p_ff_hot:sensitivity_probe_setting:ff_hot:2.7g:1e-7 \
+	check_sens_short_1e-6_15p_ss_cold:sensitivity_probe_setting:ss_cold:3.9g:1e-6 \
+	tail_short_ci_tt:tail_injection_probe_setting:tt:3.3g:ci \
+	tail_short_ref_tt:tail_injection_probe_setting:tt:3.3g:ref \
+	tail_long_ci_tt:tail_injection_setting:tt:3.3g:ci \
+	tail_long_ref_tt:tail_injection_setting:tt:3.3g:ref
+# Runs on the copy with the fault
+AGREEMENT_FAULT_RUNS := \
+	fault_tail_short_ci_tt:tail_injection_probe_setting:tt:3.3g:ci \
+	fault_tail_short_ref_tt:tail_injection_probe_setting:tt:3.3g:ref \
+	fault_tail_long_ci_tt:tail_injection_setting:tt:3.3g:ci \
+	fault_tail_long_ref_tt:tail_injection_setting:tt:3.3g:ref
+
+field = $(word $(2),$(subst :, ,$(1)))
+agreement_csv = $(AGREEMENT)/$(call field,$(1),1)/spec/values.csv
+
+define agreement_design_rule
+$(call agreement_csv,$(1)): $(RECORD_INPUTS) | netlist layout build/python.stamp
+	$$(call agreement_run,$(call field,$(1),2),$(call field,$(1),3),$(call field,$(1),4),$$(SETTING_$(call field,$(1),5)),$(call field,$(1),1))
+endef
+define agreement_fault_rule
+$(call agreement_csv,$(1)): $(AGREEMENT_COPY)/build/netlist.stamp
+	cd $(AGREEMENT_COPY) && $$(call agreement_run,$(call field,$(1),2),$(call field,$(1),3),$(call field,$(1),4),$$(SETTING_$(call field,$(1),5)),$(call field,$(1),1))
+endef
+$(foreach run,$(AGREEMENT_RUNS),$(eval $(call agreement_design_rule,$(run))))
+$(foreach run,$(AGREEMENT_FAULT_RUNS),$(eval $(call agreement_fault_rule,$(run))))
+
+$(AGREEMENT_COPY)/build/netlist.stamp: $(RECORD_INPUTS) | netlist layout
 	rm -rf $(AGREEMENT_COPY) && mkdir -p $(AGREEMENT_COPY)/build
 	git archive HEAD | tar -x -C $(AGREEMENT_COPY)
 	cp -a build/layout build/models $(AGREEMENT_COPY)/build/
 	cd $(AGREEMENT_COPY) && patch -p1 < tests/faults/injection_to_wrong_tails.patch && $(MAKE) -B netlist
-	cd $(AGREEMENT_COPY) && $(call agreement_run,tail_injection_probe_setting,tt,3.3g,,fault_tail_short_ci_tt)
-	cd $(AGREEMENT_COPY) && $(call agreement_run,tail_injection_probe_setting,tt,3.3g,$(REFERENCE_SETTING),fault_tail_short_ref_tt)
-	cd $(AGREEMENT_COPY) && $(call agreement_run,tail_injection_setting,tt,3.3g,,fault_tail_long_ci_tt)
-	cd $(AGREEMENT_COPY) && $(call agreement_run,tail_injection_setting,tt,3.3g,$(REFERENCE_SETTING),fault_tail_long_ref_tt)
+	touch $@
+
+agreement: $(foreach run,$(AGREEMENT_RUNS) $(AGREEMENT_FAULT_RUNS),$(call agreement_csv,$(run)))
 	$(PYTHON) -m measure.record_table records/agreement.toml \
 		$(foreach run,sens_short_ci_tt sens_short_ci_ss_cold sens_short_ci_ff_hot sens_long_ci_tt sens_long_ci_ss_cold sens_long_ci_ff_hot \
 			tail_short_ci_tt tail_long_ci_tt,ci=$(AGREEMENT)/$(run)) \
