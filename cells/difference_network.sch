@@ -63,11 +63,12 @@ C {lab_pin.sym} 1720 -30 0 0 {name=lr2l1 lab=r2_11}
 C {lab_pin.sym} 1720 30 0 0 {name=lr2l2 lab=out}
 C {lab_pin.sym} 1700 0 0 0 {name=lr2l3 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l30 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=C2 model=cap_mim_m3_1 W=6.5 L=8.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=C2 model=cap_mim_m3_1 W=6.5 L=9.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 0 {name=l31 lab=inm}
 C {lab_pin.sym} 400 230 0 0 {name=l32 lab=out}
 T {0.12 pF: R2 C2 0.7 us envelope pole, sized with Cc
-for a step within 1% of settled after 2 us} 420 180 0 0 0.2 0.2 {}
+for a step settled within 2% after 2.2 us and
+no undershoot after a -30 dBm burst} 420 180 0 0 0.2 0.2 {}
 T {REPLICA SIDE} 0 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=R3a W=0.35 L=501.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 570 0 0 {name=l33 lab=b}
@@ -127,7 +128,7 @@ C {lab_pin.sym} 1720 570 0 0 {name=lr4l1 lab=r4_11}
 C {lab_pin.sym} 1720 630 0 0 {name=lr4l2 lab=vbase}
 C {lab_pin.sym} 1700 600 0 0 {name=lr4l3 lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 800 0 0 {name=C3 model=cap_mim_m3_1 W=6.5 L=8.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 800 0 0 {name=C3 model=cap_mim_m3_1 W=6.5 L=9.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 770 0 0 {name=l63 lab=inp}
 C {lab_pin.sym} 400 830 0 0 {name=l64 lab=vbase}
 T {C2', identical to C2} 420 780 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ cellname rename (UNNAMED) difference_network
 # SIZES
 set unit_l 501.6
 set c_width 6.5
-set c_length 8.65
+set c_length 9.0
 set pitch 0.9
 
 proc rect {layer x1 y1 x2 y2} {
