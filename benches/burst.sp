@@ -10,7 +10,7 @@ rsupply vdd_source vdd 1
 xiref iref vdd iref_source scale={iref_scale}
 
 * 50 OHM SOURCE WITH ROUTING
-venv env 0 pwl(0 0 100n 0 120n 1 2.6u 1 2.62u 0)
+venv env 0 pwl(0 0 100n 0 120n 1 2.9u 1 2.92u 0)
 xgen emf env 0 rf_generator fin={fin} pin=-30
 vac emf emf_ac dc 0 ac 1
 rsource emf_ac rfin 50
@@ -25,9 +25,9 @@ cnext vref 0 20f
 save v(out)
 set wr_singlescale
 set wr_vecnames
-* The burst lasts until the output has settled to 1% (2.2 us at ss_cold), and the run ends 1.8 us
-* after it, past the fall's 10% crossing at every corner.
-tran 15p 4.4u 0 15p
+* The burst lasts until the output has settled to 1% (about 2.5 us at ss_cold), and the run ends
+* 1.9 us after it, past the fall's 10% crossing at every corner.
+tran 15p 4.8u 0 15p
 rusage all
 wrdata tran.txt v(out)
 .endc

@@ -1,4 +1,4 @@
-ook: -42 dBm on-off keyed bits 1-0-1 of 2.4 us after a 0.4 us idle lead
+ook: -42 dBm on-off keyed bits 1-0-1 of 2.6 us after a 0.4 us idle lead
 .include $ROOT/spice/envelope_detector.spice
 .include $ROOT/benches/stimulus.spice
 * Gear with a tight reltol: trapezoidal integration drifts the megohm bias and load nodes at 3.3 GHz.
@@ -12,8 +12,8 @@ xiref iref vdd iref_source scale={iref_scale}
 
 * 50 OHM SOURCE WITH ROUTING
 * The operating point starts the output settled, so the lead only holds the baseline window.
-* Each bit covers the settling after an edge, to 2% of the settled step by 2.0 us at ss_cold.
-venv env 0 pwl(0 0 0.4u 0 0.42u 1 2.8u 1 2.82u 0 5.2u 0 5.22u 1)
+* Each bit covers the settling after an edge, to 2% of the settled step by 2.2 us at ss_cold.
+venv env 0 pwl(0 0 0.4u 0 0.42u 1 3.0u 1 3.02u 0 5.6u 0 5.62u 1)
 xgen emf env 0 rf_generator fin={fin} pin=-42
 vac emf emf_ac dc 0 ac 1
 rsource emf_ac rfin 50
@@ -28,7 +28,7 @@ cnext vref 0 20f
 save v(out)
 set wr_singlescale
 set wr_vecnames
-tran 15p 7.6u 0 15p
+tran 15p 8.2u 0 15p
 rusage all
 wrdata tran.txt v(out)
 delete all

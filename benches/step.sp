@@ -25,8 +25,8 @@ cnext vref 0 20f
 save v(out)
 set wr_singlescale
 set wr_vecnames
-* The run ends once the output has settled to 1% of the step at ss_cold, 2.2 us after the edge.
-tran 15p 2.6u 0 15p
+* The run ends once the output has settled to 1% of the step at ss_cold, about 2.5 us after the edge.
+tran 15p 2.9u 0 15p
 rusage all
 wrdata tran.txt v(out)
 .endc
