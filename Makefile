@@ -140,6 +140,9 @@ opamp-png: build/layout/opamp.gds
 RECORD_JOBS ?= $(shell nproc)
 RECORD_SIM = signoff sim -j $(RECORD_JOBS)
 RECORD_TABLE = $(PYTHON) -m measure.record_table
+# A record's runs are made again when a deck, configuration, measurement or drawn block changes.
+RECORD_INPUTS := signoff/detector.toml $(wildcard records/*.toml benches/*.sp benches/records/*.sp measure/*.py) \
+	build/layout/rectifier_core.gds build/layout/opamp.gds build/layout/difference_network.gds
 RECORDS := convergence crossings supply-steps offset-seeds offset-budget inductor-srf lengths agreement recovery
 .PHONY: $(RECORDS) records
 records: $(RECORDS)
@@ -197,20 +200,20 @@ inductor-srf:
 	$(RECORD_TABLE) records/records.toml value=build/records/inductor_srf/sweep value=build/records/inductor_srf/transient \
 		--title "Self-resonance of the balun's inductors" --intro records/intro/inductor_srf.rst --command "make inductor-srf" --output doc/records/inductor_srf.rst
 
-# The shortened ook, step and burst benches beside the runs of the lengths they replaced. The
-# three signoff sim calls are targets of their own, so make -j runs them at once.
+# The shortened ook, step and burst benches beside the runs of the lengths they replaced. Each
+# signoff sim call is a target of its own, so make -j runs them at once.
 LENGTHS := build/records/lengths
-LENGTHS_RUNS := $(LENGTHS)/ook_typical $(LENGTHS)/ook_edges $(LENGTHS)/step_burst
-lengths: $(LENGTHS_RUNS:%=%/spec/values.csv)
-	$(RECORD_TABLE) records/lengths.toml $(LENGTHS_RUNS:%=value=%) \
+LENGTHS_RUNS := ook_typical $(foreach corner,tt ss_cold ff_hot,ook_edges_$(corner) step_burst_$(corner))
+lengths: $(LENGTHS_RUNS:%=$(LENGTHS)/%/spec/values.csv)
+	$(RECORD_TABLE) records/lengths.toml $(LENGTHS_RUNS:%=value=$(LENGTHS)/%) \
 		--title "Lengths of the RF transients" --intro records/intro/lengths.rst --command "make lengths" --output doc/records/lengths.rst
 
 $(LENGTHS)/ook_typical/spec/values.csv: $(RECORD_INPUTS) | netlist layout
 	$(RECORD_SIM) records/lengths.toml ook_old ook --corner tt --at fin=3.3g --out $(LENGTHS)/ook_typical
-$(LENGTHS)/ook_edges/spec/values.csv: $(RECORD_INPUTS) | netlist layout
-	$(RECORD_SIM) records/lengths.toml ook_old ook --corner tt,ss_cold,ff_hot --at fin=2.7g,3.9g --out $(LENGTHS)/ook_edges
-$(LENGTHS)/step_burst/spec/values.csv: $(RECORD_INPUTS) | netlist layout
-	$(RECORD_SIM) records/lengths.toml step_long step burst_long burst --corner tt,ss_cold,ff_hot --at fin=3.3g --out $(LENGTHS)/step_burst
+$(LENGTHS)/ook_edges_%/spec/values.csv: $(RECORD_INPUTS) | netlist layout
+	$(RECORD_SIM) records/lengths.toml ook_old ook --corner $* --at fin=2.7g,3.9g --out $(LENGTHS)/ook_edges_$*
+$(LENGTHS)/step_burst_%/spec/values.csv: $(RECORD_INPUTS) | netlist layout
+	$(RECORD_SIM) records/lengths.toml step_long step burst_long burst --corner $* --at fin=3.3g --out $(LENGTHS)/step_burst_$*
 
 # RECTIFIER CORE LAYOUT
 # layout/rectifier_core.tcl places the kit's generated devices and wires them; `make layout` builds both drawn blocks.
@@ -236,8 +239,6 @@ difference-network-png: build/layout/difference_network.gds
 .PHONY: agreement
 AGREEMENT := $(CURDIR)/build/records/agreement
 AGREEMENT_COPY := build/agreement_fault
-RECORD_INPUTS := signoff/detector.toml $(wildcard records/*.toml benches/*.sp benches/records/*.sp measure/*.py) \
-	build/layout/rectifier_core.gds build/layout/opamp.gds build/layout/difference_network.gds
 agreement_run = signoff sim records/agreement.toml $(1) --corner $(2) --at fin=$(3) $(4) -j 1 --out $(AGREEMENT)/$(5)
 
 # Settings by name: CI's long setting (none), the reference, and the finer checks
