@@ -330,5 +330,5 @@ recovery: $(RECOVERY_RUNS)
 		--title "Recovery after a strong burst" --intro records/intro/recovery.rst --command "make recovery" --drop fin \
 		--output doc/records/recovery.rst
 
-build/records/recovery/%/spec/values.csv: records/recovery.toml benches/records/recovery.sp measure/recovery.py | netlist layout
+build/records/recovery/%/spec/values.csv: $(RECORD_INPUTS) | netlist layout
 	signoff sim records/recovery.toml recovery --corner $* -j 2 --out build/records/recovery/$*

@@ -213,7 +213,8 @@ Difference network
 
 The difference network is drawn by ``layout/difference_network.tcl`` as one
 row of 30 res_high_po strips (0.35 x 501.6 um, 0.9 um pitch), one strip for
-each unit of the schematic, with C2 and C2' under the row. ``make layout``
+each unit of the schematic, with C2 and C2' under the row (6.5 x 9.0 um since
+commit 45bf2ee; the figures below were taken with 6.5 x 6.5 um). ``make layout``
 writes ``build/layout/difference_network.gds``, and
 ``make difference-network-png`` draws ``doc/difference_network_layout.png``.
 The row is 500 um tall, so the PNG shows only its lower end: the heads, the

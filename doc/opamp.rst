@@ -63,9 +63,9 @@ the two. The common gate also makes the nulling resistor unnecessary.
      - 1, 1, 0.5 and 2.5 uA
      - bias from ib, tail, MC branch, output sink
    * - CC
-     - 22 x 22 MIM, 0.99 pF
+     - 22 x 16.4 MIM, 0.72 pF
      -
-     - crossover near 1 MHz
+     - crossover near 1 MHz, with C2 a step settled within 2% in 2.2 us
 
 Results
 -------
@@ -74,7 +74,15 @@ The input common mode is checked from 0.95 to 1.30 V, the range expected
 once nodes A and B sit 165 mV lower. The network gain may go from 4 to 6, so
 the loop, supply and burst figures are given for both. The gain-6 network
 (R2 of 6 MOhm, C2 of 0.09 pF) and the other blocks' schematics are those of
-the working tree at the time of each run.
+the working tree at the time of each run, all with a Cc of 0.99 pF. Cc and
+C2 were resized for settling and recovery in commits 4fbdadf and 45bf2ee
+(0.72 and 0.12 pF, see the design failure note "Overshoot designed out of
+the chain"). On that design ``signoff run signoff/opamp.toml`` gives a
+phase margin of 98.2 deg at worst (ff_hot) and 103.5 deg at best, and the
+whole detector 98.0 deg at ff_hot (``signoff sim signoff/detector.toml
+loop``, extracted), and ``make opamp-supply-step`` gives a supply step share
+at gain 6 of 1.19 and 1.52 mV on the schematic and 1.49 and 1.86 mV
+extracted (ss_cold, ff_hot). The rest of the table below was not run again.
 
 .. list-table::
    :header-rows: 1
