@@ -25,9 +25,10 @@ cnext vref 0 20f
 save v(out)
 set wr_singlescale
 set wr_vecnames
-* The burst lasts until the output has settled to 1% (about 2.5 us at ss_cold), and the run ends
-* 1.9 us after it, past the fall's 10% crossing at every corner.
-tran 15p 4.8u 0 15p
+* The burst lasts until the output has settled to 1% (about 2.5 us at ss_cold). The run ends
+* 2.4 us after it, past the fall's 10% crossing at every corner and crossing; the slowest fall,
+* ff with high R and C, slews from 1.19 V and crosses about 2.1 us after the burst.
+tran 15p 5.3u 0 15p
 rusage all
 wrdata tran.txt v(out)
 .endc
