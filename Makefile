@@ -42,11 +42,11 @@ test: build/python.stamp
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB
-# -42 dBm 0-1-0-1 burst at 3.3 GHz, typical corner, with a PNG of the envelope
+# -42 dBm 1-0-1 burst at 3.3 GHz, typical corner, with a PNG of the envelope
 OOK_RUN := build/signoff/detector.sim.ook/spec/ook/tt_fin_3.3g
 demo: build/python.stamp netlist layout
 	signoff sim signoff/detector.toml ook --corner tt --at fin=3.3g
-	$(PYTHON) -m measure.plot $(OOK_RUN)/tran.txt build/ook_tt.png --lead 4e-7 --bit 3.7e-6 \
+	$(PYTHON) -m measure.plot $(OOK_RUN)/tran.txt build/ook_tt.png --lead 4e-7 --bit 2.6e-6 \
 		--title "-42 dBm OOK at 3.3 GHz, typical corner, extracted core"
 	@echo "plot: build/ook_tt.png"
 

@@ -344,19 +344,25 @@ read the plan for cutting CI by hand. The rows keep the review's numbers.
        the output falls, A follows it through R1, and the charge left on
        C2 makes the undershoot. The rectifier's nodes and bias lines are
        back within 0.2 us. At -20 dBm B moves with the op-amp's positive
-       input, not with a shared bias line. Four sizing attempts are in
-       the design failure notes. The best met every row but the offset
-       (60.26 mV on the row's seed) and missed the -20 dBm undershoot, so
-       the design was left as it was. A class AB output stage is proposed
-       and waits for its review. Open in signoff/pending (recovery).
+       input, not with a shared bias line. With Cc of 0.72 pF and C2 of
+       0.12 pF, sized for settling and recovery together, every -30 dBm
+       target is met (at most 4.9 mV and 2.38 us). After -20 dBm the
+       first stage stays saturated for about 0.9 us, and the record reads
+       up to 36.4 mV and 4.41 us. A class AB sink alone does not remove
+       that time (scratch attempt 6), so the next architecture must keep
+       the op-amp out of saturation and waits for its review. Open in
+       signoff/pending (recovery).
      - ``make recovery``; design failure notes "Recovery after strong
        bursts"
    * - E4
      - The offset row reads 59.3 mV of 60 on CI's seed and moves with the
        extracted device order.
      - offset_sigma margin
-     - No drawn block changed. The recovery attempt that redrew the op-amp
-       read 60.26 mV and was not kept.
+     - The resized Cc and C2 keep every device of the drawn blocks, and
+       only the network's extracted order moved: 59.31 mV on the row's
+       seed, and 59.35, 44.33, 46.59 and 50.05 mV over four seeds (pooled
+       50.41). The recovery attempt that redrew the op-amp read 60.26 mV and
+       was not kept.
      - offset row; ``make offset-seeds`` after every redraw
    * - E5
      - A short transient that reads A alone counts A's unheld load and
@@ -374,9 +380,10 @@ read the plan for cutting CI by hand. The rows keep the review's numbers.
        the long runs at reltol 1e-5, so the short benches run at reltol
        1e-5, where they agree with the long runs within 0.02 dB. At
        ff_hot, 2.7 GHz reltol 1e-5 is itself not converged and reads 0.98
-       dB better than reltol 1e-7 (-44.42 dBm, still met). Open in
-       signoff/pending (sensitivity-reltol). No circuit repair landed, so
-       the agreement runs stand for the circuit in CI.
+       dB better than reltol 1e-7 (-44.67 dBm, still met). Open in
+       signoff/pending (sensitivity-reltol). The record was made again
+       after Cc and C2 were resized, and agrees as before (within 0.015
+       dB on every point, the gain and the fault).
      - ``make agreement``
    * - E7
      - The budget holds only if every sensitivity point switches and the
@@ -391,7 +398,8 @@ read the plan for cutting CI by hand. The rows keep the review's numbers.
      - false pass or fail of tail_injection_gain and its fault
      - The short gain agrees with the 5 us runs at reltol 1e-5 within
        0.015 dB on the design (2.80 dB) and on the planted fault (0.74
-       dB, 0.76 dB below the row).
+       dB, 0.76 dB below the row), before and after Cc and C2 were
+       resized.
      - ``make agreement``
    * - E9
      - A record configuration in signoff/ would put its rows into CI, and

@@ -490,6 +490,104 @@ Step bench read before the overshoot has decayed
    2 us after its burst (1,530 CPU-seconds against 1,500, or 1,395 at the
    8 us runs' cost per point), with the same rise and fall.
 
+Overshoot designed out of the chain (commits 4fbdadf and 45bf2ee)
+   The overshoot is the chain's own, not the rectifier's. A 20 nA probe
+   step out of A with no RF, in scratch copies of the extracted netlist
+   (not committed) run with signoff's ngspice set-up, overshot 4.5% at tt and 5.4% at ss_cold and
+   settled within 2% in 2.66 and 3.04 us, as the -42 dBm RF steps did. A
+   sweep of Cc and C2 (with C2' equal to it) on that probe step at the three
+   corners gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cc, C2 (MIM side, um)
+        - Overshoot, ss_cold
+        - Within 2%, ss_cold / tt / ff_hot (us)
+      * - 22, 6.5 (design)
+        - 5.4%
+        - 3.04 / 2.66 / 2.31
+      * - 22, 7.5
+        - 0.9%
+        - 2.14 / 1.93 / 1.79
+      * - 22, 8
+        - 0.1%
+        - 2.64 / 2.35 / 2.14
+      * - 19, 7.5
+        - 0.9%
+        - 2.02 / 1.79 / 1.61
+      * - 16, 7.25
+        - 1.5%
+        - 1.72 / 1.50 / 1.32
+      * - 16, 7
+        - 2.6%
+        - 2.59 / 2.16 / 1.78
+
+   A larger C2 damps the overshoot and a smaller Cc speeds the loop. Cc of
+   19 um with C2 of 7.5 um (drawn as 22 x 16.4 and 6.5 x 8.65 um, commit
+   4fbdadf) settled the -42 dBm RF step within 2% in 2.00, 1.76 and 1.58 us
+   (ss_cold, tt, ff_hot; 3.10, 2.68 and 2.37 us before), with a whole-detector
+   phase margin of 97.2 deg at worst and 7% less output noise (2.08 against
+   2.23 mV rms at ss_cold). 16 and 7.25 um settle faster but leave the
+   overshoot within 0.5% of the 2% band.
+
+   The same two capacitors set the recovery after a strong burst. A probe
+   current out of A for 4 us stands in for the rectified current of a burst
+   (260 nA reads as the -30 dBm burst and 2 uA rails the output as -20 dBm
+   does; on the design of commit a256bad it read 51.9 mV and 3.04 us at tt
+   against the record's 59.1 mV and 3.10 us). With Cc drawn 22 x 16.4 um:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - C2 (um)
+        - Within 2%, step, ss_cold
+        - -30 dBm, tt / ss_cold
+        - -20 dBm, tt
+      * - 6.5 x 6.5, Cc 22 x 22 (before)
+        - 3.04 us
+        - 51.9 mV, 3.04 us / 57.9 mV, 3.42 us
+        - 122.1 mV, 4.45 us
+      * - 6.5 x 8.65
+        - 2.05 us
+        - 6.5 mV, 1.87 us / 7.6 mV, 3.09 us
+        - 56.3 mV, 4.38 us
+      * - 6.5 x 9.0
+        - 2.20 us
+        - 3.5 mV, 2.04 us / 4.4 mV, 2.34 us
+        - 37.1 mV, 4.37 us
+      * - 6.5 x 9.5
+        - 2.42 us
+        - 1.1 mV, 2.30 us / 1.6 mV, 2.65 us
+        - 19.5 mV, 4.25 us
+
+   A smaller Cc (22 x 12 or 22 x 10 um) with C2 of 6.5 x 9.5 um reads 42 and
+   59 mV after the -20 dBm stand-in, so the op-amp's speed does not help
+   there. We took C2 of 6.5 x 9.0 um (commit 45bf2ee): every -30 dBm
+   stand-in is within the targets (3.0 mV and 1.77 us at ff_hot), and the
+   ook bits need 2.6 us. After the -20 dBm stand-in it reads 37.1, 10.3 and
+   33.8 mV, and 4.37, 4.21 and 4.42 us. The device count and order of every
+   drawn block except the network's two capacitors stay as they were, and
+   the offset row reads 59.31 mV on its seed.
+
+Burst bench too short at a crossing (commit ba4dcf5)
+   With the faster settling the burst bench was cut to a burst of 0.1 to
+   2.9 us and a 4.8 us run, checked at tt, ss_cold and ff_hot. The crossings
+   record then found no 10% crossing of the fall at ff with high R and C:
+   the -30 dBm output stands at 1.19 V there and slews down at about
+   0.45 V/us, so it was still 19 mV above the 10% level at 4.8 us. The run
+   now ends at 5.3 us.
+
+Scratch runs without signoff's ngspice set-up
+   The first sweep ran copies of the decks in plain ngspice, without the
+   ``.spiceinit`` that signoff writes (``ngbehavior=hsa`` among others). The
+   extracted netlists then simulate a different circuit: the design showed
+   30% peaking at 210 kHz and a 22% probe-step overshoot, and a retune to Cc
+   of 0.52 pF and C2 of 0.2 pF looked clean. Run under signoff it had a
+   61 deg phase margin and a 2.7 us rise at ss_cold, and settled only after
+   4.8 us. It was taken out before it was committed, and every scratch
+   folder now gets a copy of signoff's ``.spiceinit``.
+
 Recovery after strong bursts
 ----------------------------
 
@@ -583,6 +681,29 @@ Attempt 4: reference from a 4/7.5 pfet and Cc of 0.40 pF (commit 45e69d3)
    --corner tt --samples 50``), over the 60 mV limit, so attempts 3 and 4
    were taken out again and the design is that of commit a256bad.
 
+Attempt 5: Cc of 0.72 pF and C2 of 6.5 x 9.0 um (commit 45bf2ee)
+   Sized for the step's settling and for this recovery together (note
+   "Overshoot designed out of the chain"), with the op-amp's bias and
+   devices unchanged, so the supply and the offset stay where they were.
+   The probe stand-in met the -30 dBm targets at every corner and read 37.1,
+   10.3 and 33.8 mV and 4.37, 4.21 and 4.42 us after -20 dBm. The recovery
+   record on this design (doc/records/recovery.rst) reads 3.9, 4.9 and
+   2.0 mV and 2.06, 2.38 and 1.81 us after -30 dBm (tt, ss_cold, ff_hot),
+   every target met, and 36.4, 10.1 and 33.3 mV and 4.36, 4.19 and 4.41 us
+   after -20 dBm, every target missed.
+
+Attempt 6: a class AB sink, scratch only
+   In a scratch copy of the extracted op-amp the five M7 units took their
+   gate from a node coupled to x1 by 0.3 or 0.6 pF and fed from the bias
+   line through 50 MOhm (a quasi-floating gate), so that the sink follows
+   the first stage during a fall. After the -20 dBm stand-in at tt the
+   undershoot fell from 37.1 to 13.6 mV, but the output still stood at the
+   supply for 0.9 us after the burst and took 4.60 us to settle (4.37 us
+   without). The step settled as before (2.19 us at ss_cold). The time at
+   the supply is the first stage's saturation: A sits about 0.9 V low at
+   the burst's end and the loop is open until the summing node crosses the
+   positive input again. A faster sink does not shorten that.
+
 Next step
    Sizing does not reach the targets after -20 dBm within the 30 uW row:
    the output would have to fall about 3 V/us from the supply, and a class A
@@ -590,4 +711,8 @@ Next step
    output stage whose sink follows the first stage (class AB) changes the
    architecture and goes to review first. A C2 of 7.3 um with a faster
    op-amp also needs the offset budget to be recovered elsewhere, since the
-   offset row has no margin left.
+   offset row has no margin left. Attempt 6 shows that the sink alone
+   leaves the saturation time, so the next architecture must also keep the
+   op-amp out of saturation at the supply, for example with a feedback clamp
+   that holds the summing node when the output nears the rail. Either
+   change goes to review first.
