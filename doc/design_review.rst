@@ -321,7 +321,8 @@ read the plan for cutting CI by hand. The rows keep the review's numbers.
        probe current, step runs 3.5 us, burst 6 us and ook 11.5 us. The
        ook bits are set by a 4 to 6% overshoot that takes 3.1 us to
        settle at ss_cold, so ook stays about twice its 3,000 CPU-second
-       share and the 8,000 total is missed. Open in signoff/pending (ci-budget).
+       share. After Cc and C2 were resized ook runs 8.2 us, step 2.9 us and
+       burst 5.3 us, and CI (commit 363730b) took 1540 s and 7,574 s of ngspice.
      - CI's printed run time per bench and CPU per configuration
        (.ci/run, measure/walltime.py); ``make lengths``
    * - E2

@@ -51,7 +51,7 @@ The self-resonance comes from `make inductor-srf` (table in
 
 ## Results
 
-Every figure below comes from the CI run of commit 83b7806 (`bash .ci/run` on
+Every figure below comes from the CI run of commit 363730b (`bash .ci/run` on
 a clean clone, 8 cores). The rectifier core, the op-amp and the difference
 network are simulated from their extracted layouts (capacitance only) and the
 balun, tail_inject and bias from their schematics, at the corners tt (1.8 V,
@@ -60,21 +60,21 @@ balun, tail_inject and bias from their schematics, at the corners tt (1.8 V,
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| sensitivity | at most -42 dBm | -45.4 dBm | ff_hot, 2.7 GHz | extracted, estimate |
+| sensitivity | at most -42 dBm | -45.6 dBm | ff_hot, 2.7 GHz | extracted, estimate |
 | tail_injection_gain | at least 1.5 dB | 2.80 dB, of which 0.71 dB from the lattice's detuning | tt, 3.3 GHz | extracted, estimate |
-| output_step (-35 dBm, 2 pF) | at least 200 mV | 215.2 mV (290.8 at tt, 320.0 at ss_cold) | ff_hot | extracted |
+| output_step (-35 dBm, 2 pF) | at least 200 mV | 215.6 mV | ff_hot | extracted |
 | offset_sigma (50 samples) | at most 60 mV | 59.3 mV | tt | extracted, mismatch run |
-| rise_time (-30 dBm) | at most 3 us | 1.12 us | ff_hot | extracted |
-| fall_time (-30 dBm) | at most 3 us | 1.07 us | ss_cold | extracted |
-| phase_margin | at least 55 deg | 86.9 deg at 0.43 MHz | ff_hot | extracted |
+| rise_time (-30 dBm) | at most 3 us | 1.48 us | ss_cold | extracted |
+| fall_time (-30 dBm) | at most 3 us | 1.34 us | ss_cold | extracted |
+| phase_margin | at least 55 deg | 98.0 deg | ff_hot | extracted |
 | supply_power | at most 30 uW | 27.1 uW | tt | extracted |
-| function_typical (OOK SNR) | at least 10 dB | 30.0 dB | tt, 3.3 GHz | extracted |
-| function (OOK SNR) | at least 10 dB | 18.8 dB | ss_cold, 3.9 GHz | extracted |
+| function_typical (OOK SNR) | at least 10 dB | 30.7 dB | tt, 3.3 GHz | extracted |
+| function (OOK SNR) | at least 10 dB | 19.5 dB | ss_cold, 3.9 GHz | extracted |
 | model_agreement | at most 10% | not built | | pending |
-| sensitivity_stretch | at most -48 dBm | -51.7 dBm | tt, 3.3 GHz | extracted, estimate |
+| sensitivity_stretch | at most -48 dBm | -52.0 dBm | tt, 3.3 GHz | extracted, estimate |
 | monotonic_stretch | at most 1 mV | not built | | pending |
 | offset_sigma, `signoff/rectifier_core.toml` | at most 60 mV | 58.1 mV | tt | extracted core, other blocks schematic |
-| phase_margin, `signoff/opamp.toml` | at least 55 deg | 87.3 deg | ff_hot | extracted op-amp and network, other blocks schematic |
+| phase_margin, `signoff/opamp.toml` | at least 55 deg | 98.2 deg | ff_hot | extracted op-amp and network, other blocks schematic |
 
 signoff labels the detector's rows "met on the schematic", because the balun,
 tail_inject and bias are schematics. The drawn blocks in those runs are the
@@ -112,14 +112,15 @@ open in `signoff/pending`.
 
 The step, burst and ook benches are whole-chain transients at Gear 15 ps and
 reltol 1e-4, each as long as its settling needs (`make lengths`, table in
-`doc/records/lengths.rst`). Every -42 and -35 dBm edge overshoots its settled
-level by 3 to 6% about 2 us after the edge, and that sets the lengths. The ook
-bench runs an idle lead of 0.4 us and then the bits 1-0-1 of 3.7 us, whose
-steps read at most 1.3% above the settled step at ss_cold. Its SNR is within
-0.05 dB of the former 16 us pattern at every corner and carrier. The step
-bench runs 3.5 us and reads 1.6% above a 5 us run at ss_cold (0.07% at
-ff_hot). The burst bench ends 2 us after its burst, with the rise and fall of
-the 8 us run.
+`doc/records/lengths.rst`). With Cc of 0.72 pF and C2 of 0.12 pF every -42
+and -35 dBm edge settles within 2% about 2.2 us after the edge at ss_cold,
+with under 1% of overshoot (3 to 6% and 3.1 us before these were resized;
+design failure note "Overshoot designed out of the chain"). The ook bench
+runs an idle lead of 0.4 us and then the bits 1-0-1 of 2.6 us, and its SNR
+lies within 0.1 dB of the former 16 us pattern at every corner and carrier.
+The step bench runs 2.9 us and reads within 0.4% of a 5 us run. The burst
+bench ends 2.4 us after a 2.8 us burst, past the slowest fall of the
+crossings (ff with high R and C), with the rise and fall of the 8 us run.
 
 `make convergence` (commit e50a4d5, table in `doc/records/convergence.rst`)
 compares the -35 dBm step at Gear 15 ps and reltol 1e-4 with Gear 2 ps at
@@ -130,25 +131,25 @@ at reltol 1e-6 before the model bench takes them (`signoff/pending`).
 
 ![-42 dBm OOK at 3.3 GHz](doc/ook_tt.png)
 
-The plot is the output of the ook bench at tt and 3.3 GHz from the same CI
-run (extracted blocks): an idle lead of 0.4 us and the bits 1-0-1 of 3.7 us
-at -42 dBm.
+The plot is the output of the ook bench at tt and 3.3 GHz from the lengths
+record's run on commit ba4dcf5 (extracted blocks): an idle lead of 0.4 us and
+the bits 1-0-1 of 2.6 us at -42 dBm.
 
 ### Recovery after a strong burst
 
-After a 4 us burst at -30 or -20 dBm the envelope undershoots its baseline
-before it recovers (`make recovery`, table in `doc/records/recovery.rst`,
-extracted, commit ea96e64). After -30 dBm out - vref dips 59.1 mV at tt and
-stays outside 7 mV for 3.10 us (67.0 mV and 3.49 us at ss_cold). After
--20 dBm it dips 122.1 mV at tt and takes 4.45 us. The targets are 10 mV and
-3 or 4 us, so a weak burst that follows a strong one within a few
-microseconds is hidden. The cause is the op-amp's slew: while the output
-falls the summing node is not held, A follows it through R1, and the charge
-left on C2 makes the undershoot. The rectifier's own nodes are back within
-0.2 us. Sizing the op-amp and the network met the -30 dBm targets at tt but
-not the -20 dBm ones within the power row, and it put the offset row at
-60.26 mV, so the design is unchanged. The attempts are in `doc/failures.rst`,
-and a class AB output stage is the next step, after its architecture review.
+After a 4 us burst at -30 dBm the envelope is back within 7 mV of its
+baseline 2.06, 2.38 and 1.81 us after the burst, with at most 4.9 mV of
+undershoot, at tt, ss_cold and ff_hot (`make recovery`, table in
+`doc/records/recovery.rst`, extracted), so a weak burst that follows it is
+seen. After -20 dBm it undershoots by 36.4, 10.1 and 33.3 mV and takes 4.36,
+4.19 and 4.41 us, against the targets of 10 mV and 4 us. The output then
+stands at the supply with the op-amp's first stage saturated for about
+0.9 us after the burst, and only then slews down, while the summing node is
+not held and C2 keeps a charge. Resizing Cc and C2 met the -30 dBm targets
+(59.1 mV and 3.10 us at tt before). The six attempts are in
+`doc/failures.rst`. A class AB sink alone does not shorten the saturation,
+so the next step is an output architecture that keeps the op-amp out of it,
+after its review.
 
 ## Records
 
@@ -159,18 +160,21 @@ recorded figure, and `measure/record_table.py` writes its table in
 blocks are extracted, as in CI; the offset budget and the op-amp headroom
 operating points take the schematic, whose instance names they probe. Only the
 convergence table was made before the records ran through signoff, by the
-record code of commit e50a4d5, on the circuit of today; running its target
-again writes it in the new form. The other tables name their runs, all on
+record code of commit e50a4d5, before Cc and C2 were resized; its runs
+compare integration settings of the RF transient on one circuit, and
+running its target again writes it in the new form. The offset budget
+(a DC run) and the inductor self-resonance (a ratio of drives at the gates)
+were made before the resize too. The other tables name their runs, made on
 the circuit of the CI run above.
 
 | Target | What it records | Outcome |
 |---|---|---|
-| `make agreement` | the short sensitivity and tail injection benches against the 5 us runs, at reltol 1e-4 and 1e-5 | within 0.02 dB at reltol 1e-5; see above |
+| `make agreement` | the short sensitivity and tail injection benches against the 5 us runs, at reltol 1e-4 and 1e-5 | within 0.015 dB at reltol 1e-5; see above |
 | `make lengths` | the shortened step, burst and ook benches against their former lengths at every corner | see above |
-| `make recovery` | undershoot and recovery after 4 us bursts at -30 and -20 dBm at every corner | every undershoot target missed; see above |
+| `make recovery` | undershoot and recovery after 4 us bursts at -30 and -20 dBm at every corner | -30 dBm targets met, -20 dBm targets missed; see above |
 | `make convergence` | the -35 and -42 dBm steps at Gear 15 ps, reltol 1e-4 against Gear 2 ps, reltol 1e-5 | see above |
-| `make crossings` | every binding row but the OOK rows at ss with low R and C, ff with high R and C, sf and fs at -20 C and 1.62 V, and ff at 1.62 V and 85 C | every row met, sensitivity -45.4 dBm at worst (ff with high R and C, 3.9 GHz); the op-amp pair keeps at least 341 mV of vds - vdsat |
-| `make supply-steps` | 20 mV supply and 5% IREF steps at ss_cold and ff_hot, power-up at ss_cold | steps within 1.8 mV; power-up settles in 17.1 us against the 20 us target |
+| `make crossings` | every binding row but the OOK rows at ss with low R and C, ff with high R and C, sf and fs at -20 C and 1.62 V, and ff at 1.62 V and 85 C | every row met, sensitivity -45.7 dBm at worst (ff with high R and C, 3.9 GHz); the op-amp pair keeps at least 341 mV of vds - vdsat |
+| `make supply-steps` | 20 mV supply and 5% IREF steps at ss_cold and ff_hot, power-up at ss_cold | steps within 1.8 mV; power-up settles in 17.2 us against the 20 us target |
 | `make offset-seeds` | the offset run on four seeds | pooled 50.4 mV against the 50 mV target |
 | `make offset-budget` | each device group's share of the offset from threshold steps (schematic) | led by the main pairs and the tails, 50.9 mV in all against the 48.4 mV of the mismatch run |
 | `make inductor-srf` | sensitivity against the inductors' self-resonance | see the interface requirements |
@@ -206,24 +210,22 @@ make test     # tests of the measurement and record code
 `bash .ci/run` builds everything, runs the tests and then `signoff run` on
 every configuration in `signoff/`, prints the pending list, the CPU of each
 configuration's processes and the ngspice run time of each bench. The run
-behind the results table took 2058 s on 8 cores, against the 30 minute aim.
-Its ngspice runs took 10,208 s and the detector's configuration 10,187
-CPU-seconds, against a budget of 8,000 for the whole of CI (open in
-`signoff/pending`):
+behind the results table took 1540 s on 8 cores, within the 1,800 s budget.
+Its ngspice runs took 7,574 s, within the 8,000 CPU-seconds of the budget, and
+the detector's configuration 7,555 CPU-seconds:
 
 | Bench | Runs | ngspice s | Share of the budget |
 |---|---|---|---|
-| ook | 7 | 6614 | 3000 |
-| burst | 3 | 1498 | 1500 |
-| step | 3 | 1035 | 1000 |
-| sensitivity | 9 | 556 | 1000 |
-| tail_injection with its fault | 2 | 369 | 400 |
-| offset, loop, power and the analog configurations | 110 | 136 | 1100 |
+| ook | 7 | 4504 | 3000 |
+| burst | 3 | 1205 | 1500 |
+| step | 3 | 854 | 1000 |
+| sensitivity | 9 | 538 | 1000 |
+| tail_injection with its fault | 2 | 345 | 400 |
+| offset, loop, power and the analog configurations | 110 | 129 | 1100 |
 
-The longest single run is an ook run of 1219 s. The ook bits follow the
-overshoot after each edge, so ook can only shorten once that is designed out
-or the extracted netlist costs less a time point (it lists every finger as
-its own device).
+The longest single run is an ook run of 823 s. ook stays over its share
+because each run costs about its carrier frequency times its RF-on time, and
+the total holds because the other benches are under theirs.
 
 ## Repository
 
