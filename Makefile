@@ -143,7 +143,7 @@ RECORD_TABLE = $(PYTHON) -m measure.record_table
 # A record's runs are made again when a deck, configuration, measurement or drawn block changes.
 RECORD_INPUTS := signoff/detector.toml $(wildcard records/*.toml benches/*.sp benches/records/*.sp measure/*.py) \
 	build/layout/rectifier_core.gds build/layout/opamp.gds build/layout/difference_network.gds
-RECORDS := convergence crossings supply-steps offset-seeds offset-budget inductor-srf lengths agreement recovery
+RECORDS := convergence crossings supply-steps offset-seeds offset-budget inductor-srf lengths agreement recovery compression
 .PHONY: $(RECORDS) records
 records: $(RECORDS)
 $(RECORDS): netlist layout build/python.stamp
@@ -332,3 +332,15 @@ recovery: $(RECOVERY_RUNS)
 
 build/records/recovery/%/spec/values.csv: $(RECORD_INPUTS) | netlist layout
 	signoff sim records/recovery.toml recovery --corner $* -j 2 --out build/records/recovery/$*
+
+# COMPRESSION RECORD
+# The transistors at -15 dBm, where the output rails, beside the model's compression.
+COMPRESSION_RUNS := $(RECOVERY_CORNERS:%=build/records/compression/%/spec/values.csv)
+.PHONY: compression
+compression: $(COMPRESSION_RUNS)
+	$(PYTHON) -m measure.record_table records/compression.toml $(foreach run,$(COMPRESSION_RUNS),extracted=$(run:%/spec/values.csv=%)) \
+		--title "Output at -15 dBm" --intro records/intro/compression.rst --command "make compression" --drop fin \
+		--output doc/records/compression.rst
+
+build/records/compression/%/spec/values.csv: $(RECORD_INPUTS) | netlist layout
+	signoff sim records/compression.toml strong_step --corner $* -j 1 --out build/records/compression/$*
