@@ -6,9 +6,9 @@ PYTHON := python3
 CELLS := lattice_balun tail_inject rectifier_core bias opamp difference_network
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist models test demo rectifier-rf balun-drive opamp-loop res-high-po clean
+.PHONY: all netlist models model test demo rectifier-rf balun-drive opamp-loop res-high-po clean
 
-all: netlist models
+all: netlist models model
 
 netlist: $(NETLISTS)
 
@@ -32,10 +32,17 @@ build/xschem:
 $(HOME)/.xschem:
 	mkdir -p $@
 
+# VERILOG-A MODEL
+model: build/model/envelope_detector.osdi
+
+build/model/%.osdi: model/%.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
 # PYTHON PACKAGES
-# numpy for the measurements, pytest for their tests, matplotlib for the plots
+# numpy and scipy for the measurements and the model fit, pytest for their tests, matplotlib for the plots
 build/python.stamp:
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
 	mkdir -p $(@D) && touch $@
 
 test: build/python.stamp
