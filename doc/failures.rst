@@ -716,3 +716,35 @@ Next step
    op-amp out of saturation at the supply, for example with a feedback clamp
    that holds the summing node when the output nears the rail. Either
    change goes to review first.
+
+Verilog-A model
+---------------
+
+Plain resonance for the gate drive
+   The drive per volt of EMF from the AC sweep of the whole detector at its
+   operating point (2.5 to 4.1 GHz, extracted core, tt) falls faster above
+   the resonance than below it, and a single resonance
+   drive_peak / sqrt(1 + q^2 (f/f0 - f0/f)^2) missed it by 6.1%. A factor
+   (f/f0)^drive_tilt was added to the model, which brings the worst error
+   to 0.74% (tilt -0.45).
+
+Square law with a soft knee
+   The conversion gain * vg^2 / sqrt(1 + (vg/knee)^2) keeps growing above
+   the knee, while A - B stops near 0.95 V at tt and 0.66 V at ss_cold
+   because node A runs out of headroom. At ss_cold the fit over the node-A
+   levels from -50 to -21 dBm missed the -28 dBm level by 16.3%. The
+   conversion now saturates at conv_gain * conv_knee^2 with a fitted
+   sharpness conv_order, and misses no level by more than 3.6%.
+
+A tanh clip for the output
+   The op-amp clips abruptly at the supply, so a tanh through the DC
+   transfer (probe current into A) read 1.3% low at a 0.3 V rise and 5.4%
+   low at 0.6 V. The clip now has a fitted order (out_order), which the fit
+   takes to its bound of 40 at tt, within 1.2 mV everywhere.
+
+Least-squares output pole
+   A single pole fitted by least squares to the probe step (0.79 us at tt)
+   left the model 4% short of its settled value where the step bench reads
+   it, because the chain's response has a delay and then settles faster
+   than one pole. The time constant is now the one whose 10-90% rise equals
+   the chain's (0.54 us at tt).
