@@ -33,7 +33,7 @@ STEP_PIN = -35.0
 # Staircase at node A: every level holds for LEVEL_TIME after BASE_TIME without RF. Node A
 # settles with one time constant of about 40 ns, so each level is carried to its settled value
 # from its last three windows.
-LEVELS_DBM = (-50.0, -42.0, -35.0, -28.0, -21.0)
+LEVELS_DBM = (-50.0, -42.0, -35.0, -28.0, -21.0, -15.0)
 BASE_TIME = 40e-9
 LEVEL_TIME = 70e-9
 LEVEL_EDGE = 1e-9
@@ -491,12 +491,17 @@ def print_fit(fit):
         report(f"staircase_m{label}dbm_drive_mv", level.drive * 1e3)
 
 
+def write_parameters(folder, parameters):
+    (folder / PARAMETERS_FILE).write_text(json.dumps(parameters.to_json(), indent=1) + "\n")
+
+
 def bench():
     runner = environment()
     fit = fit_corner(runner)
     print_fit(fit)
+    write_parameters(runner.folder, fit.parameters)
     compare(runner, fit)
-    (runner.folder / PARAMETERS_FILE).write_text(json.dumps(fit.parameters.to_json(), indent=1) + "\n")
+    write_parameters(runner.folder, fit.parameters)
     for carrier, cal in sorted(fit.parameters.ci_drive_cal.items()):
         report(f"ci_drive_cal_{carrier / 1e9:.1f}g".replace(".", "p"), cal)
     report("cpu_s", sum(runner.cpu.values()))
