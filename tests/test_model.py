@@ -243,3 +243,54 @@ def test_compiled_model_settles_where_its_equations_say(tmp_path):
     assert table["v(out)"] == pytest.approx(expected, abs=1e-7)
     assert table["v(vref)"] == pytest.approx(p.vref_dc)
     assert np.all(np.diff(table["v(out)"]) > -1e-6), [float(x) for x in np.diff(table["v(out)"]) if x <= -1e-6]
+
+
+# NODE-A READINGS FROM A WRDATA FILE
+def write_levels(path, settled, drives, carrier=3.3e9, tau=40e-9):
+    """A - B and the gate of a staircase whose levels settle with one time constant."""
+    from measure import model_bench
+    step = 1 / (carrier * 20)
+    t = np.arange(0, model_bench.BASE_TIME + len(settled) * model_bench.LEVEL_TIME + step / 2, step)
+    difference = np.zeros_like(t)
+    amplitude = np.zeros_like(t)
+    previous = 0.0
+    for index, (level, drive) in enumerate(zip(settled, drives)):
+        start = model_bench.BASE_TIME + index * model_bench.LEVEL_TIME
+        inside = t >= start
+        difference[inside] += (level - previous) * (1 - np.exp(-(t[inside] - start) / tau))
+        amplitude[inside] = drive
+        previous = level
+    a = 1.3 + difference
+    rows = np.column_stack((t, a, np.full_like(t, 1.3), 0.7 + amplitude / 2 * np.sin(2 * np.pi * carrier * t),
+                            0.7 - amplitude / 2 * np.sin(2 * np.pi * carrier * t)))
+    header = "time " + " ".join(model_bench.node_columns(""))
+    np.savetxt(path, rows, header=header, comments="")
+
+
+def test_staircase_levels_are_read_settled(tmp_path):
+    from measure import model_bench
+    settled = [-1.7e-3, -10e-3, -50e-3, -0.25, -0.87, -0.95]
+    drives = [0.010, 0.025, 0.057, 0.128, 0.288, 0.576]
+    write_levels(tmp_path / "staircase.txt", settled, drives)
+    levels = model_bench.read_levels(tmp_path / "staircase.txt", "", 3.3e9, model_bench.level_ends())
+    assert [level.difference for level in levels] == pytest.approx(settled, rel=2e-3)
+    assert [level.drive for level in levels] == pytest.approx(drives, rel=1e-3)
+
+
+def test_staircase_refuses_a_missing_or_garbled_file(tmp_path):
+    from measure import model_bench
+    with pytest.raises(MeasureError, match="not found"):
+        model_bench.read_levels(tmp_path / "staircase.txt", "", 3.3e9, model_bench.level_ends())
+    (tmp_path / "staircase.txt").write_text("time v(xbody.a) v(xbody.b)\n0 1.3 1.3\n1e-9 1.3 nan\n")
+    with pytest.raises(MeasureError):
+        model_bench.read_levels(tmp_path / "staircase.txt", "", 3.3e9, model_bench.level_ends())
+
+
+def test_staircase_envelope_steps_by_power():
+    from measure import model_bench
+    text, stop = model_bench.staircase_envelope()
+    values = [float(word) for word in text.split()[1::2]]
+    assert values[:2] == [0.0, 0.0]
+    assert values[2] == pytest.approx(emf_amplitude(model_bench.LEVELS_DBM[0]) / emf_amplitude(0))
+    assert values[-1] == pytest.approx(emf_amplitude(model_bench.LEVELS_DBM[-1]) / emf_amplitude(0))
+    assert stop == pytest.approx(model_bench.BASE_TIME + len(model_bench.LEVELS_DBM) * model_bench.LEVEL_TIME)
