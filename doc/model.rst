@@ -228,11 +228,23 @@ The op-amp clips abruptly at the supply, so the fitted out_order stops at its
 bound of 40 at every corner.
 
 The model with CI's drive reads 7 to 8.5% below CI's step at every corner,
-although its drive is that of the same run. The conversion was fitted at
-reltol 1e-5, and the step bench runs the whole chain for 2.9 us at reltol
-1e-4. At tt a node-A run at reltol 1e-4 reads A - B 2% higher per volt
-squared of gate drive than one at 1e-5, and the long runs of the agreement
-record read the sensitivity 0.35 to 0.41 dB better at 1e-4 than at 1e-5,
-which is a step about 9% larger. The step bench's figure thus reads high in
-the rectifier by about as much as its damped drive reads low, and the
-converged model lies within 2.8, 8.7 and 6.6% of it.
+although its drive is that of the same run. We split the 7.0% at tt with two
+node-A runs at -35 dBm and 3.3 GHz made outside the bench with its decks
+(tt, the code of commit f41a47a): one of 110 ns at reltol 1e-4 and one of
+0.8 us at reltol 1e-4.
+
+- The 70 ns levels read A - B about 1.5% low. A - B goes on rising slowly
+  after the first time constant (46.42 mV carried from 70 ns, 47.12 mV
+  after 0.4 us at reltol 1e-4). Levels of 100 ns would gain only 0.6%.
+- A node-A run at reltol 1e-4, the step bench's setting, reads A - B about
+  2% higher per volt squared of gate drive than one at reltol 1e-5.
+- The step run's settled output over chain_gain is 48.94 mV of A - B at a
+  gate drive of 54.44 mV, 3.9% more than the settled node-A run at the same
+  reltol and drive (47.12 mV at 54.45 mV). We have not found the cause.
+- The conversion fit reads 1.1% high at -35 dBm, and the model's step is
+  0.5% short of its settled value where the step bench reads it.
+
+The long runs of the agreement record also read the sensitivity 0.35 to
+0.41 dB better at reltol 1e-4 than at 1e-5, so CI's step figure is high in
+the rectifier by about as much as its damped drive reads low. The converged
+model lies within 2.8, 8.7 and 6.6% of CI's step.
