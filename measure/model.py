@@ -152,7 +152,7 @@ class ConversionFit:
 
 
 CONVERSION_TOLERANCE = 0.10
-CONVERSION_ORDER_RANGE = (0.5, 20.0)
+CONVERSION_ORDER_RANGE = (1.0, 20.0)  # below 1 the bend has an infinite slope at zero drive
 
 
 def fit_conversion(drive, difference):

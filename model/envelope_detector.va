@@ -19,7 +19,7 @@ module envelope_detector_model(env, out, vref, vss);
     // RECTIFIER
     parameter real conv_gain = -1.0;                // A - B per volt squared of gate drive
     parameter real conv_knee = 0.2 from (0:inf);    // gate drive where the square law bends over, V
-    parameter real conv_order = 2.0 from (0:inf);   // sharpness of that bend
+    parameter real conv_order = 2.0 from [1:inf);   // sharpness of that bend
 
     // DIFFERENCE AMPLIFIER
     parameter real chain_gain = -6.0;               // out per volt of A - B
