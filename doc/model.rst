@@ -106,7 +106,9 @@ Results
 Runs of ``signoff sim signoff/detector.toml model --corner CORNER -j 1
 --out build/sim/model_CORNER`` on commit f41a47a, with the rectifier core,
 op-amp and difference network extracted and the other blocks from their
-schematics.
+schematics. The same runs on commit 5dfb098 gave the same figures to the
+last digit printed, with 570, 572 and 593 s of bench CPU on a busier
+machine.
 
 .. list-table::
    :header-rows: 1
