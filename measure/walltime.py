@@ -4,9 +4,9 @@ from pathlib import Path
 from . import MeasureError, exit_status
 
 
-def run_seconds(run):
+def run_seconds(run, log="run.log"):
     """Simulation wall time of one run folder: its command file is written at the start, its log last."""
-    start, end = run / "run.log.cmd", run / "run.log"
+    start, end = run / f"{log}.cmd", run / log
     for path in (start, end):
         if not path.is_file():
             raise MeasureError(f"{run}: {path.name} is missing")
@@ -19,16 +19,19 @@ def run_seconds(run):
 def bench_times(root):
     """Runs, total and longest wall time of each bench under a sign-off output folder.
 
-    A run is a folder that holds its deck, run.sp, and its bench is the folder above it, so the
-    runs of planted faults count under their own bench too. A fault's own run.log, which
+    A run is a folder that holds its deck, run.sp, or the command file of a command bench,
+    command.log.cmd, whose ngspice runs follow one another. Its bench is the folder above it, so
+    the runs of planted faults count under their own bench too. A fault's own run.log, which
     times the whole signoff run of the fault, is not an ngspice run.
     """
     root = Path(root)
     if not root.is_dir():
         raise MeasureError(f"{root} is not a folder")
     benches = {}
-    for run in sorted(path.parent for path in root.rglob("run.sp")):
-        benches.setdefault(run.parent.name, []).append(run_seconds(run))
+    decks = [(path.parent, "run.log") for path in root.rglob("run.sp")]
+    commands = [(path.parent, "command.log") for path in root.rglob("command.log.cmd")]
+    for run, log in sorted(decks + commands):
+        benches.setdefault(run.parent.name, []).append(run_seconds(run, log))
     if not benches:
         raise MeasureError(f"{root}: no run folders")
     return {name: (len(runs), sum(runs), max(runs)) for name, runs in benches.items()}
@@ -42,7 +45,7 @@ def main(argv=None):
 
     def report():
         total = 0.0
-        print("ngspice run time per bench; each run is one single-threaded ngspice, and signoff runs no more at once than there are cores")
+        print("ngspice run time per bench; each run is one single-threaded ngspice, or a command bench's ngspice runs one after another, and signoff runs no more at once than there are cores")
         for root in folders:
             for name, (count, seconds, longest) in bench_times(root).items():
                 print(f"  {root:28s} {name:16s} {count:3d} runs  {seconds:8.0f} s in all  {longest:6.0f} s longest")

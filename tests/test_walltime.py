@@ -15,6 +15,14 @@ def make_run(folder, start, seconds):
         os.utime(path, (stamp, stamp))
 
 
+def make_command_run(folder, start, seconds):
+    folder.mkdir(parents=True)
+    for name, stamp in (("command.log.cmd", start), ("command.log", start + seconds)):
+        path = folder / name
+        path.write_text("x\n")
+        os.utime(path, (stamp, stamp))
+
+
 def test_totals_and_longest(tmp_path):
     make_run(tmp_path / "step" / "tt", 1000, 30)
     make_run(tmp_path / "step" / "ss_cold", 1000, 90)
@@ -67,3 +75,19 @@ def test_empty_folders_fail(tmp_path, capsys):
     assert main([str(tmp_path)]) == 1
     assert main([str(tmp_path / "absent")]) == 1
     assert main([]) == 1
+
+
+def test_command_bench_counts(tmp_path):
+    make_command_run(tmp_path / "spec" / "model" / "tt", 1000, 500)
+    make_command_run(tmp_path / "spec" / "model" / "ff_hot", 1000, 300)
+    make_run(tmp_path / "spec" / "loop" / "tt", 1000, 5)
+    times = bench_times(tmp_path)
+    assert times["model"] == (2, 800, 500)
+    assert times["loop"] == (1, 5, 5)
+
+
+def test_command_bench_without_log_fails(tmp_path):
+    make_command_run(tmp_path / "spec" / "model" / "tt", 1000, 500)
+    (tmp_path / "spec" / "model" / "tt" / "command.log").unlink()
+    with pytest.raises(MeasureError, match="command.log"):
+        bench_times(tmp_path)
