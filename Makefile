@@ -45,7 +45,7 @@ build/python.stamp:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
 	mkdir -p $(@D) && touch $@
 
-test: build/python.stamp
+test: build/python.stamp model
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB
@@ -339,3 +339,46 @@ recovery: $(RECOVERY_RUNS)
 
 build/records/recovery/%/spec/values.csv: $(RECORD_INPUTS) | netlist layout
 	signoff sim records/recovery.toml recovery --corner $* -j 2 --out build/records/recovery/$*
+
+# MODEL RECORDS
+# Each run fits the model at its corner from that corner's block simulations and then runs the
+# compiled model alone. One signoff sim call a corner, so make -j runs corners at once. The OOK
+# train runs at ss_cold, the corner with the smallest OOK SNR on the transistors (3.9 GHz).
+.PHONY: model-sensitivity model-transfer model-ook model-records
+MODEL_RECORDS := build/records/model
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_OOK_CORNER := ss_cold
+MODEL_INPUTS := $(RECORD_INPUTS) records/model.toml build/model/envelope_detector.osdi
+model_file = $(MODEL_RECORDS)/$(1)_$(2)/spec/model_$(1)/$(2)/$(3)
+model-records: model-sensitivity model-transfer model-ook
+
+$(MODEL_RECORDS)/sensitivity_%/spec/values.csv: $(MODEL_INPUTS) | netlist layout build/python.stamp
+	signoff sim records/model.toml model_sensitivity --corner $* -j 1 --out $(MODEL_RECORDS)/sensitivity_$*
+$(MODEL_RECORDS)/transfer_%/spec/values.csv: $(MODEL_INPUTS) | netlist layout build/python.stamp
+	signoff sim records/model.toml model_transfer --corner $* -j 1 --out $(MODEL_RECORDS)/transfer_$*
+$(MODEL_RECORDS)/ook_%/spec/values.csv: $(MODEL_INPUTS) | netlist layout build/python.stamp
+	signoff sim records/model.toml model_ook --corner $* -j 1 --out $(MODEL_RECORDS)/ook_$*
+
+model-sensitivity: $(MODEL_CORNERS:%=$(MODEL_RECORDS)/sensitivity_%/spec/values.csv)
+	$(RECORD_TABLE) records/model.toml $(foreach corner,$(MODEL_CORNERS),model=$(MODEL_RECORDS)/sensitivity_$(corner)) \
+		--title "Sensitivity against carrier frequency on the model" --intro records/intro/model_sensitivity.rst \
+		--command "make model-sensitivity" --output doc/records/model_sensitivity.rst
+	$(PYTHON) -m measure.model_plot sensitivity records/ci_sensitivity.toml \
+		$(foreach corner,$(MODEL_CORNERS),$(corner)=$(call model_file,sensitivity,$(corner),sensitivity_sweep.csv)) \
+		--command "make model-sensitivity" --output doc/records/model_sensitivity.png
+
+model-transfer: $(MODEL_CORNERS:%=$(MODEL_RECORDS)/transfer_%/spec/values.csv)
+	$(RECORD_TABLE) records/model.toml $(foreach corner,$(MODEL_CORNERS),model=$(MODEL_RECORDS)/transfer_$(corner)) \
+		--title "Output against input power on the model" --intro records/intro/model_transfer.rst \
+		--command "make model-transfer" --output doc/records/model_transfer.rst
+	$(PYTHON) -m measure.model_plot transfer \
+		$(foreach corner,$(MODEL_CORNERS),$(corner)=$(call model_file,transfer,$(corner),transfer.csv)) \
+		--title "Settled out - vref of the model at 3.3 GHz" --command "make model-transfer" --output doc/records/model_transfer.png
+
+model-ook: $(MODEL_RECORDS)/ook_$(MODEL_OOK_CORNER)/spec/values.csv
+	$(RECORD_TABLE) records/model.toml model=$(MODEL_RECORDS)/ook_$(MODEL_OOK_CORNER) \
+		--title "Long OOK train on the model" --intro records/intro/model_ook.rst \
+		--command "make model-ook" --output doc/records/model_ook.rst
+	$(PYTHON) -m measure.model_plot ook $(MODEL_RECORDS)/ook_$(MODEL_OOK_CORNER)/spec/model_ook/$(MODEL_OOK_CORNER) \
+		--title "Model at $(MODEL_OOK_CORNER), 3.9 GHz: 1000 seeded bits of 4 us at -42 dBm with seeded output noise" \
+		--command "make model-ook" --output doc/records/model_ook.png
