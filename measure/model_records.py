@@ -20,9 +20,8 @@ from .sensitivity import snr_db
 from .wrdata import read_real
 
 ROOT = Path(__file__).resolve().parents[1]
+SOURCE = ROOT / "model" / "envelope_detector.va"
 OSDI = ROOT / "build" / "model" / "envelope_detector.osdi"
-PARAMETERS = ("fin", "drive_peak", "drive_f0", "drive_q", "drive_cal", "conv_gain", "conv_knee", "chain_gain",
-              "out_swing", "tau", "vref_dc", "offset", "noise_white", "noise_flicker")
 NOISE_SWEEP = "dec 20 10 100meg"
 BAND_EDGES = (2.7e9, 3.9e9)
 CARRIERS = (2.7e9, 3.3e9, 3.9e9)
@@ -30,12 +29,23 @@ POWERS = (-60, -42, -35, -15)
 
 
 # PARAMETERS
+def model_parameter_names(path=SOURCE):
+    """Every parameter that the Verilog-A module declares, in its order."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no model source")
+    names = re.findall(r"^\s*parameter\s+real\s+(\w+)", path.read_text(), re.MULTILINE)
+    if not names:
+        raise MeasureError(f"{path}: declares no parameter")
+    return tuple(names)
+
+
 def checked_parameters(values, source):
-    """The model's parameters from a mapping, each present and a finite number."""
+    """Every parameter of the model from a mapping, each present and a finite number."""
     if not isinstance(values, dict):
         raise MeasureError(f"{source}: the parameters are not a table of names")
     parameters = {}
-    for name in PARAMETERS:
+    for name in model_parameter_names():
         if name not in values:
             raise MeasureError(f"{source}: no parameter {name}")
         value = values[name]
@@ -56,14 +66,17 @@ def read_parameters(path):
     return checked_parameters(values, path)
 
 
-def model_parameters(args, folder):
+def model_parameters(args):
     """Parameters fitted at this corner, or a test input that says so on every run."""
     if args.parameters:
         print(f"parameters: test input {args.parameters}, not fitted at this corner")
         return read_parameters(args.parameters)
-    from .model import fit_corner
-    parameters = checked_parameters(fit_corner(folder), "the fit")
-    print("parameters: fitted from the block simulations of this corner")
+    from .model_bench import environment, fit_corner
+    runner = environment()
+    fit = fit_corner(runner)
+    parameters = checked_parameters(fit.parameters.to_json(), "the fit")
+    report("fit_cpu_s", sum(runner.cpu.values()))
+    print("parameters: fitted from the block simulations of this corner, converged drive (drive_cal = 1)")
     for name, value in parameters.items():
         report(f"parameter_{name}", value)
     return parameters
@@ -73,7 +86,7 @@ def model_parameters(args, folder):
 def model_card(parameters, fin):
     values = dict(parameters, fin=fin)
     lines = [".model detector envelope_detector_model"]
-    lines += [f"+ {name}={values[name]:.12g}" for name in PARAMETERS]
+    lines += [f"+ {name}={value:.12g}" for name, value in values.items()]
     return lines
 
 
@@ -162,7 +175,7 @@ def ghz_name(freq):
 # SENSITIVITY AGAINST FREQUENCY
 def sensitivity(args):
     folder = signoff_dir()
-    parameters = model_parameters(args, folder)
+    parameters = model_parameters(args)
     carriers = grid(args.start, args.stop, args.step)
     runs = folder / "model_runs"
     control = []
@@ -198,7 +211,7 @@ def sensitivity(args):
 # OUTPUT AGAINST INPUT POWER
 def transfer(args):
     folder = signoff_dir()
-    parameters = model_parameters(args, folder)
+    parameters = model_parameters(args)
     powers = grid(args.start, args.stop, args.step)
     netlist = [
         f"vpower power 0 dc {powers[0]:g}",
@@ -235,7 +248,7 @@ def transfer(args):
 # LONG OOK TRAIN
 def ook(args):
     folder = signoff_dir()
-    parameters = model_parameters(args, folder)
+    parameters = model_parameters(args)
     runs = folder / "model_runs"
     amplitude = emf_amplitude(args.pin)
 
