@@ -133,6 +133,7 @@ class Decisions:
     threshold: float
     decided: np.ndarray
     missed: int
+    closest: float  # smallest distance of a bit's reading beyond the threshold on its own side, negative if missed
 
 
 def decide(t, y, times, sent, low, high):
@@ -151,5 +152,7 @@ def decide(t, y, times, sent, low, high):
         raise MeasureError(f"decisions: reading times {times[0]:g} to {times[-1]:g} s lie outside the data ({t[0]:g} to {t[-1]:g} s)")
     threshold = (low + high) / 2
     sense = np.sign(high - low)
-    decided = (sense * (np.interp(times, t, y) - threshold) > 0).astype(int)
-    return Decisions(threshold, decided, int(np.count_nonzero(decided != sent)))
+    above = sense * (np.interp(times, t, y) - threshold)
+    decided = (above > 0).astype(int)
+    margin = np.where(sent == 1, above, -above)
+    return Decisions(threshold, decided, int(np.count_nonzero(decided != sent)), float(margin.min()))

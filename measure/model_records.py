@@ -303,6 +303,7 @@ def ook(args):
     report("low_mv", low * 1e3)
     report("high_mv", high * 1e3)
     report("threshold_mv", noisy.threshold * 1e3)
+    report("closest_mv", noisy.closest * 1e3)
     report("noise_uv", model_rms * 1e6)
     report("noise_source_uv", check.source_rms * 1e6)
     report("noise_shape_db", check.worst_db)

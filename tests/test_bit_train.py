@@ -100,18 +100,23 @@ def test_decisions_of_a_clean_train_and_of_known_errors():
     clean = decide(t, level, times, bits, 0.0, 0.1)
     assert clean.threshold == pytest.approx(0.05)
     assert clean.missed == 0 and list(clean.decided) == bits
+    assert clean.closest == pytest.approx(0.05)
     # noise of 0.06 V on two bits pushes them past the threshold, 0.04 V on another does not
     hit = level.copy()
     for bit, push in ((1, 0.06), (3, -0.06), (4, 0.04)):
         hit[np.abs(t - times[bit]) < 2e-8] += push
-    assert decide(t, hit, times, bits, 0.0, 0.1).missed == 2
+    pushed = decide(t, hit, times, bits, 0.0, 0.1)
+    assert pushed.missed == 2
+    assert pushed.closest == pytest.approx(-0.01)
 
 
 def test_decisions_follow_a_falling_envelope():
     bits = [1, 0, 0, 1]
     t, level = square(bits, 1e-6, 1e-6, 0.4, 0.3)
     times = decision_times(len(bits), 1e-6, 1e-6) - 1e-7
-    assert decide(t, level, times, bits, 0.4, 0.3).missed == 0
+    falling = decide(t, level, times, bits, 0.4, 0.3)
+    assert falling.missed == 0
+    assert falling.closest == pytest.approx(0.05)
     # levels given the wrong way round read every bit wrong
     assert decide(t, level, times, bits, 0.3, 0.4).missed == 4
 
