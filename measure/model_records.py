@@ -93,8 +93,9 @@ def model_card(parameters, fin):
 def deck(title, parameters, fin, netlist, control):
     if not OSDI.is_file():
         raise MeasureError(f"{OSDI}: the model is not built (make model)")
+    # wrdata writes nine digits unless told, which joins time points 10 ns apart after 2 ms
     lines = [title, ".option sparse", *netlist, *model_card(parameters, fin), "", ".control", f"pre_osdi {OSDI}",
-             "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
+             "set wr_singlescale", "set wr_vecnames", "set numdgt=15", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
