@@ -748,3 +748,23 @@ Least-squares output pole
    it, because the chain's response has a delay and then settles faster
    than one pole. The time constant is now the one whose 10-90% rise equals
    the chain's (0.54 us at tt).
+
+Records on the model
+--------------------
+
+Level sweep one point short
+   A DC sweep of the model's EMF from zero to the -42 dBm amplitude in two
+   steps of half that amplitude stopped after the midpoint, because the
+   sum of the steps rounded above the stop value. This was seen in a
+   scratch deck before the records ran. The records now sweep a normalised
+   level from 0 to 1 in halves, which are exact in binary, through a
+   voltage gain equal to the amplitude, and refuse a sweep of any other
+   three points.
+
+OOK train refused at 2.1 ms
+   The OOK record's run on commit 7b779cc (``make model-ook``, ss_cold)
+   failed: wrdata writes nine significant digits by default, so two time
+   points about 10 ns apart at 2.1104 ms printed alike and the waveform
+   reader refused the file as not strictly increasing. The same train on
+   commit 29f5ad2 had not met such a pair. The record decks now set
+   ``numdgt`` to 15 (commit 5cde14a).
