@@ -110,11 +110,12 @@ R2) came later from another reading of the plan.
        at 3.3 GHz and still passes an agreement row checked only at
        3.3 GHz.
      - false pass of model_agreement
-     - The model is not built yet. Its gate drive against frequency must be
-       fitted from an AC sweep of the balun loaded by the rectifier at each
-       corner, and it must also be checked against the sensitivity runs at
-       2.7 and 3.9 GHz.
-     - on the pending list with the model
+     - The model's gate drive against carrier is fitted at each corner from
+       an AC sweep of the whole detector, 2.5 to 4.1 GHz, and the model's
+       A - B at -35 dBm is held to a node-A transistor run at 2.7 and at
+       3.9 GHz, within 10%, as rows of their own. The model bench on commit
+       f41a47a reads 1.5% and 4.1% at worst.
+     - rows model_node_a_2p7g and model_node_a_3p9g of the model bench
 
 Offset budget
 -------------
@@ -237,15 +238,22 @@ named below. The figures are in the README's results table and in
      - A layout fault that keeps connectivity is not caught.
      - faults check
      - The layout fault is a gate-to-source MIM wired to the wrong pair,
-       which LVS catches.
-     - faults check of ``signoff/rectifier_core.toml``
+       which LVS catches. The circuit fault that moves the model draws C2
+       and C2' at a quarter of their value, which moves the fitted time
+       constant; the loop row catches it (42.6 deg at tt against 55), not
+       model_agreement.
+     - faults checks of ``signoff/rectifier_core.toml`` and
+       ``signoff/detector.toml``
    * - D5
      - Gear's damping depends on frequency and corner, so one correction
        over-corrects the band edges.
      - model and datasheet
-     - Convergence recorded at 2.7, 3.3 and 3.9 GHz at tt and ff_hot, with
-       one correction for each in the README.
-     - ``make convergence``
+     - Convergence recorded at 2.7, 3.3 and 3.9 GHz at tt and ff_hot. Its
+       references turned out not converged, so the model bench calibrates
+       the model's drive to CI's setting instead, from the gate amplitude
+       of its own transistor runs at each carrier, and prints the converged
+       model beside it.
+     - ``make convergence``; model bench
 
 Review of the repairs
 ---------------------
