@@ -188,20 +188,26 @@ def staircase_envelope():
 RF_OPTIONS = "* Gear with reltol 1e-5, as the sensitivity bench reads A - B.\n.option method=gear reltol=1e-5"
 
 
-def staircase_deck(runner, hold):
-    envelope, stop = staircase_envelope()
-    columns = node_columns("")
-    lines = runner.preamble(f"model fit: node A under RF levels from {LEVELS_DBM[0]:g} to {LEVELS_DBM[-1]:g} dBm at 3.3 GHz") + [
-        RF_OPTIONS, SUPPLY, *held_block("", CARRIER, 0.0, envelope, hold),
+def rf_control(columns, stop, output):
+    return [
         ".control",
         "save " + " ".join(columns),
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran 15p {stop:g} 0 15p",
-        "wrdata staircase.txt " + " ".join(columns),
+        f"wrdata {output} " + " ".join(columns),
         "rusage all",
         ".endc",
         ".end",
+    ]
+
+
+def staircase_deck(runner, hold):
+    envelope, stop = staircase_envelope()
+    columns = node_columns("")
+    lines = runner.preamble(f"model fit: node A under RF levels from {LEVELS_DBM[0]:g} to {LEVELS_DBM[-1]:g} dBm at 3.3 GHz") + [
+        RF_OPTIONS, SUPPLY, *held_block("", CARRIER, 0.0, envelope, hold),
+        *rf_control(columns, stop, "staircase.txt"),
     ]
     return "\n".join(lines) + "\n"
 
@@ -215,15 +221,7 @@ def edges_deck(runner, hold):
         columns += node_columns(suffix)
     lines = runner.preamble(f"model check: node A at {STEP_PIN:g} dBm at the band edges") + [
         RF_OPTIONS, SUPPLY, *blocks,
-        ".control",
-        "save " + " ".join(columns),
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 15p {BASE_TIME + LEVEL_TIME:g} 0 15p",
-        "wrdata edges.txt " + " ".join(columns),
-        "rusage all",
-        ".endc",
-        ".end",
+        *rf_control(columns, BASE_TIME + LEVEL_TIME, "edges.txt"),
     ]
     return "\n".join(lines) + "\n"
 

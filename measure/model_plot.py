@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from . import MeasureError, exit_status
-from .record_table import git
+from .record_table import git, pair
 from .wrdata import read_real
 
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -72,16 +72,6 @@ def read_transistor_points(path):
     return data["run"], points
 
 
-def labelled(texts):
-    pairs = []
-    for text in texts:
-        label, _, path = text.partition("=")
-        if not label or not path:
-            raise MeasureError(f"'{text}' is not CORNER=FILE")
-        pairs.append((label, path))
-    return pairs
-
-
 def footnote(figure, command):
     commit = git("rev-parse", "--short", "HEAD")
     figure.text(0.01, 0.01, f"{command}, commit {commit}", fontsize=7, color="0.4")
@@ -91,7 +81,7 @@ def footnote(figure, command):
 def sensitivity_plot(args):
     run, transistors = read_transistor_points(args.transistors)
     figure, axes = plt.subplots(figsize=(6.4, 3.8), dpi=100)
-    for corner, path in labelled(args.runs):
+    for corner, path in (pair(text, "=", "run") for text in args.runs):
         sweep = read_columns(path, ("fin_hz", "sensitivity_dbm"))
         colour = COLOURS.get(corner)
         axes.plot(sweep["fin_hz"] / 1e9, sweep["sensitivity_dbm"], color=colour, linewidth=1.2, label=f"model, {corner}")
@@ -114,7 +104,7 @@ def sensitivity_plot(args):
 
 def transfer_plot(args):
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for corner, path in labelled(args.runs):
+    for corner, path in (pair(text, "=", "run") for text in args.runs):
         curve = read_columns(path, ("pin_dbm", "out_vref_v"))
         axes.plot(curve["pin_dbm"], curve["out_vref_v"] * 1e3, color=COLOURS.get(corner), linewidth=1.2, label=corner)
     axes.set_yscale("log")
