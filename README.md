@@ -107,8 +107,11 @@ within 0.015 dB on the injection gain of the design and of its fault. At
 reltol 1e-4 the short and the long runs alike read 0.35 to 0.41 dB better
 and the injection gain 0.9 dB lower, which is why the former figures (-46.4
 dBm, 1.87 dB) differ. Reltol 1e-5 is not converged at ff_hot, 2.7 GHz, where
-reltol 1e-7 reads -44.42 dBm against the -45.40 dBm above. That point stays
-open in `signoff/pending`.
+reltol 1e-7 reads -44.67 dBm against CI's -45.65 dBm, still within the row.
+The converged figure is the one to design with there, and the model's
+sensitivity record agrees with it (-44.55 dBm). A short bench at reltol 1e-6
+would cost about 2.3 times as much at that point, which CI's budget does not
+hold.
 
 The step, burst and ook benches are whole-chain transients at Gear 15 ps and
 reltol 1e-4, each as long as its settling needs (`make lengths`, table in
@@ -124,10 +127,10 @@ crossings (ff with high R and C), with the rise and fall of the 8 us run.
 
 `make convergence` (commit e50a4d5, table in `doc/records/convergence.rst`)
 compares the -35 dBm step at Gear 15 ps and reltol 1e-4 with Gear 2 ps at
-reltol 1e-5. Its corrections, 0.945 to 1.079 at -35 dBm, are not yet shown
-converged: at -42 dBm its reference reads about 28% above runs at reltol
-1e-6, so the -42 dBm correction is withdrawn and the others wait for a rerun
-at reltol 1e-6 before the model bench takes them (`signoff/pending`).
+reltol 1e-5. Its references are not converged: at -42 dBm the reference
+reads about 28% above runs at reltol 1e-6, so its corrections (0.945 to
+1.079 at -35 dBm) are not used. The model bench calibrates the model's drive
+to CI's setting from the gate amplitude of its own transistor runs instead.
 
 ![-42 dBm OOK at 3.3 GHz](doc/ook_tt.png)
 
@@ -153,7 +156,11 @@ after its review.
 
 ## Records
 
-Runs too long for CI are make targets. Each runs its benches with
+Runs too long for CI are make targets. The Verilog-A model carries the fine
+sweeps and the long train: each of its records fits the model at its corner
+with the model bench's own fit (block runs with the drawn blocks extracted,
+about 150 CPU-seconds) and then runs the compiled model alone, with the
+converged drive of the AC sweep. Each runs its benches with
 `signoff sim` on a configuration in `records/`, whose stretch rows hold every
 recorded figure, and `measure/record_table.py` writes its table in
 `doc/records` from the runs' `spec/values.csv`, naming its run. The drawn
@@ -178,6 +185,10 @@ the circuit of the CI run above.
 | `make offset-seeds` | the offset run on four seeds | pooled 50.4 mV against the 50 mV target |
 | `make offset-budget` | each device group's share of the offset from threshold steps (schematic) | led by the main pairs and the tails, 50.9 mV in all against the 48.4 mV of the mismatch run |
 | `make inductor-srf` | sensitivity against the inductors' self-resonance | see the interface requirements |
+| `make compression` | the transistors' output at -15 dBm at every corner | the output stands at the supply (1401, 1176 and 1625 mV above its baseline at tt, ss_cold and ff_hot) |
+| `make model-sensitivity` | the model's sensitivity from 2.5 to 4.1 GHz in 10 MHz steps at every corner, beside the transistors' rows | -44.55 dBm at worst from 2.7 to 3.9 GHz (ff_hot, 2.7 GHz), -42.74 dBm at worst from 2.5 to 4.1 GHz (ff_hot, 2.5 GHz) |
+| `make model-transfer` | the model's settled output from -60 to -15 dBm at every corner | no fold-back; clipped near the supply from about -28 dBm |
+| `make model-ook` | 1000 seeded bits of 4 us at -42 dBm with seeded output noise, ss_cold, 3.9 GHz | no bit missed by a threshold halfway between the levels; the closest reading 1.8 mV from it |
 
 
 Block runs of the balun, the rectifier at RF and the op-amp are in
