@@ -332,3 +332,16 @@ recovery: $(RECOVERY_RUNS)
 
 build/records/recovery/%/spec/values.csv: $(RECORD_INPUTS) | netlist layout
 	signoff sim records/recovery.toml recovery --corner $* -j 2 --out build/records/recovery/$*
+
+# DATASHEET
+# Every row of the detector at its own corners, as CI runs them, for the per-corner table.
+# The OOK rows are a run of their own because they take longest.
+DATASHEET := build/datasheet
+DATASHEET_JOBS ?= 1
+DATASHEET_BENCHES := burst step sensitivity tail_injection offset loop power
+.PHONY: datasheet-corners datasheet-ook
+datasheet-corners: netlist layout build/python.stamp
+	signoff sim signoff/detector.toml $(DATASHEET_BENCHES) -j $(DATASHEET_JOBS) --out $(DATASHEET)/corners
+
+datasheet-ook: netlist layout build/python.stamp
+	signoff sim signoff/detector.toml ook -j $(DATASHEET_JOBS) --out $(DATASHEET)/ook
