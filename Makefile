@@ -345,3 +345,25 @@ datasheet-corners: netlist layout build/python.stamp
 
 datasheet-ook: netlist layout build/python.stamp
 	signoff sim signoff/detector.toml ook -j $(DATASHEET_JOBS) --out $(DATASHEET)/ook
+
+# SENSITIVITY BUDGET
+# The budget bench at the worst corner and carrier of CI's sensitivity row (ff_hot, 2.7 GHz) and at
+# typical, 3.3 GHz, extracted and on the schematic, whose device names split the core's noise
+# between the main and replica paths. The typical extracted run is the nominal of the mismatch run.
+BUDGET := build/records/budget
+BUDGET_JOBS ?= 2
+BUDGET_RUNS := extracted_ff_hot schematic_ff_hot schematic_tt mismatch_tt
+.PHONY: budget
+budget: $(BUDGET_RUNS:%=$(BUDGET)/%/spec/values.csv)
+	$(RECORD_TABLE) records/budget.toml extracted=$(BUDGET)/extracted_ff_hot extracted=$(BUDGET)/mismatch_tt \
+		schematic=$(BUDGET)/schematic_ff_hot schematic=$(BUDGET)/schematic_tt \
+		--title "Sensitivity budget" --intro records/intro/budget.rst --command "make budget" --output doc/records/budget.rst
+
+$(BUDGET)/extracted_ff_hot/spec/values.csv: $(RECORD_INPUTS) records/noise_groups.toml | netlist layout build/python.stamp
+	signoff sim records/budget.toml budget --corner ff_hot --at fin=2.7g --samples 0 -j $(BUDGET_JOBS) --out $(BUDGET)/extracted_ff_hot
+$(BUDGET)/schematic_ff_hot/spec/values.csv: $(RECORD_INPUTS) records/noise_groups.toml | netlist layout build/python.stamp
+	signoff sim records/budget.toml budget --corner ff_hot --at fin=2.7g --samples 0 --schematic -j $(BUDGET_JOBS) --out $(BUDGET)/schematic_ff_hot
+$(BUDGET)/schematic_tt/spec/values.csv: $(RECORD_INPUTS) records/noise_groups.toml | netlist layout build/python.stamp
+	signoff sim records/budget.toml budget --corner tt --at fin=3.3g --samples 0 --schematic -j $(BUDGET_JOBS) --out $(BUDGET)/schematic_tt
+$(BUDGET)/mismatch_tt/spec/values.csv: $(RECORD_INPUTS) records/noise_groups.toml | netlist layout build/python.stamp
+	signoff sim records/budget.toml budget --corner tt --at fin=3.3g -j $(BUDGET_JOBS) --out $(BUDGET)/mismatch_tt
