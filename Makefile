@@ -367,3 +367,21 @@ $(BUDGET)/schematic_tt/spec/values.csv: $(RECORD_INPUTS) records/noise_groups.to
 	signoff sim records/budget.toml budget --corner tt --at fin=3.3g --samples 0 --schematic -j $(BUDGET_JOBS) --out $(BUDGET)/schematic_tt
 $(BUDGET)/mismatch_tt/spec/values.csv: $(RECORD_INPUTS) records/noise_groups.toml | netlist layout build/python.stamp
 	signoff sim records/budget.toml budget --corner tt --at fin=3.3g -j $(BUDGET_JOBS) --out $(BUDGET)/mismatch_tt
+
+# DATASHEET TABLE AND PLOTS
+# From the runs of datasheet-corners, datasheet-ook and budget, which make does not start again here.
+.PHONY: datasheet-table datasheet-plots
+datasheet-table: build/python.stamp
+	$(RECORD_TABLE) signoff/detector.toml extracted=$(DATASHEET)/corners extracted=$(DATASHEET)/ook \
+		--title "Results at every corner" --intro records/intro/corners.rst \
+		--command "make datasheet-corners datasheet-ook" --output doc/records/corners.rst
+
+DATASHEET_PLOTS = $(PYTHON) -m measure.datasheet_plots
+datasheet-plots: build/python.stamp
+	$(DATASHEET_PLOTS) --command "make datasheet-corners" loop $(foreach corner,tt ss_cold ff_hot,$(corner)=$(DATASHEET)/corners/spec/loop/$(corner)) \
+		--png doc/loop.png
+	$(DATASHEET_PLOTS) --command "make datasheet-corners" offset $(wildcard $(DATASHEET)/corners/spec/offset/tt_sample_*) --vdd 1.8 \
+		--png doc/offset_histogram.png
+	$(DATASHEET_PLOTS) --command "make budget" budget "ff_hot, 2.7 GHz, extracted=$(BUDGET)/extracted_ff_hot@ff_hot fin=2.7g" \
+		"tt, 3.3 GHz, extracted=$(BUDGET)/mismatch_tt@tt fin=3.3g" "tt, 3.3 GHz, schematic=$(BUDGET)/schematic_tt@tt fin=3.3g" \
+		--png doc/budget.png
