@@ -104,12 +104,150 @@ RESULTS
 Sensitivity error budget
 ------------------------
 
-BUDGET
+The sensitivity is split at the worst corner and carrier of the CI run
+(ff_hot, 2.7 GHz) and at typical, 3.3 GHz, by ``make budget`` (table and
+method in ``doc/records/budget.rst``, runs on commit debdfc1). Each column
+builds the sensitivity up from an ideal detector, which receives every watt of
+available power in its rectifier core and sees only the core's own noise.
+Losses then add in dB, and each noise term adds 10 log10 of the rms noise
+ratio, in the order of the table. The extracted core renumbers its devices, so
+there the whole core is the ideal detector's noise, and the schematic runs
+split it between the main path, the replica and the core's bias.
+
+.. list-table:: Sensitivity budget at -42 dBm (dBm for the first and last rows, dB between)
+   :header-rows: 1
+
+   * - Term
+     - ff_hot, 2.7 GHz, extracted
+     - ff_hot, 2.7 GHz, schematic
+     - tt, 3.3 GHz, extracted
+     - tt, 3.3 GHz, schematic
+   * - Ideal detector
+     - -63.11
+     - -64.04
+     - -63.64
+     - -65.25
+   * - Mismatch at rfin
+     - 7.14
+     - 9.91
+     - 0.01
+     - 1.87
+   * - Inductor loss (Q = 10)
+     - 9.09
+     - 7.80
+     - 10.67
+     - 9.51
+   * - Gate feed resistors
+     - 0.97
+     - 0.92
+     - 0.76
+     - 0.70
+   * - Replica noise
+     - in the ideal
+     - 1.22
+     - in the ideal
+     - 1.15
+   * - Amplifier and bias noise
+     - 0.26
+     - 0.26
+     - 0.19
+     - 0.19
+   * - Source and balun resistor noise
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - Sum of the terms
+     - -45.65
+     - -43.94
+     - -52.01
+     - -51.83
+   * - Sensitivity read by the same run
+     - -45.65
+     - -43.94
+     - -52.01
+     - -51.83
+
+Every column closes within 0.001 dB, because the devices' noise, each
+integrated by ngspice over 1 kHz to 1 MHz, adds up to the output noise that
+the sensitivity bench integrates. The ideal detector is derived from the run's
+own step, so this closure shows that every device is counted exactly once. It
+does not test the matching loss, which comes from an AC run at the operating
+point: the transient's gate drive at -42 dBm lies within 0.13 dB (in
+sensitivity) of the AC run's in every column. The extracted figures equal the
+CI run's (-45.6 and -52.0 dBm in the README's results table).
+
+We read the budget as follows.
+
+- The matching loss is the largest term: 17.2 dB at ff_hot, 2.7 GHz and
+  11.4 dB at typical, 3.3 GHz, extracted. The core's input is about 70 kOhm
+  differential (25.5 mV of gate drive for -53.4 dBm delivered, tt,
+  extracted), so the lattice's loaded Q is high and Q = 10 inductors burn 9 to
+  11 dB of what enters, against the 1.0 dB of the plan's budget. At the band
+  edge the single resonance adds 7.1 dB of mismatch.
+- The feed resistors that bring vg to the gates (res_high_po, 220 um) take
+  another 0.7 to 1.0 dB, which the plan's budget does not hold.
+- The rectifier itself is far better than the plan assumed. Behind a lossless
+  lattice (the ideal plus the mismatch) it reads -56.0 dBm at ff_hot,
+  2.7 GHz and -63.6 dBm at typical, 3.3 GHz, extracted, against the plan's
+  -47.5 dBm at the worst band edge. That margin pays for the inductor loss.
+- The replica's noise costs 1.22 and 1.15 dB on the schematic, against the
+  1.0 dB that the plan gives to the replica's noise and mismatch together.
+  The main and replica paths hold 57% and 43% of the core's noise power at
+  ff_hot (main pairs 1.07 mV rms at out, tails 0.62 mV, load 0.34 mV; replica
+  pairs 0.86 mV, tails 0.62 mV, load 0.34 mV). The extracted core's noise
+  (1.70 mV) is within 0.03 dB of the schematic core's, so the split carries
+  over to the extracted figures.
+- The amplifier, the network and every bias cost 0.19 to 0.26 dB, inside the
+  plan's 0.5 dB. The 50 ohm source, the IREF source and the balun's resistors
+  add nothing that shows at two decimals, because the balun is DC-blocked and
+  their noise lies at RF.
+
+Mismatch moves the sensitivity very little. Over 20 mismatch samples at
+typical, 3.3 GHz (extracted, seed 0) the sensitivity has a sigma of 0.040 dB,
+while the probe-scaled step spreads by 2.9% and the output noise by 2.4%
+(sigma over mean). The step and the noise share the gain from node A to out,
+so their spreads cancel in the sensitivity, and the offset that mismatch makes
+(the offset row) shifts the baseline without changing the step over the noise.
+The replica's mismatch therefore enters the budget through the sensitivity's
+spread, which is negligible, and the replica's share is its own noise. The
+mismatch run draws every device of the detector, so the replica's part of
+the 0.040 dB can only be smaller.
 
 Plots
 -----
 
-PLOTS
+The loop gain of the whole detector, broken at the op-amp output, at the
+three corners, from the loop runs of ``make datasheet-corners``:
+
+.. image:: loop.png
+
+The offset of the 50 mismatch samples of the offset row (tt, seed 0,
+extracted core), from the offset runs of ``make datasheet-corners``:
+
+.. image:: offset_histogram.png
+
+The sensitivity budget above, as a waterfall from the ideal detector, from the
+runs of ``make budget``:
+
+.. image:: budget.png
+
+The output of the ook bench at tt and 3.3 GHz (extracted blocks), from the
+lengths record's run on commit ba4dcf5: an idle lead of 0.4 us and the bits
+1-0-1 of 2.6 us at -42 dBm.
+
+.. image:: ook_tt.png
+
+``make datasheet-plots`` draws the first three from the runs named above. The
+layouts of the drawn blocks, from ``make rectifier-core-png``, ``make
+opamp-png`` and ``make difference-network-png`` (notes in ``doc/layout.rst``
+and ``doc/opamp.rst``):
+
+.. image:: rectifier_core_layout.png
+
+.. image:: opamp_layout.png
+
+.. image:: difference_network_layout.png
 
 Sensitivity against frequency and output against input power
 -------------------------------------------------------------

@@ -716,3 +716,25 @@ Next step
    op-amp out of saturation at the supply, for example with a feedback clamp
    that holds the summing node when the output nears the rail. Either
    change goes to review first.
+
+Sensitivity budget
+------------------
+
+Inductor loss against the plan's 1.0 dB
+   The plan's budget gave the Q = 10 inductors 1.0 dB. The budget record
+   (``make budget``, ``doc/records/budget.rst``) reads 9.1 dB at ff_hot,
+   2.7 GHz and 10.7 dB at tt, 3.3 GHz on the extracted core, because the
+   core's input is about 70 kOhm differential and the lattice's loaded Q is
+   high. The feed resistors add 0.7 to 1.0 dB that the plan did not hold, and
+   the replica's noise 1.15 to 1.22 dB against its 1.0 dB. The sensitivity
+   row is still met (-45.6 dBm at worst), because the rectifier behind a
+   lossless lattice reads -56.0 dBm at the worst band edge against the plan's
+   -47.5 dBm. The next step is a lattice for a lower transformation ratio or
+   inductors of higher Q. Neither was run here, and either changes the
+   interface table, so it goes to review first.
+
+ac lin 2 makes one point
+   ngspice 45 runs ``ac lin 2 F1 F2`` at F1 alone and ``ac lin 3`` with
+   ``$&`` vectors as its limits at 0 Hz. The budget bench puts its carrier
+   AC run on a ``.ac lin 3 {fin} {1.01*fin}`` line, started by ``run``, and
+   reads the first point.
