@@ -99,7 +99,106 @@ the specification's inductor model, Q = 10 with no self-capacitance.
 Results
 -------
 
-RESULTS
+Every figure below is from ``make datasheet-corners`` and ``make
+datasheet-ook`` on commit d3f66c2, whose circuit is that of the CI run in the
+README (commit 363730b). These targets run each bench of
+``signoff/detector.toml`` with ``signoff sim`` at the corners and carriers of
+its rows, as CI does, and ``doc/records/corners.rst`` holds their table. The
+rectifier core, the op-amp and the difference network are their extracted
+layouts (capacitance only) and the balun, tail_inject and bias their
+schematics. Sensitivity and tail injection are estimates from ``.noise`` and
+the probe-scaled 0.25 us RF run (README, "How the RF benches run"), and the
+OOK SNR takes its noise from ``.noise`` as well.
+
+.. list-table:: Results, extracted drawn blocks
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Sensitivity, 2.7 GHz
+     - at most -42 dBm
+     - -47.5
+     - -49.3
+     - -45.6
+   * - Sensitivity, 3.3 GHz
+     - at most -42 dBm
+     - -52.0
+     - -52.3
+     - -50.8
+   * - Sensitivity, 3.9 GHz
+     - at most -42 dBm
+     - -46.6
+     - -46.4
+     - -46.5
+   * - Tail injection gain, 3.3 GHz
+     - at least 1.5 dB
+     - 2.80 (0.71 from the lattice's detuning)
+     - not a row
+     - not a row
+   * - Output step, -35 dBm, 3.3 GHz, 2 pF
+     - at least 200 mV
+     - 290.7
+     - 315.7
+     - 215.6
+   * - Offset sigma, 50 samples, before trim
+     - at most 60 mV
+     - 59.3
+     - not a row
+     - not a row
+   * - Rise time, -30 dBm, 10 to 90%
+     - at most 3 us
+     - 1.31
+     - 1.48
+     - 1.11
+   * - Fall time, -30 dBm, 90 to 10%
+     - at most 3 us
+     - 1.15
+     - 1.34
+     - 1.00
+   * - Phase margin, 2 pF
+     - at least 55 deg
+     - 103.7 (1.07 MHz)
+     - 102.3 (1.50 MHz)
+     - 98.0 (0.74 MHz)
+   * - Supply power, no RF, 1.8 V, 27 C
+     - at most 30 uW
+     - 27.1
+     - not a row
+     - not a row
+   * - OOK SNR, -42 dBm, 3.3 GHz
+     - at least 10 dB
+     - OOK33_TT
+     - not a row
+     - not a row
+   * - OOK SNR, -42 dBm, 2.7 GHz
+     - at least 10 dB
+     - OOK27_TT
+     - OOK27_SS
+     - OOK27_FF
+   * - OOK SNR, -42 dBm, 3.9 GHz
+     - at least 10 dB
+     - OOK39_TT
+     - OOK39_SS
+     - OOK39_FF
+   * - Model agreement, -35 dBm step
+     - at most 10%
+     - no model yet
+     - no model yet
+     - no model yet
+
+The idle output sits at 0.399 V at tt (power run), with nodes A and B at
+1.364 and 1.365 V. The sensitivity at ff_hot, 2.7 GHz is the row's worst
+case. Its reltol of 1e-5 is not converged there: the same bench at reltol 1e-7
+reads -44.67 dBm, 0.98 dB worse (``doc/records/agreement.rst``), still within
+the row. The
+offset row is met on its seed with little margin, and over four seeds it pools
+to 50.4 mV (``doc/records/offset_seeds.rst``). The stretch row of -48 dBm at
+3.3 GHz, typical, reads -52.0 dBm. The crossings of the corners are in
+``doc/records/crossings.rst`` and the recovery after strong bursts, whose
+-20 dBm targets are missed, in ``doc/records/recovery.rst``.
 
 Sensitivity error budget
 ------------------------
