@@ -35,7 +35,7 @@ Ports
      - envelope, baseline about 0.40 V, rises with input power
    * - vref
      - output
-     - the baseline, for the next stage to read out - vref
+     - the baseline, for the next stage to read out - vref; high impedance
    * - iref
      - input
      - reference current sourced into the pin
@@ -86,15 +86,15 @@ Interface requirements
      - a gate or a buffered ADC input (the benches use 20 fF)
 
 The self-resonance is the one at which the worst carrier (3.9 GHz) has lost
-1 dB of sensitivity (``make inductor-srf``, ``doc/records/inductor_srf.rst``).
-No catalogue chip inductor of these values comes near it: wire-wound 0402
-parts of 10 to 12 nH are listed with a minimum self-resonance of 5.5 GHz. At a
-6 GHz self-resonance the inductor record shows the gate drive falling 6.3 dB
-at 3.3 GHz and 7.9 dB at 3.9 GHz, which puts the worst-case sensitivity near
--38.5 dBm, outside the specification. The IP therefore needs inductors with
-little self-capacitance (integrated or custom parts), and a lattice designed
-for catalogue inductors is a mode of a later release. Every figure below uses
-the specification's inductor model, Q = 10 with no self-capacitance.
+1 dB of sensitivity, from the AC sweep of ``make inductor-srf`` at tt (commit
+0e06a4e, table in ``doc/records/inductor_srf.rst``). No catalogue chip
+inductor of these values comes near it. The review of the drawn core (finding
+E10) found wire-wound 0402 parts of 10 to 12 nH listed with a self-resonance
+of 5.5 GHz at least, and, from the inductor record's sweep, about -38.5 dBm of
+worst-case sensitivity at a 6 GHz self-resonance, outside the specification.
+The IP therefore needs inductors with little self-capacitance, and a lattice
+designed for catalogue inductors is later work. Every figure below uses the
+specification's inductor model, Q = 10 with no self-capacitance.
 
 Results
 -------
@@ -136,8 +136,8 @@ OOK SNR takes its noise from ``.noise`` as well.
    * - Tail injection gain, 3.3 GHz
      - at least 1.5 dB
      - 2.80 (0.71 from the lattice's detuning)
-     - not a row
-     - not a row
+     - \-
+     - \-
    * - Output step, -35 dBm, 3.3 GHz, 2 pF
      - at least 200 mV
      - 290.7
@@ -146,8 +146,8 @@ OOK SNR takes its noise from ``.noise`` as well.
    * - Offset sigma, 50 samples, before trim
      - at most 60 mV
      - 59.3
-     - not a row
-     - not a row
+     - \-
+     - \-
    * - Rise time, -30 dBm, 10 to 90%
      - at most 3 us
      - 1.31
@@ -166,13 +166,13 @@ OOK SNR takes its noise from ``.noise`` as well.
    * - Supply power, no RF, 1.8 V, 27 C
      - at most 30 uW
      - 27.1
-     - not a row
-     - not a row
+     - \-
+     - \-
    * - OOK SNR, -42 dBm, 3.3 GHz
      - at least 10 dB
      - OOK33_TT
-     - not a row
-     - not a row
+     - \-
+     - \-
    * - OOK SNR, -42 dBm, 2.7 GHz
      - at least 10 dB
      - OOK27_TT
@@ -189,7 +189,9 @@ OOK SNR takes its noise from ``.noise`` as well.
      - no model yet
      - no model yet
 
-The idle output sits at 0.399 V at tt (power run), with nodes A and B at
+A dash marks a corner at which the row is not specified (the offset is a
+mismatch run at typical, supply power is specified at 1.8 V and 27 C, and
+tail injection at typical). The idle output sits at 0.399 V at tt (power run), with nodes A and B at
 1.364 and 1.365 V. The sensitivity at ff_hot, 2.7 GHz is the row's worst
 case. Its reltol of 1e-5 is not converged there: the same bench at reltol 1e-7
 reads -44.67 dBm, 0.98 dB worse (``doc/records/agreement.rst``), still within
