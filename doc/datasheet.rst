@@ -35,7 +35,7 @@ Ports
      - envelope, baseline about 0.40 V, rises with input power
    * - vref
      - output
-     - the baseline, for the next stage to read out - vref; high impedance
+     - the baseline, for the next stage to read out - vref (high impedance)
    * - iref
      - input
      - reference current sourced into the pin
@@ -195,8 +195,7 @@ tail injection at typical). The idle output sits at 0.399 V at tt (power run), w
 1.364 and 1.365 V. The sensitivity at ff_hot, 2.7 GHz is the row's worst
 case. Its reltol of 1e-5 is not converged there: the same bench at reltol 1e-7
 reads -44.67 dBm, 0.98 dB worse (``doc/records/agreement.rst``), still within
-the row. The
-offset row is met on its seed with little margin, and over four seeds it pools
+the row. The offset row is met on its seed with little margin, and over four seeds it pools
 to 50.4 mV (``doc/records/offset_seeds.rst``). The stretch row of -48 dBm at
 3.3 GHz, typical, reads -52.0 dBm. The crossings of the corners are in
 ``doc/records/crossings.rst`` and the recovery after strong bursts, whose
@@ -274,13 +273,13 @@ integrated by ngspice over 1 kHz to 1 MHz, adds up to the output noise that
 the sensitivity bench integrates. The ideal detector is derived from the run's
 own step, so this closure shows that every device is counted exactly once. It
 does not test the matching loss, which comes from an AC run at the operating
-point: the transient's gate drive at -42 dBm lies within 0.13 dB (in
+point. The transient's gate drive at -42 dBm lies within 0.13 dB (in
 sensitivity) of the AC run's in every column. The extracted figures equal the
 CI run's (-45.6 and -52.0 dBm in the README's results table).
 
 We read the budget as follows.
 
-- The matching loss is the largest term: 17.2 dB at ff_hot, 2.7 GHz and
+- The matching loss is the largest term, 17.2 dB at ff_hot, 2.7 GHz and
   11.4 dB at typical, 3.3 GHz, extracted. The core's input is about 70 kOhm
   differential (25.5 mV of gate drive for -53.4 dBm delivered, tt,
   extracted), so the lattice's loaded Q is high and Q = 10 inductors burn 9 to
@@ -301,15 +300,17 @@ We read the budget as follows.
   over to the extracted figures.
 - The amplifier, the network and every bias cost 0.19 to 0.26 dB, inside the
   plan's 0.5 dB. The 50 ohm source, the IREF source and the balun's resistors
-  add nothing that shows at two decimals, because the balun is DC-blocked and
-  their noise lies at RF.
+  add nothing that shows at two decimals (8 uV rms at out, against 1.8 mV).
+  The balun's DC blocks keep its series resistors' noise from the gates at
+  baseband.
 
 Mismatch moves the sensitivity very little. Over 20 mismatch samples at
 typical, 3.3 GHz (extracted, seed 0) the sensitivity has a sigma of 0.040 dB,
 while the probe-scaled step spreads by 2.9% and the output noise by 2.4%
-(sigma over mean). The step and the noise share the gain from node A to out,
-so their spreads cancel in the sensitivity, and the offset that mismatch makes
-(the offset row) shifts the baseline without changing the step over the noise.
+(sigma over mean). The sensitivity spreads far less than either, so the two
+move together, as they would through the gain from node A to out that they
+share. The offset that mismatch makes (the offset row) shifts the baseline
+without changing the step over the noise.
 The replica's mismatch therefore enters the budget through the sensitivity's
 spread, which is negligible, and the replica's share is its own noise. The
 mismatch run draws every device of the detector, so the replica's part of
