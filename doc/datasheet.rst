@@ -99,9 +99,9 @@ specification's inductor model, Q = 10 with no self-capacitance.
 Results
 -------
 
-Every figure below is from ``make datasheet-corners`` and ``make
-datasheet-ook`` on commit d3f66c2, whose circuit is that of the CI run in the
-README (commit 363730b). These targets run each bench of
+Every figure below is from ``make datasheet-corners`` on commit d3f66c2 and
+``make datasheet-ook`` on commit 474d59f, whose circuit is that of the CI run
+in the README (commit 363730b). These targets run each bench of
 ``signoff/detector.toml`` with ``signoff sim`` at the corners and carriers of
 its rows, as CI does, and ``doc/records/corners.rst`` holds their table. The
 rectifier core, the op-amp and the difference network are their extracted
@@ -170,19 +170,19 @@ OOK SNR takes its noise from ``.noise`` as well.
      - \-
    * - OOK SNR, -42 dBm, 3.3 GHz
      - at least 10 dB
-     - OOK33_TT
+     - 30.7
      - \-
      - \-
    * - OOK SNR, -42 dBm, 2.7 GHz
      - at least 10 dB
-     - OOK27_TT
-     - OOK27_SS
-     - OOK27_FF
+     - 27.3
+     - 27.8
+     - 25.8
    * - OOK SNR, -42 dBm, 3.9 GHz
      - at least 10 dB
-     - OOK39_TT
-     - OOK39_SS
-     - OOK39_FF
+     - 20.3
+     - 19.5
+     - 21.8
    * - Model agreement, -35 dBm step
      - at most 10%
      - no model yet
@@ -206,7 +206,7 @@ Sensitivity error budget
 
 The sensitivity is split at the worst corner and carrier of the CI run
 (ff_hot, 2.7 GHz) and at typical, 3.3 GHz, by ``make budget`` (table and
-method in ``doc/records/budget.rst``, runs on commit debdfc1). Each column
+method in ``doc/records/budget.rst``, runs on commit bf9674d). Each column
 builds the sensitivity up from an ideal detector, which receives every watt of
 available power in its rectifier core and sees only the core's own noise.
 Losses then add in dB, and each noise term adds 10 log10 of the rms noise
@@ -320,17 +320,19 @@ Plots
 -----
 
 The loop gain of the whole detector, broken at the op-amp output, at the
-three corners, from the loop runs of ``make datasheet-corners``:
+three corners, from the loop runs of ``make datasheet-corners`` (commit
+d3f66c2, extracted op-amp and network):
 
 .. image:: loop.png
 
 The offset of the 50 mismatch samples of the offset row (tt, seed 0,
-extracted core), from the offset runs of ``make datasheet-corners``:
+extracted core), from the offset runs of ``make datasheet-corners`` (commit
+d3f66c2):
 
 .. image:: offset_histogram.png
 
 The sensitivity budget above, as a waterfall from the ideal detector, from the
-runs of ``make budget``:
+runs of ``make budget`` (commit bf9674d):
 
 .. image:: budget.png
 
@@ -340,7 +342,8 @@ lengths record's run on commit ba4dcf5: an idle lead of 0.4 us and the bits
 
 .. image:: ook_tt.png
 
-``make datasheet-plots`` draws the first three from the runs named above. The
+``make datasheet-plots`` draws the first three from the runs named above, and
+their titles give the commit on which they were drawn. The
 layouts of the drawn blocks, from ``make rectifier-core-png``, ``make
 opamp-png`` and ``make difference-network-png`` (notes in ``doc/layout.rst``
 and ``doc/opamp.rst``):
