@@ -29,7 +29,7 @@ BUDGET_STEPS = (
 def provenance(command):
     commit = git("rev-parse", "--short", "HEAD").strip()
     dirty = " (uncommitted changes)" if git("status", "--porcelain", "--", "cells", "spice", "benches", "layout", "records").strip() else ""
-    return f"{command}, commit {commit}{dirty}"
+    return f"runs of {command}, drawn on commit {commit}{dirty}"
 
 
 def save(figure, png, source):
