@@ -117,7 +117,10 @@ def budget_plot(points, png, command):
             axes.annotate(f"{bottom + height:.1f}" if height == 0 else f"+{height:.2f}", (position, bottom + height),
                           textcoords="offset points", xytext=(0, 3), ha="center", fontsize=7)
         axes.set_xticks(positions, names, rotation=45, ha="right", fontsize=8)
-        axes.margins(y=0.15)
+        # Bar bottoms are sticky edges that margins cannot pass, so the limits are set here
+        tops = [bottom + height for bottom, height in zip(bottoms, heights)]
+        span = max(tops) - min(bottoms)
+        axes.set_ylim(min(bottoms) - 0.08 * span, max(tops) + 0.15 * span)
         axes.set_ylabel("dBm")
         axes.set_title(f"{label}", fontsize=9)
         axes.grid(True, axis="y", linewidth=0.3)
