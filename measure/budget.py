@@ -10,7 +10,6 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError, exit_status
-from .noise import integrated_noise
 from .post import noise_rms, probe_estimate, report, run_dir
 from .sensitivity import TARGET_SNR_DB, sensitivity_dbm
 from .waveform import tone_amplitude
