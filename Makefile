@@ -394,3 +394,56 @@ model-ook: $(MODEL_RECORDS)/ook_$(MODEL_OOK_CORNER)/spec/values.csv
 	$(PYTHON) -m measure.model_plot ook $(MODEL_RECORDS)/ook_$(MODEL_OOK_CORNER)/spec/model_ook/$(MODEL_OOK_CORNER) \
 		--title "Model at $(MODEL_OOK_CORNER), 3.9 GHz: 1000 seeded bits of 4 us at -42 dBm with seeded output noise" \
 		--command "make model-ook" --output doc/records/model_ook.png
+
+# DATASHEET
+# Every row of the detector at its own corners, as CI runs them, for the per-corner table.
+# The OOK rows are a run of their own because they take longest.
+DATASHEET := build/datasheet
+DATASHEET_JOBS ?= 1
+DATASHEET_BENCHES := burst step sensitivity tail_injection offset loop power
+.PHONY: datasheet-corners datasheet-ook
+datasheet-corners: netlist layout build/python.stamp
+	signoff sim signoff/detector.toml $(DATASHEET_BENCHES) -j $(DATASHEET_JOBS) --out $(DATASHEET)/corners
+
+datasheet-ook: netlist layout build/python.stamp
+	signoff sim signoff/detector.toml ook -j $(DATASHEET_JOBS) --out $(DATASHEET)/ook
+
+# SENSITIVITY BUDGET
+# The budget bench at the worst corner and carrier of CI's sensitivity row (ff_hot, 2.7 GHz) and at
+# typical, 3.3 GHz, extracted and on the schematic, whose device names split the core's noise
+# between the main and replica paths. The typical extracted run is the nominal of the mismatch run.
+BUDGET := build/records/budget
+BUDGET_JOBS ?= 2
+BUDGET_RUNS := extracted_ff_hot schematic_ff_hot schematic_tt mismatch_tt
+.PHONY: budget
+budget: $(BUDGET_RUNS:%=$(BUDGET)/%/spec/values.csv)
+	$(RECORD_TABLE) records/budget.toml extracted=$(BUDGET)/extracted_ff_hot extracted=$(BUDGET)/mismatch_tt \
+		schematic=$(BUDGET)/schematic_ff_hot schematic=$(BUDGET)/schematic_tt \
+		--title "Sensitivity budget" --intro records/intro/budget.rst --command "make budget" --output doc/records/budget.rst
+
+$(BUDGET)/extracted_ff_hot/spec/values.csv: $(RECORD_INPUTS) records/noise_groups.toml | netlist layout build/python.stamp
+	signoff sim records/budget.toml budget --corner ff_hot --at fin=2.7g --samples 0 -j $(BUDGET_JOBS) --out $(BUDGET)/extracted_ff_hot
+$(BUDGET)/schematic_ff_hot/spec/values.csv: $(RECORD_INPUTS) records/noise_groups.toml | netlist layout build/python.stamp
+	signoff sim records/budget.toml budget --corner ff_hot --at fin=2.7g --samples 0 --schematic -j $(BUDGET_JOBS) --out $(BUDGET)/schematic_ff_hot
+$(BUDGET)/schematic_tt/spec/values.csv: $(RECORD_INPUTS) records/noise_groups.toml | netlist layout build/python.stamp
+	signoff sim records/budget.toml budget --corner tt --at fin=3.3g --samples 0 --schematic -j $(BUDGET_JOBS) --out $(BUDGET)/schematic_tt
+$(BUDGET)/mismatch_tt/spec/values.csv: $(RECORD_INPUTS) records/noise_groups.toml | netlist layout build/python.stamp
+	signoff sim records/budget.toml budget --corner tt --at fin=3.3g -j $(BUDGET_JOBS) --out $(BUDGET)/mismatch_tt
+
+# DATASHEET TABLE AND PLOTS
+# From the runs of datasheet-corners, datasheet-ook and budget, which make does not start again here.
+.PHONY: datasheet-table datasheet-plots
+datasheet-table: build/python.stamp
+	$(RECORD_TABLE) signoff/detector.toml extracted=$(DATASHEET)/corners extracted=$(DATASHEET)/ook \
+		--title "Results at every corner" --intro records/intro/corners.rst \
+		--command "make datasheet-corners datasheet-ook" --output doc/records/corners.rst
+
+DATASHEET_PLOTS = $(PYTHON) -m measure.datasheet_plots
+datasheet-plots: build/python.stamp
+	$(DATASHEET_PLOTS) --command "make datasheet-corners" loop $(foreach corner,tt ss_cold ff_hot,$(corner)=$(DATASHEET)/corners/spec/loop/$(corner)) \
+		--png doc/loop.png
+	$(DATASHEET_PLOTS) --command "make datasheet-corners" offset $(wildcard $(DATASHEET)/corners/spec/offset/tt_sample_*) --vdd 1.8 \
+		--png doc/offset_histogram.png
+	$(DATASHEET_PLOTS) --command "make budget" budget "ff_hot, 2.7 GHz, extracted=$(BUDGET)/extracted_ff_hot@ff_hot fin=2.7g" \
+		"tt, 3.3 GHz, extracted=$(BUDGET)/mismatch_tt@tt fin=3.3g" "tt, 3.3 GHz, schematic=$(BUDGET)/schematic_tt@tt fin=3.3g" \
+		--png doc/budget.png
