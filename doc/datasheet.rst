@@ -100,8 +100,8 @@ Results
 -------
 
 Every figure below is from ``make datasheet-corners`` on commit d3f66c2 and
-``make datasheet-ook`` on commit 474d59f, whose circuit is that of the CI run
-in the README (commit 363730b). These targets run each bench of
+``make datasheet-ook`` on commit 474d59f, on the circuit of CI's runs since
+commit 363730b, except the rows marked "model bench". These targets run each bench of
 ``signoff/detector.toml`` with ``signoff sim`` at the corners and carriers of
 its rows, as CI does, and ``doc/records/corners.rst`` holds their table. The
 rectifier core, the op-amp and the difference network are their extracted
@@ -183,11 +183,26 @@ OOK SNR takes its noise from ``.noise`` as well.
      - 20.3
      - 19.5
      - 21.8
-   * - Model agreement, -35 dBm step
+   * - Model agreement, -35 dBm step (model bench)
      - at most 10%
-     - no model yet
-     - no model yet
-     - no model yet
+     - 6.97
+     - 7.57
+     - 8.51
+   * - Model against node A, -35 dBm, 2.7 GHz (model bench)
+     - at most 10%
+     - 1.49
+     - 0.52
+     - 1.31
+   * - Model against node A, -35 dBm, 3.9 GHz (model bench)
+     - at most 10%
+     - 3.93
+     - 3.45
+     - 4.10
+   * - Model fold-back up to -15 dBm, stretch (model bench)
+     - at most 1 mV
+     - 0
+     - 0
+     - 0
 
 A dash marks a corner at which the row is not specified (the offset is a
 mismatch run at typical, supply power is specified at 1.8 V and 27 C, and
@@ -357,13 +372,39 @@ and ``doc/opamp.rst``):
 Sensitivity against frequency and output against input power
 -------------------------------------------------------------
 
-These come from the Verilog-A model, which carries the fine frequency sweeps
-and the power sweep up to -15 dBm (the monotonic_stretch row). The model is
-not built yet (``signoff/pending``, items model and
-detector:spec:model_agreement), so this section holds no figure. When its
-records land, this section takes their tables from ``doc/records`` and their
-PNGs: sensitivity from 2.7 to 3.9 GHz at each corner, and the output step
-against input power from the sensitivity level to -15 dBm.
+These come from the Verilog-A model (``doc/model.rst``), which carries the
+fine frequency sweeps and the power sweep up to -15 dBm. Each record fits the
+model at its corner from that corner's block runs, with the drawn blocks
+extracted, and runs it with the converged drive of the AC sweep. The rows
+marked "model bench" in the results table come from the model bench of
+``signoff/detector.toml`` (``signoff sim signoff/detector.toml model --corner
+CORNER`` on commit f41a47a, repeated with the same figures on 5dfb098). Its
+model has its drive calibrated to CI's transient setting and reads 7 to 8.5%
+below the transistors' step, against the 10% of the row.
+
+Sensitivity against carrier from ``make model-sensitivity`` (table in
+``doc/records/model_sensitivity.rst``, runs on commit e91e106). The poorest
+point from 2.7 to 3.9 GHz is -44.55 dBm at ff_hot, 2.7 GHz, and from 2.5 to
+4.1 GHz -42.74 dBm at ff_hot, 2.5 GHz:
+
+.. image:: records/model_sensitivity.png
+
+Settled out - vref against input power at 3.3 GHz from ``make
+model-transfer`` (table in ``doc/records/model_transfer.rst``, runs on commit
+e91e106). The output is monotonic at every corner and clips near the supply
+from about -28 dBm. The transistors at -15 dBm (``make compression``, table in
+``doc/records/compression.rst``, extracted) stand at the supply, and their
+rise above the baseline lies within 1 mV of the model's rise (its level less
+its offset) at each corner:
+
+.. image:: records/model_transfer.png
+
+A train of 1000 seeded bits of 4 us at -42 dBm with seeded output noise, at
+ss_cold and 3.9 GHz, where the transistors' OOK SNR is lowest (``make
+model-ook``, table in ``doc/records/model_ook.rst``). A threshold halfway
+between the levels misses no bit, which bounds the miss rate to about 3e-3:
+
+.. image:: records/model_ook.png
 
 Logic
 -----

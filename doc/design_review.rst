@@ -389,8 +389,9 @@ read the plan for cutting CI by hand. The rows keep the review's numbers.
        the long runs at reltol 1e-5, so the short benches run at reltol
        1e-5, where they agree with the long runs within 0.02 dB. At
        ff_hot, 2.7 GHz reltol 1e-5 is itself not converged and reads 0.98
-       dB better than reltol 1e-7 (-44.67 dBm, still met). Open in
-       signoff/pending (sensitivity-reltol). The record was made again
+       dB better than reltol 1e-7 (-44.67 dBm, still met), which the README
+       states beside CI's figure; the model's sensitivity record reads
+       -44.55 dBm there. The record was made again
        after Cc and C2 were resized, and agrees as before (within 0.015
        dB on every point, the gain and the fault).
      - ``make agreement``

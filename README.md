@@ -26,67 +26,34 @@ envelope as out - vref.
  iref --> bias --> tails, pair gates, loads, op-amp, vref
 ```
 
-## Ports
+## Datasheet
 
-| Port | Direction | Description |
-|---|---|---|
-| rfin | input | RF input, 50 ohm single-ended, 2.7 to 3.9 GHz, DC-blocked inside |
-| out | output | envelope into up to 2 pF, baseline about 0.40 V, rises with input power |
-| vref | output | the baseline, for the next stage to read out - vref; high impedance, benches load it with 20 fF |
-| iref | input | 1 uA reference current sourced into the pin (tolerance 10%) |
-| vdd | supply | 1.62 to 1.98 V |
-| vss | ground | |
-
-## Interface requirements
-
-| Item | Requirement |
-|---|---|
-| Source | 50 ohm, with about 50 fF of routing to rfin |
-| Lattice inductors (off the core) | L1 23 nH and L2 12 nH, Q of 10 at 3.3 GHz, self-resonance above 17.4 GHz |
-| Reference current | 1 uA into iref, within 10% |
-| Loads | out up to 2 pF; vref a gate or buffered input |
-
-The self-resonance comes from `make inductor-srf` (table in
-`doc/records/inductor_srf.rst`): at 17.4 GHz the 3.9 GHz drive has lost 1 dB.
+Ports, operating conditions, the interface requirements (source, inductors
+with their Q and self-resonance, reference current, loads), the results at
+every corner, the sensitivity error budget and the plots are in the
+datasheet, [doc/datasheet.rst](doc/datasheet.rst). The Verilog-A model, its
+equations and its fit are in [doc/model.rst](doc/model.rst).
 
 ## Results
 
-Every figure below comes from the CI run of commit 363730b (`bash .ci/run` on
-a clean clone, 8 cores). The rectifier core, the op-amp and the difference
-network are simulated from their extracted layouts (capacitance only) and the
-balun, tail_inject and bias from their schematics, at the corners tt (1.8 V,
-27 C), ss_cold (1.62 V, -20 C, high R and C, IREF +10%) and ff_hot (1.98 V,
-85 C, low R and C, IREF -10%). The worst corner is given.
+Every binding row of the specification is met at every corner, on the
+extracted rectifier core, op-amp and difference network (capacitance only)
+with the balun, tail_inject and bias from their schematics, and so are the
+model's rows. The figures at each corner are in the datasheet's results table.
+The CI run of commit CI_COMMIT (`bash .ci/run` on a clean clone, 8 cores)
+ended CI_VERDICTS. The two analog configurations judge a drawn block with
+the other blocks from their schematics: the offset of
+`signoff/rectifier_core.toml` reads 58.1 mV (at most 60) and the phase margin
+of `signoff/opamp.toml` 98.2 deg at worst (at least 55). signoff labels the
+detector's rows "met on the schematic", because the balun, tail_inject and
+bias are schematics.
 
-| Row | Limit | Figure | Where | Source |
-|---|---|---|---|---|
-| sensitivity | at most -42 dBm | -45.6 dBm | ff_hot, 2.7 GHz | extracted, estimate |
-| tail_injection_gain | at least 1.5 dB | 2.80 dB, of which 0.71 dB from the lattice's detuning | tt, 3.3 GHz | extracted, estimate |
-| output_step (-35 dBm, 2 pF) | at least 200 mV | 215.6 mV | ff_hot | extracted |
-| offset_sigma (50 samples) | at most 60 mV | 59.3 mV | tt | extracted, mismatch run |
-| rise_time (-30 dBm) | at most 3 us | 1.48 us | ss_cold | extracted |
-| fall_time (-30 dBm) | at most 3 us | 1.34 us | ss_cold | extracted |
-| phase_margin | at least 55 deg | 98.0 deg | ff_hot | extracted |
-| supply_power | at most 30 uW | 27.1 uW | tt | extracted |
-| function_typical (OOK SNR) | at least 10 dB | 30.7 dB | tt, 3.3 GHz | extracted |
-| function (OOK SNR) | at least 10 dB | 19.5 dB | ss_cold, 3.9 GHz | extracted |
-| model_agreement | at most 10% | not built | | pending |
-| sensitivity_stretch | at most -48 dBm | -52.0 dBm | tt, 3.3 GHz | extracted, estimate |
-| monotonic_stretch | at most 1 mV | not built | | pending |
-| offset_sigma, `signoff/rectifier_core.toml` | at most 60 mV | 58.1 mV | tt | extracted core, other blocks schematic |
-| phase_margin, `signoff/opamp.toml` | at least 55 deg | 98.2 deg | ff_hot | extracted op-amp and network, other blocks schematic |
-
-signoff labels the detector's rows "met on the schematic", because the balun,
-tail_inject and bias are schematics. The drawn blocks in those runs are the
-extracted ones.
-
-The offset row is met on its own seed with little margin. Over four seeds of
-50 samples the offset is 59.3, 44.3, 46.6 and 50.1 mV, pooled 50.4 mV
-(`make offset-seeds`, table in `doc/records/offset_seeds.rst`), so the row's seed is
-the highest of the four. A fixed-seed sigma from 50 samples is uncertain by
-about 10%, and a change of the extracted device order draws the mismatch on
-other devices. The step and the offset share the network gain (6), so only
-their ratio can grow. The attempts are in `doc/failures.rst`.
+The offset row is met on its own seed with little margin, and that seed is
+the highest of four (`make offset-seeds`, table in
+`doc/records/offset_seeds.rst`). A fixed-seed sigma from 50 samples is
+uncertain by about 10%, and a change of the extracted device order draws the
+mismatch on other devices. The step and the offset share the network gain
+(6), so only their ratio can grow. The attempts are in `doc/failures.rst`.
 
 ### How the RF benches run
 
@@ -185,6 +152,8 @@ the circuit of the CI run above.
 | `make offset-seeds` | the offset run on four seeds | pooled 50.4 mV against the 50 mV target |
 | `make offset-budget` | each device group's share of the offset from threshold steps (schematic) | led by the main pairs and the tails, 50.9 mV in all against the 48.4 mV of the mismatch run |
 | `make inductor-srf` | sensitivity against the inductors' self-resonance | see the interface requirements |
+| `make budget` | the sensitivity error budget at ff_hot, 2.7 GHz and tt, 3.3 GHz, and its spread over 20 mismatch samples | closes on the sensitivity within 0.001 dB; see the datasheet |
+| `make datasheet-corners`, `make datasheet-ook` | every row of the detector at each of its corners and carriers | the datasheet's results table |
 | `make compression` | the transistors' output at -15 dBm at every corner | the output stands at the supply (1401, 1176 and 1625 mV above its baseline at tt, ss_cold and ff_hot) |
 | `make model-sensitivity` | the model's sensitivity from 2.5 to 4.1 GHz in 10 MHz steps at every corner, beside the transistors' rows | -44.55 dBm at worst from 2.7 to 3.9 GHz (ff_hot, 2.7 GHz), -42.74 dBm at worst from 2.5 to 4.1 GHz (ff_hot, 2.5 GHz) |
 | `make model-transfer` | the model's settled output from -60 to -15 dBm at every corner | no fold-back; clipped near the supply from about -28 dBm |
