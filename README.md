@@ -213,6 +213,7 @@ the total holds because the other benches are under theirs.
 |---|---|
 | cells | xschem leaf cells, the source of every block |
 | spice | the hand-written top level, `envelope_detector` |
+| model | the Verilog-A model of the detector, compiled by OpenVAF |
 | layout | Magic scripts of the drawn blocks and the scripts that draw their PNGs |
 | benches | ngspice decks of the specification's rows; block, op-amp, rectifier core and record decks below them |
 | measure | measurement code run after each bench, the record table formatter, and the plot and run-time scripts |
