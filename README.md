@@ -40,8 +40,9 @@ Every binding row of the specification is met at every corner, on the
 extracted rectifier core, op-amp and difference network (capacitance only)
 with the balun, tail_inject and bias from their schematics, and so are the
 model's rows. The figures at each corner are in the datasheet's results table.
-The CI run of commit CI_COMMIT (`bash .ci/run` on a clean clone, 8 cores)
-ended CI_VERDICTS. The two analog configurations judge a drawn block with
+The CI run of commit 077923d (`bash .ci/run` on a clean clone, 8 cores)
+ended SIGNOFF PASS on all three configurations, with both planted circuit
+faults of the detector caught. The two analog configurations judge a drawn block with
 the other blocks from their schematics: the offset of
 `signoff/rectifier_core.toml` reads 58.1 mV (at most 60) and the phase margin
 of `signoff/opamp.toml` 98.2 deg at worst (at least 55). signoff labels the
@@ -187,25 +188,30 @@ make demo     # -42 dBm OOK burst at 3.3 GHz, typical corner, on the extracted c
 make test     # tests of the measurement and record code
 ```
 
-`bash .ci/run` builds everything, runs the tests and then `signoff run` on
-every configuration in `signoff/`, prints the pending list, the CPU of each
-configuration's processes and the ngspice run time of each bench. The run
-behind the results table took 1540 s on 8 cores, within the 1,800 s budget.
-Its ngspice runs took 7,574 s, within the 8,000 CPU-seconds of the budget, and
-the detector's configuration 7,555 CPU-seconds:
+`bash .ci/run` builds everything (the model with OpenVAF), runs the tests
+and then `signoff run` on every configuration in `signoff/`, prints the
+pending list, the CPU of each configuration's processes and the ngspice run
+time of each bench. The run of commit 077923d on a clean clone took 1768 s on
+8 cores, within the 1,800 s budget. Its ngspice runs took 10,222 s in all,
+within the 10,500 CPU-seconds of the budget with the model, and the
+detector's configuration 10,199 CPU-seconds:
 
 | Bench | Runs | ngspice s | Share of the budget |
 |---|---|---|---|
-| ook | 7 | 4504 | 3000 |
-| burst | 3 | 1205 | 1500 |
-| step | 3 | 854 | 1000 |
-| sensitivity | 9 | 538 | 1000 |
-| tail_injection with its fault | 2 | 345 | 400 |
-| offset, loop, power and the analog configurations | 110 | 129 | 1100 |
+| ook | 7 | 5002 | 3000 |
+| model (fit and comparison, sequential ngspice runs) | 3 | 1647 | 2500 |
+| burst | 3 | 1387 | 1500 |
+| step | 3 | 1010 | 1000 |
+| sensitivity | 9 | 639 | 1000 |
+| tail_injection with its fault | 2 | 396 | 400 |
+| offset, loop with the C2 fault, power and the analog configurations | 113 | 142 | 1100 |
 
-The longest single run is an ook run of 823 s. ook stays over its share
-because each run costs about its carrier frequency times its RF-on time, and
-the total holds because the other benches are under theirs.
+Without the model the runs took 8,575 s, over the 8,000 CPU-seconds of that
+share. The same benches took 7,574 s in the CI run of commit 363730b, so
+single runs vary by about 13% between CI runs on this machine
+(`signoff/pending`, ci-budget). The longest single run is an ook run of
+925 s. ook stays over its share because each run costs about its carrier
+frequency times its RF-on time.
 
 ## Repository
 
