@@ -1,4 +1,6 @@
 import sys
+import tomllib
+from pathlib import Path
 
 
 class MeasureError(Exception):
@@ -13,3 +15,14 @@ def exit_status(label, action):
         print(f"{label}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def read_toml(path, missing):
+    """A TOML file as a dict; a missing file fails with the words missing, a garbled one with the parser's."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: {missing}")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise MeasureError(f"{path}: {error}") from None

@@ -3,13 +3,12 @@ import fnmatch
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, exit_status
+from . import MeasureError, exit_status, read_toml
 from .post import noise_rms, probe_estimate, report, run_dir
 from .sensitivity import TARGET_SNR_DB, sensitivity_dbm
 from .waveform import tone_amplitude
@@ -72,12 +71,7 @@ class Group:
 
 def read_groups(path):
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such group file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise MeasureError(f"{path}: {error}") from None
+    data = read_toml(path, "no such group file")
     groups = []
     for entry in data.get("group", []):
         missing = {"name", "term", "devices"} - set(entry)

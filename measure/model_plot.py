@@ -3,7 +3,6 @@ import csv
 import json
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -12,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import MeasureError, exit_status
+from . import MeasureError, exit_status, read_toml
 from .record_table import git, pair
 from .wrdata import read_real
 
@@ -52,12 +51,7 @@ def read_columns(path, names):
 def read_transistor_points(path):
     """The transistor sensitivities that the plot sets beside the model, with the run that made them."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise MeasureError(f"{path}: {error}") from None
+    data = read_toml(path, "no such file")
     if not isinstance(data.get("run"), str) or not data.get("point"):
         raise MeasureError(f"{path}: needs a run and at least one point")
     points = {}

@@ -6,11 +6,10 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import MeasureError, exit_status
+from . import MeasureError, exit_status, read_toml
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_CONSTANTS = "sky130A/libs.tech/combined/continuous/models_global.spice"
@@ -278,12 +277,7 @@ def slug(name):
 
 def read_config(path):
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no offset budget configuration")
-    try:
-        config = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise MeasureError(f"{path}: {error}") from None
+    config = read_toml(path, "no offset budget configuration")
     for key in ("deck", "paths", "group"):
         if key not in config:
             raise MeasureError(f"{path}: no '{key}'")
