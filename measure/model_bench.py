@@ -72,22 +72,26 @@ class Runner:
 
     def run(self, name, text):
         """Run one deck in the folder and return its log; any ngspice error or a run past TIMEOUT fails."""
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(text)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            process = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise MeasureError(f"{name}: ngspice did not finish within {TIMEOUT} s") from None
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        log = process.stdout + process.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        errors = [line.strip() for line in log.splitlines() if ERROR_LINE.match(line)]
-        if process.returncode != 0 or errors:
-            raise MeasureError(f"{name}: ngspice failed: {'; '.join(errors[:3]) or f'exit status {process.returncode}'}")
+        log, self.cpu[name] = run_deck(self.folder, name, text, TIMEOUT)
         print(f"cpu_{name}_s = {self.cpu[name]:.1f}")
         return log
+
+
+def run_deck(folder, name, text, timeout):
+    """Run one deck in folder as NAME.sp; its log and CPU seconds. Any ngspice error or a run past timeout fails."""
+    (folder / f"{name}.sp").write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{name}: ngspice did not finish within {timeout:g} s") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = process.stdout + process.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line.strip() for line in log.splitlines() if ERROR_LINE.match(line)]
+    if process.returncode != 0 or errors:
+        raise MeasureError(f"{name}: ngspice failed: {'; '.join(errors[:3]) or f'exit status {process.returncode}'}")
+    return log, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
 def environment():

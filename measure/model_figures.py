@@ -3,14 +3,10 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import MeasureError
+from .model import emf_amplitude  # noqa: F401, the records take it from here
 from .sensitivity import sensitivity_dbm
 
 FREQUENCY_MATCH = 1e-6  # share of the grid step within which a frequency counts as on the grid
-
-
-def emf_amplitude(pin_dbm):
-    """Open-circuit EMF amplitude of a 50 ohm source whose available power is pin_dbm, in volts peak."""
-    return float(np.sqrt(400 * 1e-3 * 10 ** (pin_dbm / 10)))
 
 
 def grid(start, stop, step):

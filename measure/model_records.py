@@ -4,8 +4,6 @@ import json
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +11,7 @@ import numpy as np
 
 from . import MeasureError, exit_status
 from .bit_train import decide, decision_times, envelope_corners, noise_samples, resample, seeded_bits, spectrum_check
+from .model_bench import run_deck
 from .model_figures import emf_amplitude, foldback, grid, sweep_sensitivity, value_at, worst
 from .noise import BAND, integrated_noise
 from .post import report
@@ -111,19 +110,7 @@ def run_ngspice(folder, name, text, timeout):
     """Run one deck in folder; any error or a non-zero exit fails. Returns the CPU seconds it took."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / f"{name}.sp").write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{name}: ngspice did not finish within {timeout:g} s") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    output = process.stdout + process.stderr
-    (folder / f"{name}.log").write_text(output)
-    errors = [line.strip() for line in output.splitlines() if re.match(r"\s*error", line, re.I)]
-    if process.returncode != 0 or errors:
-        raise MeasureError(f"{name}: ngspice failed: {'; '.join(errors[:3]) or f'exit status {process.returncode}'}")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return run_deck(folder, name, text, timeout)[1]
 
 
 def signoff_dir():
