@@ -355,7 +355,7 @@ build/records/compression/%/spec/values.csv: $(RECORD_INPUTS) | netlist layout
 # MODEL RECORDS
 # Each run fits the model at its corner from that corner's block simulations and then runs the
 # compiled model alone. One signoff sim call a corner, so make -j runs corners at once. The OOK
-# train runs at ss_cold, the corner with the smallest OOK SNR on the transistors (3.9 GHz).
+# train runs at ss_cold, 3.9 GHz, where CI's ook bench read its smallest SNR.
 .PHONY: model-sensitivity model-transfer model-ook model-records
 MODEL_RECORDS := build/records/model
 MODEL_CORNERS := tt ss_cold ff_hot

@@ -175,14 +175,14 @@ OOK SNR takes its noise from ``.noise`` as well.
      - \-
    * - OOK SNR, -42 dBm, 2.7 GHz
      - at least 10 dB
-     - 27.3
-     - 27.8
-     - 25.8
+     - withdrawn
+     - withdrawn
+     - withdrawn
    * - OOK SNR, -42 dBm, 3.9 GHz
      - at least 10 dB
-     - 20.3
-     - 19.5
-     - 21.8
+     - withdrawn
+     - withdrawn
+     - withdrawn
    * - Model agreement, -35 dBm step (model bench)
      - at most 10%
      - 6.97
@@ -203,6 +203,10 @@ OOK SNR takes its noise from ``.noise`` as well.
      - 0
      - 0
      - 0
+
+The ook bench's setting (Gear, 15 ps, reltol 1e-4) is not converged at
+-42 dBm and reads the band edges high, so the OOK SNR there is withdrawn. The
+sensitivity rows give it: 10 dB plus twice the margin in dB.
 
 A dash marks a corner at which the row is not specified (the offset is a
 mismatch run at typical, supply power is specified at 1.8 V and 27 C, and
@@ -400,8 +404,9 @@ its offset) at each corner:
 .. image:: records/model_transfer.png
 
 A train of 1000 seeded bits of 4 us at -42 dBm with seeded output noise, at
-ss_cold and 3.9 GHz, where the transistors' OOK SNR is lowest (``make
-model-ook``, table in ``doc/records/model_ook.rst``). A threshold halfway
+ss_cold and 3.9 GHz (``make model-ook``, table in
+``doc/records/model_ook.rst``). By the sensitivity rows the lowest OOK SNR of
+the transistors is at ff_hot, 2.7 GHz. A threshold halfway
 between the levels misses no bit, which bounds the miss rate to about 3e-3:
 
 .. image:: records/model_ook.png

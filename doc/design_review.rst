@@ -426,3 +426,23 @@ read the plan for cutting CI by hand. The rows keep the review's numbers.
      - Not addressed yet. The specification's inductor model stands for
        the rows, and the lattice for catalogue inductors is later work.
      - ``make inductor-srf``
+
+Findings from converged runs
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The ook bench's setting reads the -42 dBm band-edge steps high, so
+       the datasheet's OOK SNR at 2.7 and 3.9 GHz stood up to about 10 dB
+       above the sensitivity rows' estimate.
+     - false datasheet figures
+     - Withdrawn, and taken from the sensitivity rows.
+     - sensitivity rows

@@ -89,6 +89,9 @@ with under 1% of overshoot (3 to 6% and 3.1 us before these were resized;
 design failure note "Overshoot designed out of the chain"). The ook bench
 runs an idle lead of 0.4 us and then the bits 1-0-1 of 2.6 us, and its SNR
 lies within 0.1 dB of the former 16 us pattern at every corner and carrier.
+Its setting (Gear, 15 ps, reltol 1e-4) is not converged at -42 dBm and reads
+the band edges high, so the datasheet takes the OOK SNR at 2.7 and 3.9 GHz
+from the sensitivity rows instead.
 The step bench runs 2.9 us and reads within 0.4% of a 5 us run. The burst
 bench ends 2.4 us after a 2.8 us burst, past the slowest fall of the
 crossings (ff with high R and C), with the rise and fall of the 8 us run.
