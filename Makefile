@@ -155,22 +155,37 @@ RECORDS := convergence crossings supply-steps offset-seeds offset-budget inducto
 records: $(RECORDS)
 $(RECORDS): netlist layout build/python.stamp
 
+# The -35 dBm step at CI's setting beside a converged one: reltol 1e-6, a 3 ps maximum step (a
+# hundredth of the 3.3 GHz period) and 4.1 us, at every corner and crossing. The maximum step is
+# halved once, at the crossing with the smallest step. A fiftieth of the period (6 ps) still
+# read 0.26% above 3 ps there. Each run is a target of its own, so that make -j runs them at
+# once; a converged run takes about 40 minutes of one core.
 CONVERGENCE := build/records/convergence
-REFERENCE := --at tmax=2p --at rtol=1e-5
-convergence:
-	$(RECORD_SIM) records/records.toml step_setting --corner tt,ff_hot --at fin=2.7g,3.3g,3.9g --at pin=-35 --out $(CONVERGENCE)/ci
-	$(RECORD_SIM) records/records.toml step_setting --corner tt --at fin=3.3g --at pin=-42 --out $(CONVERGENCE)/ci_42
-	$(RECORD_SIM) records/records.toml step_setting --corner tt,ff_hot --at fin=2.7g,3.3g,3.9g --at pin=-35 $(REFERENCE) --out $(CONVERGENCE)/reference
-	$(RECORD_SIM) records/records.toml step_setting --corner tt --at fin=3.3g --at pin=-42 $(REFERENCE) --out $(CONVERGENCE)/reference_42
-	$(RECORD_SIM) records/records.toml step_setting --corner tt --at fin=3.3g --at pin=-35 $(REFERENCE) --at trap=1 --out $(CONVERGENCE)/trapezoidal
-	$(RECORD_SIM) records/records.toml step_setting --corner tt --at fin=3.3g --at pin=-35 --at rtol=3e-5 --out $(CONVERGENCE)/candidate
-	$(RECORD_TABLE) records/records.toml ci=$(CONVERGENCE)/ci ci=$(CONVERGENCE)/ci_42 reference=$(CONVERGENCE)/reference \
-		reference=$(CONVERGENCE)/reference_42 trapezoidal=$(CONVERGENCE)/trapezoidal candidate=$(CONVERGENCE)/candidate \
-		--drop tmax,rtol,trap --compare ci:reference --compare trapezoidal:reference --compare candidate:reference \
-		--title "Transient convergence of the RF benches" --intro records/intro/convergence.rst \
+CONVERGED := --at rtol=1e-6 --at tstop=4.1u
+CONVERGENCE_CI := tt ss_cold ff_hot ff_hot_low_supply_low_iref
+CONVERGENCE_CORNERS := $(CONVERGENCE_CI) ss_cold_low_rc ff_hot_high_rc sf_cold fs_cold ff_hot_low_supply
+CONVERGENCE_HALVED := ff_hot_low_supply_low_iref
+CONVERGENCE_RUNS := $(CONVERGENCE_CI:%=ci/bench_%) $(CONVERGENCE_CI:%=ci/setting_%) $(CONVERGENCE_CORNERS:%=converged/%) \
+	$(CONVERGENCE_HALVED:%=halved/%)
+convergence_sim = signoff sim records/records.toml $(1) --corner $(2) --at fin=3.3g $(3) -j 1 --out $(CONVERGENCE)/$(4)
+
+# CI's own step bench, and the step_setting deck at CI's setting and length
+$(CONVERGENCE)/ci/bench_%/spec/values.csv: $(RECORD_INPUTS) | netlist layout build/python.stamp
+	$(call convergence_sim,step,$*,,ci/bench_$*)
+$(CONVERGENCE)/ci/setting_%/spec/values.csv: $(RECORD_INPUTS) | netlist layout build/python.stamp
+	$(call convergence_sim,step_setting,$*,--at tstop=2.9u,ci/setting_$*)
+$(CONVERGENCE)/converged/%/spec/values.csv: $(RECORD_INPUTS) | netlist layout build/python.stamp
+	$(call convergence_sim,step_setting,$*,--at tmax=3p $(CONVERGED),converged/$*)
+$(CONVERGENCE)/halved/%/spec/values.csv: $(RECORD_INPUTS) | netlist layout build/python.stamp
+	$(call convergence_sim,step_setting,$*,--at tmax=1.5p $(CONVERGED),halved/$*)
+
+convergence: $(CONVERGENCE_RUNS:%=$(CONVERGENCE)/%/spec/values.csv)
+	$(RECORD_TABLE) records/records.toml $(foreach run,$(CONVERGENCE_RUNS),$(firstword $(subst /, ,$(run)))=$(CONVERGENCE)/$(run)) \
+		--drop tmax,rtol,tstop --compare ci:converged --compare halved:converged \
+		--title "Convergence of the output step" --intro records/intro/convergence.rst \
 		--command "make convergence" --output doc/records/convergence.rst
 
-CROSSINGS := ss_cold_low_rc,ff_hot_high_rc,sf_cold,fs_cold,ff_hot_low_supply
+CROSSINGS := ss_cold_low_rc,ff_hot_high_rc,sf_cold,fs_cold,ff_hot_low_supply,ff_hot_low_supply_low_iref
 crossings:
 	$(RECORD_SIM) records/records.toml sensitivity step burst loop power --corner $(CROSSINGS) --out build/records/crossings/rows
 	$(RECORD_SIM) records/records.toml headroom --schematic --corner $(CROSSINGS),tt,ss_cold,ff_hot --out build/records/crossings/headroom

@@ -42,6 +42,29 @@ def step_levels(t, out, on, off=None, base_width=None):
     return Step(baseline, high)
 
 
+DRIFT_WINDOW = 50e-9  # averaging window at each end of a drift reading, s
+MIN_DRIFT_STEP = 1e-6  # V
+
+
+def step_drift(t, out, on, span, off=None, base_width=None):
+    """Change of the output over the last span seconds of the on-time, as a share of the step.
+
+    Each end is the mean of a DRIFT_WINDOW just before it, so positive means still rising.
+    """
+    if not span > 0:
+        raise MeasureError(f"drift: span {span:g} s is not positive")
+    levels = step_levels(t, out, on, off, base_width)
+    if not abs(levels.step) > MIN_DRIFT_STEP:
+        raise MeasureError(f"drift: a step of {levels.step:.3g} V is too small to read a drift against")
+    end = float(t[-1]) if off is None else off
+    early = end - span
+    if not early - DRIFT_WINDOW > on:
+        raise MeasureError(f"drift: span {span:g} s reaches before the on edge at {on:g} s")
+    late_level = window_mean(t, out, end - DRIFT_WINDOW, end, "drift, late")
+    early_level = window_mean(t, out, early - DRIFT_WINDOW, early, "drift, early")
+    return (late_level - early_level) / levels.step
+
+
 def burst_edges(t, out, on, off, base_width=None):
     """10% to 90% rise after the on edge and 90% to 10% fall after the off edge, in seconds."""
     levels = step_levels(t, out, on, off, base_width)

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import MeasureError, exit_status
-from .envelope import burst_edges, ook_steps, output_offset, step_levels
+from .envelope import burst_edges, ook_steps, output_offset, step_drift, step_levels
 from .loop import phase_margin, tian_loop_gain
 from .noise import BAND, integrated_noise
 from .sensitivity import detuning_db, probe_scaled_step, sensitivity_dbm, snr_db
@@ -79,6 +79,8 @@ def burst(args):
 def step(args):
     t, table = read_out(args.tran)
     report("step_mv", step_levels(t, table[OUT], args.on, args.off, args.base_width).step * 1e3)
+    if args.drift_span is not None:
+        report("drift_pct", step_drift(t, table[OUT], args.on, args.drift_span, args.off, args.base_width) * 100)
 
 
 def noise(args):
@@ -216,6 +218,7 @@ def parser():
 
     command = bench("step", step, "envelope step")
     burst_timing(command, False)
+    command.add_argument("--drift-span", type=float, default=None, help="also print the change over this last part of the on-time, s")
     command.add_argument("--tran", default="tran.txt")
 
     command = bench("noise", noise, "output noise from 1 kHz to 1 MHz")

@@ -195,6 +195,16 @@ def test_step(run_folder, capsys):
     assert code == 0 and figures == {"step_mv": pytest.approx(100, rel=1e-4)}
 
 
+def test_step_drift(run_folder, capsys):
+    # 0.1 V in 1 us, then 1 mV/us to the end at 15 us: 0.3 us of that slope over the step read 0.5 us before the end
+    t = np.linspace(0, 15e-6, 15001)
+    out = np.where(t < 5e-6, 0.4, np.where(t < 6e-6, 0.4 + 1e5 * (t - 5e-6), 0.5 + 1e3 * (t - 6e-6)))
+    write_table(run_folder / "tran.txt", "time", t, {"v(out)": out})
+    code, figures, _ = post(run_folder, "step", ["--on", "5e-6", "--drift-span", "3e-7"], capsys=capsys)
+    step = 0.1 + 1e3 * (15e-6 - 0.5e-6 - 6e-6)
+    assert code == 0 and figures["drift_pct"] == pytest.approx(100 * 1e3 * 3e-7 / step, rel=1e-3)
+
+
 def test_noise(run_folder, capsys):
     code, figures, _ = post(run_folder, "noise", capsys=capsys)
     assert code == 0 and figures["noise_uv"] == pytest.approx(NOISE_RMS * 1e6, rel=1e-5)
