@@ -91,8 +91,11 @@ def pooled(values):
 
 
 # TABLE
-def record(config, labelled, dropped=(), comparisons=(), difference=(), pool=False):
-    """Rows of the record table: the value of each label, then the derived columns."""
+def record(config, labelled, dropped=(), comparisons=(), difference=(), pool=False, compared=None):
+    """Rows of the record table: the value of each label, then the derived columns.
+
+    compared names the rows that the comparisons and differences apply to; None means every row.
+    """
     rows = rows_of(config)
     columns = {}
     for label, folder in labelled:
@@ -113,6 +116,9 @@ def record(config, labelled, dropped=(), comparisons=(), difference=(), pool=Fal
         for label in (first, second):
             if label not in columns:
                 raise MeasureError(f"'{label}' is not a label of this record")
+    for name in compared or ():
+        if name not in {row for row, _ in keys}:
+            raise MeasureError(f"compared row {name} has no value in this record")
 
     header = ["Row", "Where", *labels]
     header += [f"{first} against {second} (%)" for first, second in comparisons]
@@ -123,12 +129,13 @@ def record(config, labelled, dropped=(), comparisons=(), difference=(), pool=Fal
     for name, where in keys:
         entries = {label: columns[label].get((name, where)) for label in labels}
         cells = [name, where or "-", *(number(entry[0], 4) if entry else "not run" for entry in entries.values())]
+        derived = compared is None or name in compared
         for first, second in comparisons:
             known = entries[first] and entries[second]
-            cells.append(f"{percent(entries[first][0], entries[second][0]):+.2f}" if known else "n/a")
+            cells.append(f"{percent(entries[first][0], entries[second][0]):+.2f}" if known and derived else "n/a" if derived else "-")
         for first, second in difference:
             known = entries[first] and entries[second]
-            cells.append(f"{entries[first][0] - entries[second][0]:+.3f}" if known else "n/a")
+            cells.append(f"{entries[first][0] - entries[second][0]:+.3f}" if known and derived else "n/a" if derived else "-")
         if pool:
             present = [entry[0] for entry in entries.values() if entry]
             cells.append(number(pooled(present), 4) if len(present) == len(entries) else "n/a")
@@ -184,6 +191,7 @@ def main(argv=None):
     command.add_argument("--drop", default="", help="comma-separated parameters that the labels stand for")
     command.add_argument("--compare", action="append", default=[], help="A:B adds A against B in percent")
     command.add_argument("--difference", action="append", default=[], help="A:B adds A - B")
+    command.add_argument("--compared-rows", default="", help="comma-separated rows that --compare and --difference apply to (default: every row)")
     command.add_argument("--pooled", action="store_true", help="add the root mean square over the labels")
     command.add_argument("--note", default="", help="a sentence on where the runs were made, where they were not made by the command")
     command.add_argument("--output", required=True, help="the rst file, written only when every run could be read")
@@ -195,7 +203,8 @@ def main(argv=None):
         dropped = {word for word in args.drop.split(",") if word}
         comparisons = [pair(text, ":", "compare") for text in args.compare]
         differences = [pair(text, ":", "difference") for text in args.difference]
-        parts = record(args.config, labelled, dropped, comparisons, differences, args.pooled)
+        compared = {word for word in args.compared_rows.split(",") if word} or None
+        parts = record(args.config, labelled, dropped, comparisons, differences, args.pooled, compared)
         text = document(args.title, intro, args.command, *parts, note=args.note)
         Path(args.output).write_text(text)
         print(f"table: {args.output}")

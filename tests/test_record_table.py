@@ -46,6 +46,17 @@ def test_value_of_one_label_only_is_not_run():
     assert ("not run", "300.0", "n/a") in cells
 
 
+def test_comparison_only_on_the_compared_rows():
+    labelled = [("ci", f"{CASES}/ci"), ("reference", f"{CASES}/reference")]
+    _, body, _, _ = record(CONFIG, labelled, {"tmax", "rtol"}, [("ci", "reference")], compared={"setting_step"})
+    assert {line[4] for line in body} == {"-3.33", "+10.00"}
+    _, body, _, _ = record(CONFIG, [*labelled, ("ci", f"{CASES}/seed_0")], {"tmax", "rtol"}, [("ci", "reference")],
+                           compared={"offset_sigma"})
+    assert {line[0]: line[4] for line in body}["setting_step"] == "-"
+    with pytest.raises(MeasureError, match="no value"):
+        record(CONFIG, labelled, {"tmax", "rtol"}, [("ci", "reference")], compared={"phase_margin"})
+
+
 def test_pooled_sigma_of_included_row():
     header, body, _, _ = record(CONFIG, [("seed 0", f"{CASES}/seed_0"), ("seed 1", f"{CASES}/seed_1")], pool=True)
     assert header[4] == "RMS of the labels"
