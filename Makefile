@@ -156,12 +156,15 @@ records: $(RECORDS)
 $(RECORDS): netlist layout build/python.stamp
 
 # The -35 dBm step at CI's setting beside a converged one: reltol 1e-6, a 3 ps maximum step (a
-# hundredth of the 3.3 GHz period) and 4.1 us, at every corner and crossing. The maximum step is
+# hundredth of the 3.3 GHz period) and 4.1 or 4.7 us, at every corner and crossing. The maximum step is
 # halved once, at the crossing with the smallest step. A fiftieth of the period (6 ps) still
 # read 0.26% above 3 ps there. Each run is a target of its own, so that make -j runs them at
 # once; a converged run takes about 40 minutes of one core.
 CONVERGENCE := build/records/convergence
-CONVERGED := --at rtol=1e-6 --at tstop=4.1u
+CONVERGED := --at rtol=1e-6
+# These settle slowest: at 4.1 us they still moved 0.10 and 0.11% in the last 0.3 us.
+CONVERGENCE_SLOW := ss_cold ff_hot_high_rc
+convergence_stop = --at tstop=$(if $(filter $(1),$(CONVERGENCE_SLOW)),4.7u,4.1u)
 CONVERGENCE_CI := tt ss_cold ff_hot ff_hot_low_supply_low_iref
 CONVERGENCE_CORNERS := $(CONVERGENCE_CI) ss_cold_low_rc ff_hot_high_rc sf_cold fs_cold ff_hot_low_supply
 CONVERGENCE_HALVED := ff_hot_low_supply_low_iref
@@ -175,13 +178,13 @@ $(CONVERGENCE)/ci/bench_%/spec/values.csv: $(RECORD_INPUTS) | netlist layout bui
 $(CONVERGENCE)/ci/setting_%/spec/values.csv: $(RECORD_INPUTS) | netlist layout build/python.stamp
 	$(call convergence_sim,step_setting,$*,--at tstop=2.9u,ci/setting_$*)
 $(CONVERGENCE)/converged/%/spec/values.csv: $(RECORD_INPUTS) | netlist layout build/python.stamp
-	$(call convergence_sim,step_setting,$*,--at tmax=3p $(CONVERGED),converged/$*)
+	$(call convergence_sim,step_setting,$*,--at tmax=3p $(CONVERGED) $(call convergence_stop,$*),converged/$*)
 $(CONVERGENCE)/halved/%/spec/values.csv: $(RECORD_INPUTS) | netlist layout build/python.stamp
-	$(call convergence_sim,step_setting,$*,--at tmax=1.5p $(CONVERGED),halved/$*)
+	$(call convergence_sim,step_setting,$*,--at tmax=1.5p $(CONVERGED) $(call convergence_stop,$*),halved/$*)
 
 convergence: $(CONVERGENCE_RUNS:%=$(CONVERGENCE)/%/spec/values.csv)
 	$(RECORD_TABLE) records/records.toml $(foreach run,$(CONVERGENCE_RUNS),$(firstword $(subst /, ,$(run)))=$(CONVERGENCE)/$(run)) \
-		--drop tmax,rtol,tstop --compare ci:converged --compare halved:converged \
+		--drop tmax,rtol,tstop --compare ci:converged --compare halved:converged --compared-rows setting_step \
 		--title "Convergence of the output step" --intro records/intro/convergence.rst \
 		--command "make convergence" --output doc/records/convergence.rst
 

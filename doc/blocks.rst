@@ -3,7 +3,7 @@ Block runs
 
 These runs are made at the typical corner with plain ngspice and the block
 decks in ``benches/blocks``. The figures below are from ``make balun-drive``
-and ``make rectifier-rf`` on the extracted rectifier core of commit d234e68,
+and ``make rectifier-rf`` on the extracted rectifier core of commit c561bc2,
 and from ``make opamp-loop`` on the first circuit's schematic; each target
 prints its figures and keeps its log in ``build/blocks``.
 
@@ -23,23 +23,25 @@ available power.
      - Drive without Cinj (mV)
      - S11 (dB)
    * - 2.7 GHz
-     - 14.2
+     - 14.4
      - 11.6
-     - -1.3
+     - -1.4
    * - 3.3 GHz
-     - 25.7
+     - 25.3
      - 23.3
-     - -24.7
+     - -23.4
    * - 3.9 GHz
-     - 14.0
+     - 13.5
      - 22.6
-     - -1.7
+     - -1.6
 
 The lattice into a capacitive gate is one resonance, so the band edges get
 about 5 dB less drive than the centre (design review finding 4). The lattice
-was tuned on the extracted core for the most drive at 3.3 GHz that keeps at
-least 14 mV at both band edges, with the inductor loss at Q = 10 (L1 23 nH,
-L2 12 nH, C1 6.0 x 6.0 um, DC blocks 25 x 25 um). A shunt
+was tuned on the extracted core for the most drive at 3.3 GHz that kept at
+least 14 mV at both band edges with the former injection capacitors of
+8.5 um, with the inductor loss at Q = 10 (L1 23 nH, L2 12 nH, C1 6.0 x
+6.0 um, DC blocks 25 x 25 um). The capacitors of 11 um load the gates more
+and leave 13.5 mV at 3.9 GHz. A shunt
 inductor across the rectifier inputs did not help in the first circuit's
 search and was left out. Removing the injection capacitors retunes the
 lattice, which the tail injection row reports as its detuning share.
@@ -59,26 +61,30 @@ drive. The figure is the change of the current into node A.
      - Rectified, 3.3 GHz (nA)
      - Rectified, 100 MHz (nA)
    * - -42 dBm
-     - 24.4
-     - 19.0
-     - 10.3
+     - 23.8
+     - 19.2
+     - 10.2
    * - -35 dBm
-     - 54.6
-     - 89.2
-     - 50.8
+     - 53.4
+     - 89.7
+     - 50.7
 
-The conversion at 3.3 GHz is 2.4 to 2.7 dB better than at 100 MHz, not 4 dB
+The conversion at 3.3 GHz is 2.5 to 2.7 dB better than at 100 MHz, not 4 dB
 worse as design review finding 1 feared for an unheld common source. The
 gate-to-source MIM capacitors (1 x 1 um per unit) hold the source only
 partly at RF, so the tails' injected RF current steers the pairs, and with
 each tail driven opposite to its own pair's small gate this term adds at A.
 The first circuit's schematic core gave 140.7 nA at -35 dBm. The extracted
 wiring and source junctions, the lower drive into the extracted gates and the
-tail degeneration take it to 89.2 nA; the first extracted layout, with 28 fF
+tail degeneration take it to 89.7 nA; the first extracted layout, with 28 fF
 on each tail-gate line and 16 fF on each common source, gave 69.9 nA.
 
 These transients use Gear integration with a 15 ps maximum step, which damps
-the balun's resonance, so these figures are low rather than high.
+the balun's resonance, so these figures are low rather than high. The same
+runs with the former injection capacitors of 8.5 um gave 89.2 nA at -35 dBm,
+so this setting hides most of what the larger capacitors add, which the
+converged step runs show (design failure note "Output step at the fast
+process, 85 C and 1.62 V").
 
 Op-amp loop
 -----------
@@ -88,7 +94,7 @@ The op-amp and difference network (gain 6) with stand-ins for nodes A and B
 0.48 MHz crossover, 45 dB of DC loop gain, 10-90% rise and fall of 1.02 and
 0.95 us for a step at A, recovery from the rail in 2.49 us, and 565 uV rms of
 output noise from 1 kHz to 1 MHz. The op-amp draws 3.8 uA. The whole
-detector's loop is in the results table of the README.
+detector's loop is in the datasheet's results table.
 
 Kit check of res_high_po
 ------------------------

@@ -85,9 +85,10 @@ Interface requirements
    * - Load on vref
      - a gate or a buffered ADC input (the benches use 20 fF)
 
-The self-resonance is the one at which the worst carrier (3.9 GHz) has lost
-1 dB of sensitivity, from the AC sweep of ``make inductor-srf`` at tt (commit
-0e06a4e, table in ``doc/records/inductor_srf.rst``). No catalogue chip
+The self-resonance is set by the worst carrier (3.9 GHz), which loses 1 dB of
+sensitivity at 17.2 GHz in the AC sweep of ``make inductor-srf`` at tt
+(commit c561bc2, table in ``doc/records/inductor_srf.rst``), so 17.4 GHz
+holds it with a little margin. No catalogue chip
 inductor of these values comes near it. The review of the drawn core (finding
 E10) found wire-wound 0402 parts of 10 to 12 nH listed with a self-resonance
 of 5.5 GHz at least, and, from the inductor record's sweep, about -38.5 dBm of
@@ -99,11 +100,15 @@ specification's inductor model, Q = 10 with no self-capacitance.
 Results
 -------
 
-Every figure below is from ``make datasheet-corners`` on commit d3f66c2 and
-``make datasheet-ook`` on commit 474d59f, on the circuit of CI's runs since
-commit 363730b, except the rows marked "model bench". These targets run each bench of
-``signoff/detector.toml`` with ``signoff sim`` at the corners and carriers of
-its rows, as CI does, and ``doc/records/corners.rst`` holds their table. The
+Every figure below is from ``make datasheet-corners`` and ``make
+datasheet-ook`` on commit c561bc2, except the output step and the rows marked
+"model bench". These targets run each bench of ``signoff/detector.toml`` with
+``signoff sim`` at the corners and carriers of its rows, as CI does, and
+``doc/records/corners.rst`` holds their table. The output step is the
+converged run of ``make convergence`` on the same commit
+(``doc/records/convergence.rst``), because CI's step bench (Gear, 15 ps,
+reltol 1e-4) leaves the rectified DC unconverged. It reads the step 6 and 12%
+low at tt and ss_cold and 0.7% high at ff_hot. The
 rectifier core, the op-amp and the difference network are their extracted
 layouts (capacitance only) and the balun, tail_inject and bias their
 schematics. Sensitivity and tail injection are estimates from ``.noise`` and
@@ -120,29 +125,29 @@ OOK SNR takes its noise from ``.noise`` as well.
      - ff_hot
    * - Sensitivity, 2.7 GHz
      - at most -42 dBm
-     - -47.5
-     - -49.3
-     - -45.6
+     - -47.7
+     - -49.6
+     - -45.9
    * - Sensitivity, 3.3 GHz
      - at most -42 dBm
      - -52.0
-     - -52.3
-     - -50.8
+     - -52.2
+     - -50.9
    * - Sensitivity, 3.9 GHz
      - at most -42 dBm
-     - -46.6
      - -46.4
-     - -46.5
+     - -46.3
+     - -46.3
    * - Tail injection gain, 3.3 GHz
      - at least 1.5 dB
-     - 2.80 (0.71 from the lattice's detuning)
+     - 2.86 (0.57 from the lattice's detuning)
      - \-
      - \-
-   * - Output step, -35 dBm, 3.3 GHz, 2 pF
+   * - Output step, -35 dBm, 3.3 GHz, 2 pF (converged)
      - at least 200 mV
-     - 290.7
-     - 315.7
-     - 215.6
+     - 308.9
+     - 347.0
+     - 214.4
    * - Offset sigma, 50 samples, before trim
      - at most 60 mV
      - 59.3
@@ -150,12 +155,12 @@ OOK SNR takes its noise from ``.noise`` as well.
      - \-
    * - Rise time, -30 dBm, 10 to 90%
      - at most 3 us
-     - 1.31
+     - 1.32
      - 1.48
-     - 1.11
+     - 1.12
    * - Fall time, -30 dBm, 90 to 10%
      - at most 3 us
-     - 1.15
+     - 1.14
      - 1.34
      - 1.00
    * - Phase margin, 2 pF
@@ -185,19 +190,19 @@ OOK SNR takes its noise from ``.noise`` as well.
      - withdrawn
    * - Model agreement, -35 dBm step (model bench)
      - at most 10%
-     - 6.97
-     - 7.57
-     - 8.51
+     - 6.17
+     - 5.84
+     - 5.13
    * - Model against node A, -35 dBm, 2.7 GHz (model bench)
      - at most 10%
-     - 1.49
-     - 0.52
-     - 1.31
+     - 1.45
+     - 0.65
+     - 1.14
    * - Model against node A, -35 dBm, 3.9 GHz (model bench)
      - at most 10%
-     - 3.93
-     - 3.45
-     - 4.10
+     - 4.62
+     - 3.83
+     - 4.90
    * - Model fold-back up to -15 dBm, stretch (model bench)
      - at most 1 mV
      - 0
@@ -211,10 +216,14 @@ sensitivity rows give it: 10 dB plus twice the margin in dB.
 A dash marks a corner at which the row is not specified (the offset is a
 mismatch run at typical, supply power is specified at 1.8 V and 27 C, and
 tail injection at typical). The idle output sits at 0.399 V at tt (power run), with nodes A and B at
-1.364 and 1.365 V. The sensitivity at ff_hot, 2.7 GHz is the row's worst
-case. Its reltol of 1e-5 is not converged there: the same bench at reltol 1e-7
-reads -44.67 dBm, 0.98 dB worse (``doc/records/agreement.rst``), still within
-the row. The offset row is met on its seed with little margin, and over four seeds it pools
+1.364 and 1.365 V. The smallest converged output step of every corner and
+crossing is 210.8 mV, at ff, 1.62 V, 85 C, low R and C with IREF 0.9 uA
+(halving the maximum step moves it by -0.15%). The sensitivity at ff_hot,
+2.7 GHz is the row's worst case. Its reltol of 1e-5 is not converged there:
+on the circuit before the injection capacitors were resized, the same bench
+read -45.65 dBm at reltol 1e-5 and -44.67 dBm at reltol 1e-7 (``make
+agreement``, table in ``doc/records/agreement.rst`` on commit 9b7bafd), still
+within the row, and the resize moved the reltol 1e-5 figure by 0.2 dB. The offset row is met on its seed with little margin, and over four seeds it pools
 to 50.4 mV (``doc/records/offset_seeds.rst``). The stretch row of -48 dBm at
 3.3 GHz, typical, reads -52.0 dBm. The crossings of the corners are in
 ``doc/records/crossings.rst`` and the recovery after strong bursts, whose
@@ -225,7 +234,7 @@ Sensitivity error budget
 
 The sensitivity is split at the worst corner and carrier of the CI run
 (ff_hot, 2.7 GHz) and at typical, 3.3 GHz, by ``make budget`` (table and
-method in ``doc/records/budget.rst``, runs on commit bf9674d). Each column
+method in ``doc/records/budget.rst``, runs on commit c561bc2). Each column
 builds the sensitivity up from an ideal detector, which receives every watt of
 available power in its rectifier core and sees only the core's own noise.
 Losses then add in dB, and each noise term adds 10 log10 of the rms noise
@@ -242,25 +251,25 @@ split it between the main path, the replica and the core's bias.
      - tt, 3.3 GHz, extracted
      - tt, 3.3 GHz, schematic
    * - Ideal detector
-     - -63.11
-     - -64.04
-     - -63.64
-     - -65.25
+     - -62.64
+     - -63.88
+     - -63.33
+     - -65.12
    * - Mismatch at rfin
-     - 7.14
-     - 9.91
-     - 0.01
-     - 1.87
+     - 6.84
+     - 9.73
+     - 0.02
+     - 1.71
    * - Inductor loss (Q = 10)
-     - 9.09
-     - 7.80
-     - 10.67
-     - 9.51
+     - 8.82
+     - 7.63
+     - 10.40
+     - 9.35
    * - Gate feed resistors
-     - 0.97
-     - 0.92
-     - 0.76
-     - 0.70
+     - 0.87
+     - 0.86
+     - 0.69
+     - 0.66
    * - Replica noise
      - in the ideal
      - 1.22
@@ -277,15 +286,15 @@ split it between the main path, the replica and the core's bias.
      - 0.00
      - 0.00
    * - Sum of the terms
-     - -45.65
-     - -43.94
-     - -52.01
-     - -51.83
+     - -45.85
+     - -44.19
+     - -52.03
+     - -52.06
    * - Sensitivity read by the same run
-     - -45.65
-     - -43.94
-     - -52.01
-     - -51.83
+     - -45.85
+     - -44.19
+     - -52.03
+     - -52.06
 
 Every column closes within 0.001 dB, because the devices' noise, each
 integrated by ngspice over 1 kHz to 1 MHz, adds up to the output noise that
@@ -294,21 +303,21 @@ own step, so this closure shows that every device is counted exactly once. It
 does not test the matching loss, which comes from an AC run at the operating
 point. The transient's gate drive at -42 dBm lies within 0.13 dB (in
 sensitivity) of the AC run's in every column. The extracted figures equal the
-CI run's (-45.6 and -52.0 dBm in the README's results table).
+results table's (-45.9 and -52.0 dBm).
 
 We read the budget as follows.
 
-- The matching loss is the largest term, 17.2 dB at ff_hot, 2.7 GHz and
-  11.4 dB at typical, 3.3 GHz, extracted. The core's input is about 70 kOhm
-  differential (25.5 mV of gate drive for -53.4 dBm delivered, tt,
-  extracted), so the lattice's loaded Q is high and Q = 10 inductors burn 9 to
-  11 dB of what enters, against the 1.0 dB of the plan's budget. At the band
-  edge the single resonance adds 7.1 dB of mismatch.
+- The matching loss is the largest term, 16.5 dB at ff_hot, 2.7 GHz and
+  11.1 dB at typical, 3.3 GHz, extracted. The core's input is about 65 kOhm
+  differential (25.3 mV of gate drive in the AC run for -53.1 dBm delivered,
+  tt, extracted), so the lattice's loaded Q is high and Q = 10 inductors burn
+  9 to 10.5 dB of what enters, against the 1.0 dB of the plan's budget. At
+  the band edge the single resonance adds 6.8 dB of mismatch.
 - The feed resistors that bring vg to the gates (res_high_po, 220 um) take
-  another 0.7 to 1.0 dB, which the plan's budget does not hold.
+  another 0.7 to 0.9 dB, which the plan's budget does not hold.
 - The rectifier itself is far better than the plan assumed. Behind a lossless
-  lattice (the ideal plus the mismatch) it reads -56.0 dBm at ff_hot,
-  2.7 GHz and -63.6 dBm at typical, 3.3 GHz, extracted, against the plan's
+  lattice (the ideal plus the mismatch) it reads -55.8 dBm at ff_hot,
+  2.7 GHz and -63.3 dBm at typical, 3.3 GHz, extracted, against the plan's
   -47.5 dBm at the worst band edge. That margin pays for the inductor loss.
 - The replica's noise costs 1.22 and 1.15 dB on the schematic, against the
   1.0 dB that the plan gives to the replica's noise and mismatch together.
@@ -319,13 +328,13 @@ We read the budget as follows.
   over to the extracted figures.
 - The amplifier, the network and every bias cost 0.19 to 0.26 dB, inside the
   plan's 0.5 dB. The 50 ohm source, the IREF source and the balun's resistors
-  add nothing that shows at two decimals (8 uV rms at out, against 1.8 mV).
+  add nothing that shows at two decimals (11 uV rms at out, against 1.8 mV).
   The balun's DC blocks keep its series resistors' noise from the gates at
   baseband.
 
 Mismatch moves the sensitivity very little. Over 20 mismatch samples at
-typical, 3.3 GHz (extracted, seed 0) the sensitivity has a sigma of 0.040 dB,
-while the probe-scaled step spreads by 2.9% and the output noise by 2.4%
+typical, 3.3 GHz (extracted, seed 0) the sensitivity has a sigma of 0.037 dB,
+while the probe-scaled step spreads by 2.8% and the output noise by 2.4%
 (sigma over mean). The sensitivity spreads far less than either, so the two
 move together, as they would through the gain from node A to out that they
 share. The offset that mismatch makes (the offset row) shifts the baseline
@@ -333,25 +342,25 @@ without changing the step over the noise.
 The replica's mismatch therefore enters the budget through the sensitivity's
 spread, which is negligible, and the replica's share is its own noise. The
 mismatch run draws every device of the detector, so the replica's part of
-the 0.040 dB can only be smaller.
+the 0.037 dB can only be smaller.
 
 Plots
 -----
 
 The loop gain of the whole detector, broken at the op-amp output, at the
 three corners, from the loop runs of ``make datasheet-corners`` (commit
-d3f66c2, extracted op-amp and network):
+c561bc2, extracted op-amp and network):
 
 .. image:: loop.png
 
 The offset of the 50 mismatch samples of the offset row (tt, seed 0,
 extracted core), from the offset runs of ``make datasheet-corners`` (commit
-d3f66c2):
+c561bc2):
 
 .. image:: offset_histogram.png
 
 The sensitivity budget above, as a waterfall from the ideal detector, from the
-runs of ``make budget`` (commit bf9674d):
+runs of ``make budget`` (commit c561bc2):
 
 .. image:: budget.png
 
@@ -381,21 +390,21 @@ fine frequency sweeps and the power sweep up to -15 dBm. Each record fits the
 model at its corner from that corner's block runs, with the drawn blocks
 extracted, and runs it with the converged drive of the AC sweep. The rows
 marked "model bench" in the results table come from the model bench of
-``signoff/detector.toml`` (``signoff sim signoff/detector.toml model --corner
-CORNER`` on commit f41a47a, repeated with the same figures on 5dfb098). Its
-model has its drive calibrated to CI's transient setting and reads 7 to 8.5%
-below the transistors' step, against the 10% of the row.
+``signoff/detector.toml`` (``signoff sim signoff/detector.toml model`` on
+commit c561bc2). Its model has its drive calibrated to CI's transient setting
+and reads 5.1 to 6.2% below the transistors' step, against the 10% of the
+row.
 
 Sensitivity against carrier from ``make model-sensitivity`` (table in
-``doc/records/model_sensitivity.rst``, runs on commit e91e106). The poorest
-point from 2.7 to 3.9 GHz is -44.55 dBm at ff_hot, 2.7 GHz, and from 2.5 to
-4.1 GHz -42.74 dBm at ff_hot, 2.5 GHz:
+``doc/records/model_sensitivity.rst``, runs on commit c561bc2). The poorest
+point from 2.7 to 3.9 GHz is -44.95 dBm at ff_hot, 2.7 GHz, and from 2.5 to
+4.1 GHz -43.10 dBm at ff_hot, 2.5 GHz:
 
 .. image:: records/model_sensitivity.png
 
 Settled out - vref against input power at 3.3 GHz from ``make
 model-transfer`` (table in ``doc/records/model_transfer.rst``, runs on commit
-e91e106). The output is monotonic at every corner and clips near the supply
+c561bc2). The output is monotonic at every corner and clips near the supply
 from about -28 dBm. The transistors at -15 dBm (``make compression``, table in
 ``doc/records/compression.rst``, extracted) stand at the supply, and their
 rise above the baseline lies within 1 mV of the model's rise (its level less

@@ -355,9 +355,9 @@ read the plan for cutting CI by hand. The rows keep the review's numbers.
        back within 0.2 us. At -20 dBm B moves with the op-amp's positive
        input, not with a shared bias line. With Cc of 0.72 pF and C2 of
        0.12 pF, sized for settling and recovery together, every -30 dBm
-       target is met (at most 4.9 mV and 2.38 us). After -20 dBm the
+       target is met (at most 4.8 mV and 2.38 us). After -20 dBm the
        first stage stays saturated for about 0.9 us, and the record reads
-       up to 36.4 mV and 4.41 us. A class AB sink alone does not remove
+       up to 36.5 mV and 4.42 us. A class AB sink alone does not remove
        that time (scratch attempt 6), so the next architecture must keep
        the op-amp out of saturation and waits for its review. Open in
        signoff/pending (recovery).
@@ -446,3 +446,11 @@ Findings from converged runs
      - false datasheet figures
      - Withdrawn, and taken from the sensitivity rows.
      - sensitivity rows
+   * - F2
+     - CI's step bench reads the -35 dBm step about 7% high at the fast
+       process; converged, the step at ff, 1.62 V, 85 C with 0.9 uA read
+       199.9 mV.
+     - output_step missed at a crossing
+     - Injection capacitors of 11 x 11 um; the row is judged on converged
+       runs.
+     - ``make convergence``

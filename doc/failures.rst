@@ -150,6 +150,59 @@ Output step at ff_hot on the extracted core
    50.42 mV (``make offset-seeds``, commit d234e68), both extracted. The
    rows themselves, 200 mV and 60 mV, are met.
 
+Output step at the fast process, 85 C and 1.62 V
+   CI's step bench (Gear, 15 ps, reltol 1e-4, read at 2.9 us) reads the
+   -35 dBm step about 7% high at the fast process, and the sizing above
+   aimed at its 215 mV at ff_hot. On commit d03ed24 the step_setting deck at
+   Gear, reltol 1e-6 and 4.1 us read 199.88 mV at ff, 1.62 V, 85 C, low R
+   and C with IREF 0.9 uA (3 ps), under the 200 mV row, and 203.92 mV at
+   ff_hot (6 ps). The crossings record had run ff at 1.62 V and 85 C only
+   with 1.1 uA. Part of the loss at 1.62 V is the bias block: MN1's drain
+   follows vdd, so with an exact 0.9 uA the tail current is 1.9% lower at
+   1.62 V than at 1.98 V. A cascode there would hold the tail current at its
+   level at 1.8 V, which lowers ff_hot about as much as it raises the
+   crossing, so it was not built.
+
+   The offset row leaves no room for more network gain, so the repair had
+   to raise the rectified current at -35 dBm without adding mismatch
+   current at A. Short probe-scaled runs at ff_hot, 3.3 GHz (the sensitivity
+   bench's method at -35 dBm, with 0.25 us of RF at reltol 1e-6 and 6 ps;
+   203.44 mV on the unchanged circuit against 203.92 mV from the long run),
+   on copies of the netlists:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Step at ff_hot (mV)
+      * - none
+        - 203.44
+      * - gate feed resistors of 660 um instead of 220 um
+        - 204.44
+      * - injection capacitors of 7 um instead of 8.5 um
+        - 191.38
+      * - injection capacitors of 10 um
+        - 211.05
+      * - injection capacitors of 11 um
+        - 214.59
+      * - injection capacitors of 12 um
+        - 217.20
+      * - injection capacitors of 13.5 um
+        - 220.19
+
+   The pairs compress at -35 dBm while the tails' share of the rectified
+   current does not, so larger injection capacitors raise the step there
+   more than at -42 dBm, and they carry no DC current, so the offset does
+   not move. The injection capacitors are now 11 x 11 um (commit c561bc2).
+   The sensitivity bench moved by 0.2 to 0.3 dB for the better at 2.7 GHz
+   and by up to 0.14 dB for the worse at 3.9 GHz, and the recovery record by
+   under 1%. Converged (``make convergence`` on
+   that commit), the step reads 210.8 mV at the crossing (210.5 mV with the
+   maximum step halved) and 214.4, 308.9 and 347.0 mV at ff_hot, tt and
+   ss_cold, and 244.4 mV or more at the other crossings. CI's bench reads
+   215.9 mV at ff_hot, only 0.7% high now, and 6 and 12% low at tt and
+   ss_cold.
+
 Supply power against the 24 uW aim
    Halving the pfet reference branch (MN1 1/4, MP0 2/4) cut the supply to
    18.7 uW at tt, because the narrow MN1 carried well under half of IREF,
@@ -774,13 +827,13 @@ Sensitivity budget
 
 Inductor loss against the plan's 1.0 dB
    The plan's budget gave the Q = 10 inductors 1.0 dB. The budget record
-   (``make budget``, ``doc/records/budget.rst``) reads 9.1 dB at ff_hot,
-   2.7 GHz and 10.7 dB at tt, 3.3 GHz on the extracted core, because the
-   core's input is about 70 kOhm differential and the lattice's loaded Q is
-   high. The feed resistors add 0.7 to 1.0 dB that the plan did not hold, and
+   (``make budget``, ``doc/records/budget.rst``) reads 8.8 dB at ff_hot,
+   2.7 GHz and 10.4 dB at tt, 3.3 GHz on the extracted core, because the
+   core's input is about 65 kOhm differential and the lattice's loaded Q is
+   high. The feed resistors add 0.7 to 0.9 dB that the plan did not hold, and
    the replica's noise 1.15 to 1.22 dB against its 1.0 dB. The sensitivity
-   row is still met (-45.6 dBm at worst), because the rectifier behind a
-   lossless lattice reads -56.0 dBm at the worst band edge against the plan's
+   row is still met (-45.9 dBm at worst), because the rectifier behind a
+   lossless lattice reads -55.8 dBm at the worst band edge against the plan's
    -47.5 dBm. The next step is a lattice for a lower transformation ratio or
    inductors of higher Q. Neither was run here, and either changes the
    interface table, so it goes to review first.

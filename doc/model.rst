@@ -103,12 +103,9 @@ and prints the converged one (drive_cal = 1) beside it.
 Results
 -------
 
-Runs of ``signoff sim signoff/detector.toml model --corner CORNER -j 1
---out build/sim/model_CORNER`` on commit f41a47a, with the rectifier core,
-op-amp and difference network extracted and the other blocks from their
-schematics. The same runs on commit 5dfb098 gave the same figures to the
-last digit printed, with 570, 572 and 593 s of bench CPU on a busier
-machine.
+Runs of ``signoff sim signoff/detector.toml model -j 3`` on commit c561bc2,
+with the rectifier core, op-amp and difference network extracted and the
+other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -118,33 +115,33 @@ machine.
      - ss_cold
      - ff_hot
    * - -35 dBm step, transistors (mV)
-     - 290.7
-     - 315.7
-     - 215.6
+     - 289.3
+     - 306.0
+     - 215.9
    * - -35 dBm step, model with CI's drive (mV)
-     - 270.4
-     - 291.8
-     - 197.3
+     - 271.4
+     - 288.1
+     - 204.9
    * - step_error_pct, limit 10
-     - 6.97
-     - 7.57
-     - 8.51
+     - 6.17
+     - 5.84
+     - 5.13
    * - -35 dBm step, converged model (mV)
-     - 298.9
-     - 343.2
-     - 201.3
+     - 304.2
+     - 340.9
+     - 213.1
    * - A - B error at 2.7 GHz (%)
-     - 1.49
-     - 0.52
-     - 1.31
+     - 1.45
+     - 0.65
+     - 1.14
    * - A - B error at 3.9 GHz (%)
-     - 3.93
-     - 3.45
-     - 4.10
+     - 4.62
+     - 3.83
+     - 4.90
    * - drive_cal at 2.7, 3.3, 3.9 GHz
-     - 1.003, 0.951, 0.983
-     - 1.003, 0.922, 0.983
-     - 1.004, 0.990, 0.977
+     - 1.003, 0.945, 0.984
+     - 1.003, 0.919, 0.983
+     - 1.003, 0.980, 0.977
    * - fold-back up to -15 dBm (mV)
      - 0
      - 0
@@ -154,9 +151,9 @@ machine.
      - 2044, 2044
      - 1805, 1805
    * - bench CPU (s)
-     - 518
-     - 512
-     - 520
+     - 456
+     - 449
+     - 458
 
 .. list-table:: Fitted parameters
    :header-rows: 1
@@ -166,33 +163,33 @@ machine.
      - ss_cold
      - ff_hot
    * - drive_peak
-     - 5.084
-     - 4.944
-     - 5.185
+     - 5.026
+     - 4.899
+     - 5.111
    * - drive_f0 (GHz)
-     - 3.309
-     - 3.195
-     - 3.413
+     - 3.286
+     - 3.177
+     - 3.386
    * - drive_q
-     - 4.151
-     - 3.979
-     - 4.333
+     - 4.112
+     - 3.954
+     - 4.278
    * - drive_tilt
-     - -0.451
-     - -0.408
-     - -0.494
+     - -0.441
+     - -0.405
+     - -0.479
    * - conv_gain (V/V^2)
-     - -15.48
-     - -20.74
-     - -10.58
+     - -16.24
+     - -21.55
+     - -11.23
    * - conv_knee (V)
-     - 0.247
-     - 0.185
-     - 0.337
+     - 0.242
+     - 0.181
+     - 0.327
    * - conv_order
-     - 3.35
-     - 2.41
-     - 3.04
+     - 3.34
+     - 2.50
+     - 3.74
    * - chain_gain
      - -5.939
      - -5.952
@@ -222,18 +219,19 @@ machine.
      - 4.88e-12
      - 5.35e-12
    * - noise_flicker (V^2)
-     - 3.03e-7
-     - 4.62e-7
+     - 3.04e-7
+     - 4.63e-7
      - 1.80e-7
 
 The op-amp clips abruptly at the supply, so the fitted out_order stops at its
 bound of 40 at every corner.
 
-The model with CI's drive reads 7 to 8.5% below CI's step at every corner,
-although its drive is that of the same run. We split the 7.0% at tt with two
-node-A runs at -35 dBm and 3.3 GHz made outside the bench with its decks
-(tt, the code of commit f41a47a): one of 110 ns at reltol 1e-4 and one of
-0.8 us at reltol 1e-4.
+The model with CI's drive reads 5.1 to 6.2% below CI's step at every corner,
+although its drive is that of the same run. Before the injection capacitors
+were resized (commit c561bc2) it read 7 to 8.5% below. We split the 7.0% at
+tt of that circuit with two node-A runs at -35 dBm and 3.3 GHz made outside
+the bench with its decks (tt, the code of commit f41a47a): one of 110 ns at
+reltol 1e-4 and one of 0.8 us at reltol 1e-4.
 
 - The 70 ns levels read A - B about 1.5% low. A - B goes on rising slowly
   after the first time constant (46.42 mV carried from 70 ns, 47.12 mV
@@ -248,5 +246,9 @@ node-A runs at -35 dBm and 3.3 GHz made outside the bench with its decks
 
 The long runs of the agreement record also read the sensitivity 0.35 to
 0.41 dB better at reltol 1e-4 than at 1e-5, so CI's step figure is high in
-the rectifier by about as much as its damped drive reads low. The converged
-model lies within 2.8, 8.7 and 6.6% of CI's step.
+the rectifier by about as much as its damped drive reads low. On the
+present circuit the converged model (drive_cal = 1) reads 304.2, 340.9 and
+213.1 mV at tt, ss_cold and ff_hot, within 1.5, 1.8 and 0.6% of the
+converged transistor runs of ``make convergence`` (308.9, 347.0 and
+214.4 mV), while CI's step lies 6.3 and 11.8% below those at tt and ss_cold
+and 0.7% above at ff_hot.

@@ -29,9 +29,9 @@ def test_missing_or_garbled_columns_fail(tmp_path):
 
 def test_transistor_points_name_their_run(tmp_path):
     run, points = read_transistor_points("records/ci_sensitivity.toml")
-    assert "363730b" in run
+    assert "c561bc2" in run
     assert sorted(points) == ["ff_hot", "ss_cold", "tt"]
-    assert (2.7, -45.65) in points["ff_hot"]
+    assert (2.7, -45.85) in points["ff_hot"]
     path = tmp_path / "points.toml"
     path.write_text('[[point]]\ncorner = "tt"\nfin_ghz = 3.3\nsensitivity_dbm = -52\n')
     with pytest.raises(MeasureError, match="needs a run"):

@@ -40,6 +40,10 @@ Every binding row of the specification is met at every corner, on the
 extracted rectifier core, op-amp and difference network (capacitance only)
 with the balun, tail_inject and bias from their schematics, and so are the
 model's rows. The figures at each corner are in the datasheet's results table.
+The output step row is judged on converged runs (`make convergence`, table in
+`doc/records/convergence.rst`), because CI's step bench does not converge the
+rectified DC. Converged, the step is 210.8 mV at the least of every corner and
+crossing, at ff, 1.62 V, 85 C, low R and C with IREF 0.9 uA.
 The CI run of commit 077923d (`bash .ci/run` on a clean clone, 8 cores)
 ended SIGNOFF PASS on all three configurations, with both planted circuit
 faults of the detector caught. The two analog configurations judge a drawn block with
@@ -68,18 +72,20 @@ out - vref, is the step that the rectified current settles to. That step is
 scaled as a square law to 10 dB SNR against the `.noise` output noise from
 1 kHz to 1 MHz. Tail injection does the same with and without the injection
 capacitors, and its planted fault reruns this bench (0.74 dB on the patched
-copy). `make agreement` (table in `doc/records/agreement.rst`) compares the
-short benches with the 5 us runs that they replace. At reltol 1e-5 they agree
+copy). `make agreement` (table in `doc/records/agreement.rst`, made before
+the injection capacitors were resized) compares the short benches with the
+5 us runs that they replace. At reltol 1e-5 they agree
 within 0.02 dB at tt, 3.3 GHz, ss_cold, 3.9 GHz and ff_hot, 2.7 GHz, and
 within 0.015 dB on the injection gain of the design and of its fault. At
 reltol 1e-4 the short and the long runs alike read 0.35 to 0.41 dB better
 and the injection gain 0.9 dB lower, which is why the former figures (-46.4
 dBm, 1.87 dB) differ. Reltol 1e-5 is not converged at ff_hot, 2.7 GHz, where
-reltol 1e-7 reads -44.67 dBm against CI's -45.65 dBm, still within the row.
-The converged figure is the one to design with there, and the model's
-sensitivity record agrees with it (-44.55 dBm). A short bench at reltol 1e-6
-would cost about 2.3 times as much at that point, which CI's budget does not
-hold.
+reltol 1e-7 read -44.67 dBm against -45.65 dBm at 1e-5 on that circuit,
+still within the row. The converged figure is the one to design with there.
+On the present circuit CI's bench reads -45.85 dBm and the model's
+sensitivity record, with the converged drive, -44.95 dBm. A short bench at
+reltol 1e-6 would cost about 2.3 times as much at that point, which CI's
+budget does not hold.
 
 The step, burst and ook benches are whole-chain transients at Gear 15 ps and
 reltol 1e-4, each as long as its settling needs (`make lengths`, table in
@@ -92,16 +98,21 @@ lies within 0.1 dB of the former 16 us pattern at every corner and carrier.
 Its setting (Gear, 15 ps, reltol 1e-4) is not converged at -42 dBm and reads
 the band edges high, so the datasheet takes the OOK SNR at 2.7 and 3.9 GHz
 from the sensitivity rows instead.
-The step bench runs 2.9 us and reads within 0.4% of a 5 us run. The burst
+The step bench runs 2.9 us and reads within 0.4% of a 5 us run at its own
+setting, which leaves the rectified DC unconverged: against the converged
+runs it reads the step 6 and 12% low at tt and ss_cold and 0.7% high at
+ff_hot. The burst
 bench ends 2.4 us after a 2.8 us burst, past the slowest fall of the
 crossings (ff with high R and C), with the rise and fall of the 8 us run.
 
-`make convergence` (commit e50a4d5, table in `doc/records/convergence.rst`)
-compares the -35 dBm step at Gear 15 ps and reltol 1e-4 with Gear 2 ps at
-reltol 1e-5. Its references are not converged: at -42 dBm the reference
-reads about 28% above runs at reltol 1e-6, so its corrections (0.945 to
-1.079 at -35 dBm) are not used. The model bench calibrates the model's drive
-to CI's setting from the gate amplitude of its own transistor runs instead.
+`make convergence` runs the step bench's deck at Gear, reltol 1e-6 and a
+3 ps maximum step (a hundredth of the carrier period) for 4.1 us, or 4.7 us
+at the two corners that settle slowest, at every corner and crossing. Each
+run moves by under 0.1% in its last 0.3 us, and halving the maximum step at
+the crossing with the smallest step moves it by 0.15%. A converged step run
+costs about 40 minutes of one core, so it stays out of CI. The model bench
+calibrates the model's drive to CI's setting from the gate amplitude of its
+own transistor runs.
 
 ![-42 dBm OOK at 3.3 GHz](doc/ook_tt.png)
 
@@ -112,11 +123,11 @@ the bits 1-0-1 of 2.6 us at -42 dBm.
 ### Recovery after a strong burst
 
 After a 4 us burst at -30 dBm the envelope is back within 7 mV of its
-baseline 2.06, 2.38 and 1.81 us after the burst, with at most 4.9 mV of
+baseline 2.06, 2.38 and 1.81 us after the burst, with at most 4.8 mV of
 undershoot, at tt, ss_cold and ff_hot (`make recovery`, table in
 `doc/records/recovery.rst`, extracted), so a weak burst that follows it is
-seen. After -20 dBm it undershoots by 36.4, 10.1 and 33.3 mV and takes 4.36,
-4.19 and 4.41 us, against the targets of 10 mV and 4 us. The output then
+seen. After -20 dBm it undershoots by 36.5, 10.1 and 33.4 mV and takes 4.36,
+4.20 and 4.42 us, against the targets of 10 mV and 4 us. The output then
 stands at the supply with the op-amp's first stage saturated for about
 0.9 us after the burst, and only then slews down, while the summing node is
 not held and C2 keeps a charge. Resizing Cc and C2 met the -30 dBm targets
@@ -136,22 +147,23 @@ converged drive of the AC sweep. Each runs its benches with
 recorded figure, and `measure/record_table.py` writes its table in
 `doc/records` from the runs' `spec/values.csv`, naming its run. The drawn
 blocks are extracted, as in CI; the offset budget and the op-amp headroom
-operating points take the schematic, whose instance names they probe. Only the
-convergence table was made before the records ran through signoff, by the
-record code of commit e50a4d5, before Cc and C2 were resized; its runs
-compare integration settings of the RF transient on one circuit, and
-running its target again writes it in the new form. The offset budget
-(a DC run) and the inductor self-resonance (a ratio of drives at the gates)
-were made before the resize too. The other tables name their runs, made on
-the circuit of the CI run above.
+operating points take the schematic, whose instance names they probe. The
+injection capacitors were resized in commit c561bc2, and the convergence,
+crossings, recovery, budget, compression, inductor self-resonance, model and
+datasheet tables were made on that circuit. The agreement and lengths tables
+compare settings and run lengths on the circuit before it (commits 9b7bafd
+and d7c2b26) and were not made again. The offset seeds, the offset budget and
+the supply steps were made before it too. The first two are DC runs, which
+the injection capacitors do not reach, and the offset row reads the same
+59.3 mV on both circuits.
 
 | Target | What it records | Outcome |
 |---|---|---|
 | `make agreement` | the short sensitivity and tail injection benches against the 5 us runs, at reltol 1e-4 and 1e-5 | within 0.015 dB at reltol 1e-5; see above |
 | `make lengths` | the shortened step, burst and ook benches against their former lengths at every corner | see above |
 | `make recovery` | undershoot and recovery after 4 us bursts at -30 and -20 dBm at every corner | -30 dBm targets met, -20 dBm targets missed; see above |
-| `make convergence` | the -35 and -42 dBm steps at Gear 15 ps, reltol 1e-4 against Gear 2 ps, reltol 1e-5 | see above |
-| `make crossings` | every binding row but the OOK rows at ss with low R and C, ff with high R and C, sf and fs at -20 C and 1.62 V, and ff at 1.62 V and 85 C | every row met, sensitivity -45.7 dBm at worst (ff with high R and C, 3.9 GHz); the op-amp pair keeps at least 341 mV of vds - vdsat |
+| `make convergence` | the -35 dBm step of CI's bench against converged runs at every corner and crossing | 210.8 mV at the least (ff, 1.62 V, 85 C, IREF 0.9 uA); CI's bench reads 12% low to 1.5% high |
+| `make crossings` | every binding row but the OOK rows at ss with low R and C, ff with high R and C, sf and fs at -20 C and 1.62 V, and ff at 1.62 V and 85 C with IREF 1.1 and 0.9 uA | every row met, sensitivity -45.6 dBm at worst (ff with high R and C, 3.9 GHz); the op-amp pair keeps at least 341 mV of vds - vdsat |
 | `make supply-steps` | 20 mV supply and 5% IREF steps at ss_cold and ff_hot, power-up at ss_cold | steps within 1.8 mV; power-up settles in 17.2 us against the 20 us target |
 | `make offset-seeds` | the offset run on four seeds | pooled 50.4 mV against the 50 mV target |
 | `make offset-budget` | each device group's share of the offset from threshold steps (schematic) | led by the main pairs and the tails, 50.9 mV in all against the 48.4 mV of the mismatch run |
@@ -159,9 +171,9 @@ the circuit of the CI run above.
 | `make budget` | the sensitivity error budget at ff_hot, 2.7 GHz and tt, 3.3 GHz, and its spread over 20 mismatch samples | closes on the sensitivity within 0.001 dB; see the datasheet |
 | `make datasheet-corners`, `make datasheet-ook` | every row of the detector at each of its corners and carriers | the datasheet's results table |
 | `make compression` | the transistors' output at -15 dBm at every corner | the output stands at the supply (1401, 1176 and 1625 mV above its baseline at tt, ss_cold and ff_hot) |
-| `make model-sensitivity` | the model's sensitivity from 2.5 to 4.1 GHz in 10 MHz steps at every corner, beside the transistors' rows | -44.55 dBm at worst from 2.7 to 3.9 GHz (ff_hot, 2.7 GHz), -42.74 dBm at worst from 2.5 to 4.1 GHz (ff_hot, 2.5 GHz) |
+| `make model-sensitivity` | the model's sensitivity from 2.5 to 4.1 GHz in 10 MHz steps at every corner, beside the transistors' rows | -44.95 dBm at worst from 2.7 to 3.9 GHz (ff_hot, 2.7 GHz), -43.10 dBm at worst from 2.5 to 4.1 GHz (ff_hot, 2.5 GHz) |
 | `make model-transfer` | the model's settled output from -60 to -15 dBm at every corner | no fold-back; clipped near the supply from about -28 dBm |
-| `make model-ook` | 1000 seeded bits of 4 us at -42 dBm with seeded output noise, ss_cold, 3.9 GHz | no bit missed by a threshold halfway between the levels; the closest reading 1.8 mV from it |
+| `make model-ook` | 1000 seeded bits of 4 us at -42 dBm with seeded output noise, ss_cold, 3.9 GHz | no bit missed by a threshold halfway between the levels; the closest reading 1.7 mV from it |
 
 
 Block runs of the balun, the rectifier at RF and the op-amp are in
