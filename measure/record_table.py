@@ -91,6 +91,15 @@ def pooled(values):
 
 
 # TABLE
+def derived_cell(entries, first, second, text, derived):
+    """A compared or difference cell: '-' on a row left out, 'n/a' where a label has no value."""
+    if not derived:
+        return "-"
+    if not (entries[first] and entries[second]):
+        return "n/a"
+    return text(entries[first][0], entries[second][0])
+
+
 def record(config, labelled, dropped=(), comparisons=(), difference=(), pool=False, compared=None):
     """Rows of the record table: the value of each label, then the derived columns.
 
@@ -131,11 +140,9 @@ def record(config, labelled, dropped=(), comparisons=(), difference=(), pool=Fal
         cells = [name, where or "-", *(number(entry[0], 4) if entry else "not run" for entry in entries.values())]
         derived = compared is None or name in compared
         for first, second in comparisons:
-            known = entries[first] and entries[second]
-            cells.append(f"{percent(entries[first][0], entries[second][0]):+.2f}" if known and derived else "n/a" if derived else "-")
+            cells.append(derived_cell(entries, first, second, lambda a, b: f"{percent(a, b):+.2f}", derived))
         for first, second in difference:
-            known = entries[first] and entries[second]
-            cells.append(f"{entries[first][0] - entries[second][0]:+.3f}" if known and derived else "n/a" if derived else "-")
+            cells.append(derived_cell(entries, first, second, lambda a, b: f"{a - b:+.3f}", derived))
         if pool:
             present = [entry[0] for entry in entries.values() if entry]
             cells.append(number(pooled(present), 4) if len(present) == len(entries) else "n/a")
