@@ -155,8 +155,9 @@ Output step at the fast process, 85 C and 1.62 V
    -35 dBm step about 7% high at the fast process, and the sizing above
    aimed at its 215 mV at ff_hot. On commit d03ed24 the step_setting deck at
    Gear, reltol 1e-6 and 4.1 us read 199.88 mV at ff, 1.62 V, 85 C, low R
-   and C with IREF 0.9 uA (3 ps), under the 200 mV row, and 203.92 mV at
-   ff_hot (6 ps). The crossings record had run ff at 1.62 V and 85 C only
+   and C with IREF 0.9 uA at a 3 ps maximum step (200.40 mV at 6 ps), under
+   the 200 mV row, and 203.92 mV at ff_hot at 6 ps. The crossings record had
+   run ff at 1.62 V and 85 C only
    with 1.1 uA. Part of the loss at 1.62 V is the bias block: MN1's drain
    follows vdd, so with an exact 0.9 uA the tail current is 1.9% lower at
    1.62 V than at 1.98 V. A cascode there would hold the tail current at its
@@ -190,18 +191,17 @@ Output step at the fast process, 85 C and 1.62 V
       * - injection capacitors of 13.5 um
         - 220.19
 
-   The pairs compress at -35 dBm while the tails' share of the rectified
-   current does not, so larger injection capacitors raise the step there
-   more than at -42 dBm, and they carry no DC current, so the offset does
-   not move. The injection capacitors are now 11 x 11 um (commit c561bc2).
-   The sensitivity bench moved by 0.2 to 0.3 dB for the better at 2.7 GHz
-   and by up to 0.14 dB for the worse at 3.9 GHz, and the recovery record by
-   under 1%. Converged (``make convergence`` on
-   that commit), the step reads 210.8 mV at the crossing (210.5 mV with the
-   maximum step halved) and 214.4, 308.9 and 347.0 mV at ff_hot, tt and
-   ss_cold, and 244.4 mV or more at the other crossings. CI's bench reads
-   215.9 mV at ff_hot, only 0.7% high now, and 6 and 12% low at tt and
-   ss_cold.
+   Larger injection capacitors raise the -35 dBm step by far more than the
+   -42 dBm sensitivity, and they carry no DC current, so the offset does not
+   move. The injection capacitors are now 11 x 11 um (commit c561bc2). The
+   sensitivity bench moved by 0.2 to 0.3 dB for the better at 2.7 GHz and by
+   up to 0.14 dB for the worse at 3.9 GHz, and the recovery record by under
+   1%. Converged (``make convergence`` on that commit), the step reads
+   210.8 mV at the crossing (210.5 mV with the maximum step halved) and
+   214.4, 308.9 and 347.0 mV at ff_hot, tt and ss_cold, and 244.4 mV or more
+   at the other crossings. CI's bench reads 215.9 mV at ff_hot, only 0.7%
+   high now, and 6 and 12% low at tt and ss_cold. Its setting hides most of
+   the gain: CI's ff_hot figure moved from 215.6 to 215.9 mV.
 
 Supply power against the 24 uW aim
    Halving the pfet reference branch (MN1 1/4, MP0 2/4) cut the supply to

@@ -44,7 +44,7 @@ The output step row is judged on converged runs (`make convergence`, table in
 `doc/records/convergence.rst`), because CI's step bench does not converge the
 rectified DC. Converged, the step is 210.8 mV at the least of every corner and
 crossing, at ff, 1.62 V, 85 C, low R and C with IREF 0.9 uA.
-The CI run of commit 077923d (`bash .ci/run` on a clean clone, 8 cores)
+The CI run of commit a494443 (`bash .ci/run` on a clean clone, 8 cores)
 ended SIGNOFF PASS on all three configurations, with both planted circuit
 faults of the detector caught. The two analog configurations judge a drawn block with
 the other blocks from their schematics: the offset of
@@ -71,7 +71,7 @@ change over the probe's change in the same window, times the probe's settled
 out - vref, is the step that the rectified current settles to. That step is
 scaled as a square law to 10 dB SNR against the `.noise` output noise from
 1 kHz to 1 MHz. Tail injection does the same with and without the injection
-capacitors, and its planted fault reruns this bench (0.74 dB on the patched
+capacitors, and its planted fault reruns this bench (0.64 dB on the patched
 copy). `make agreement` (table in `doc/records/agreement.rst`, made before
 the injection capacitors were resized) compares the short benches with the
 5 us runs that they replace. At reltol 1e-5 they agree
@@ -206,26 +206,26 @@ make test     # tests of the measurement and record code
 `bash .ci/run` builds everything (the model with OpenVAF), runs the tests
 and then `signoff run` on every configuration in `signoff/`, prints the
 pending list, the CPU of each configuration's processes and the ngspice run
-time of each bench. The run of commit 077923d on a clean clone took 1768 s on
-8 cores, within the 1,800 s budget. Its ngspice runs took 10,222 s in all,
+time of each bench. The run of commit a494443 on a clean clone took 1541 s on
+8 cores, within the 1,800 s budget. Its ngspice runs took 8,888 s in all,
 within the 10,500 CPU-seconds of the budget with the model, and the
-detector's configuration 10,199 CPU-seconds:
+detector's configuration 8,878 CPU-seconds:
 
 | Bench | Runs | ngspice s | Share of the budget |
 |---|---|---|---|
-| ook | 7 | 5002 | 3000 |
-| model (fit and comparison, sequential ngspice runs) | 3 | 1647 | 2500 |
-| burst | 3 | 1387 | 1500 |
-| step | 3 | 1010 | 1000 |
-| sensitivity | 9 | 639 | 1000 |
-| tail_injection with its fault | 2 | 396 | 400 |
-| offset, loop with the C2 fault, power and the analog configurations | 113 | 142 | 1100 |
+| ook | 7 | 4406 | 3000 |
+| model (fit and comparison, sequential ngspice runs) | 3 | 1459 | 2500 |
+| burst | 3 | 1172 | 1500 |
+| step | 3 | 856 | 1000 |
+| sensitivity | 9 | 530 | 1000 |
+| tail_injection with its fault | 2 | 350 | 400 |
+| offset, loop with the C2 fault, power and the analog configurations | 110 | 115 | 1100 |
 
-Without the model the runs took 8,575 s, over the 8,000 CPU-seconds of that
-share. The same benches took 7,574 s in the CI run of commit 363730b, so
-single runs vary by about 13% between CI runs on this machine
+Without the model the runs took 7,429 s, within the 8,000 CPU-seconds of
+that share. The same benches took 8,575 s in the CI run of commit 077923d,
+so single runs vary by about 15% between CI runs on this machine
 (`signoff/pending`, ci-budget). The longest single run is an ook run of
-925 s. ook stays over its share because each run costs about its carrier
+827 s. ook stays over its share because each run costs about its carrier
 frequency times its RF-on time.
 
 ## Repository
