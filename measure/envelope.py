@@ -46,14 +46,14 @@ DRIFT_WINDOW = 50e-9  # averaging window at each end of a drift reading, s
 MIN_DRIFT_STEP = 1e-6  # V
 
 
-def step_drift(t, out, on, span, off=None, base_width=None):
+def step_drift(t, out, levels, on, span, off=None):
     """Change of the output over the last span seconds of the on-time, as a share of the step.
 
-    Each end is the mean of a DRIFT_WINDOW just before it, so positive means still rising.
+    levels is the step_levels reading of the same on-time. Each end is the mean of a
+    DRIFT_WINDOW just before it, so positive means still rising.
     """
     if not span > 0:
         raise MeasureError(f"drift: span {span:g} s is not positive")
-    levels = step_levels(t, out, on, off, base_width)
     if not abs(levels.step) > MIN_DRIFT_STEP:
         raise MeasureError(f"drift: a step of {levels.step:.3g} V is too small to read a drift against")
     end = float(t[-1]) if off is None else off

@@ -78,9 +78,10 @@ def burst(args):
 
 def step(args):
     t, table = read_out(args.tran)
-    report("step_mv", step_levels(t, table[OUT], args.on, args.off, args.base_width).step * 1e3)
+    levels = step_levels(t, table[OUT], args.on, args.off, args.base_width)
+    report("step_mv", levels.step * 1e3)
     if args.drift_span is not None:
-        report("drift_pct", step_drift(t, table[OUT], args.on, args.drift_span, args.off, args.base_width) * 100)
+        report("drift_pct", step_drift(t, table[OUT], levels, args.on, args.drift_span, args.off) * 100)
 
 
 def noise(args):
